@@ -1,0 +1,73 @@
+#-----------------------------------------------------------------------
+# Makefile : VESCAR netlists, simulations and checks
+#-----------------------------------------------------------------------
+
+SHELL    := /bin/bash
+CONFIG   := signoff/vescar.toml
+BUILD    := build
+NETLISTS := $(BUILD)/netlist
+SHEETS   := cgce read_port dsrl_bit wl_decoder write_driver read_sense rf_ctrl
+CELLS    := dsrl_bit wl_decoder write_driver read_sense rf_ctrl
+
+# xschem reads the kit name from PDK, which the machine may set to another kit
+export PDK := ihp-sg13g2
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists generate check-generated sim test clean
+
+all: netlists
+
+#-----------------------------------------------------------------------
+# Netlists
+#-----------------------------------------------------------------------
+
+netlists: $(CELLS:%=$(NETLISTS)/%.spice)
+
+$(NETLISTS)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) xschem/xschemrc
+	@mkdir -p $(NETLISTS) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(NETLISTS)) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+#-----------------------------------------------------------------------
+# Generated files
+#-----------------------------------------------------------------------
+
+GENERATED := macro/vescar_array.sp benches/array_critical.sp \
+             benches/function.sp benches/function_reads.txt benches/read.sp benches/read_reads.txt \
+             benches/write.sp benches/write_cases.txt benches/energy.sp benches/leakage.sp \
+             benches/retention.sp benches/retention_reads.txt \
+             benches/strike_read.sp benches/strike_read_reads.txt \
+             benches/strike.sp benches/strike_cases.txt
+
+generate:
+	tclsh macro/array_gen.tcl
+	tclsh benches/macro_gen.tcl
+	tclsh benches/strike_read_gen.tcl
+	tclsh benches/strike_gen.tcl
+
+# The committed files must equal what their generators write now
+check-generated:
+	@rm -rf $(BUILD)/generated
+	@tclsh macro/array_gen.tcl $(BUILD)/generated
+	@tclsh benches/macro_gen.tcl $(BUILD)/generated
+	@tclsh benches/strike_read_gen.tcl $(BUILD)/generated
+	@tclsh benches/strike_gen.tcl $(BUILD)/generated
+	@for file in $(GENERATED); do \
+	    cmp -s $$file $(BUILD)/generated/$$file || { echo "$$file differs from its generator's output"; exit 1; }; \
+	done
+	@echo "generated files are current"
+
+#-----------------------------------------------------------------------
+# Tests and simulations
+#-----------------------------------------------------------------------
+
+test:
+	tclsh tests/all.tcl
+
+sim: netlists
+	signoff sim $(CONFIG) function --corner tt

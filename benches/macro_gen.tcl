@@ -1,0 +1,410 @@
+#-----------------------------------------------------------------------
+# macro_gen.tcl : writes the macro benches and their read files
+#-----------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# An optional argument names another root to write into, for checks.
+set out [expr {$argc ? [lindex $argv 0] : $root}]
+file mkdir [file join $out benches]
+
+#-----------------------------------------------------------------------
+# Cycle timing (ns)
+#-----------------------------------------------------------------------
+
+# RCLK runs at its minimum high and low times, 4.0 and 2.0 ns.
+set period      6.0
+set edge        0.1
+set rclk_rise   1.0
+set rclk_high   4.0
+set wclk_rise   1.5
+set wclk_high   3.0
+set write_setup 2.5
+set read_setup  1.5
+set hold_time   0.4
+set valid       3.5
+
+set rows    16
+set columns 8
+set last_row    15
+set last_column 7
+
+# ---------------------------------------------------------------- helpers
+
+proc bits {value count} {
+    set list {}
+    for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend list [expr {($value >> $bit) & 1}]
+    }
+    return $list
+}
+
+proc checkerboard {row inverse} {
+    set word 0
+    for {set column 0} {$column < 8} {incr column} {
+        if {(($row + $column) % 2) ^ $inverse} {
+            set word [expr {$word | (1 << $column)}]
+        }
+    }
+    return $word
+}
+
+proc real_cell {row column} {
+    global last_row last_column
+    return [expr {$row == $last_row || $column == $last_column}]
+}
+
+proc mask_of {row} {
+    global last_row last_column
+    return [expr {$row == $last_row ? 0xFF : (1 << $last_column)}]
+}
+
+proc level {bit} {
+    return [expr {$bit ? "{vdd}" : "0"}]
+}
+
+proc ns {value} {
+    return [format %.4gn $value]
+}
+
+# PWL from a start level and a list of {time level} changes. A change
+# before the first edge sets the start level.
+proc pwl {start changes} {
+    global edge
+    set changes [lsort -real -index 0 $changes]
+    while {[llength $changes] && [lindex $changes 0 0] < $edge} {
+        set start   [lindex $changes 0 1]
+        set changes [lrange $changes 1 end]
+    }
+    set points [list 0 [level $start]]
+    set now $start
+    foreach change $changes {
+        lassign $change time bit
+        if {$bit == $now} continue
+        lappend points [ns $time] [level $now] [ns [expr {$time + $edge}]] [level $bit]
+        set now $bit
+    }
+    set lines {}
+    set line "pwl("
+    foreach {time value} $points {
+        if {[string length $line] > 80} {
+            lappend lines $line
+            set line "+ "
+        }
+        append line "$time $value "
+    }
+    lappend lines "[string trimright $line])"
+    return [join $lines \n]
+}
+
+#-----------------------------------------------------------------------
+# Stimulus from a cycle list
+#-----------------------------------------------------------------------
+
+# A cycle is a dict with optional keys write {address word}, read address,
+# and hold {address word}: inputs that change hold_time after WCLK rise.
+proc stimulus {cycles start free_clocks} {
+    global period rclk_rise rclk_high wclk_rise wclk_high write_setup read_setup hold_time
+    set changes [dict create]
+    foreach name {wclk rclk wen waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0
+                  wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0} {
+        dict set changes $name {}
+    }
+    set index 0
+    foreach cycle $cycles {
+        set base [expr {$start + $index * $period}]
+        set wclk_time [expr {$base + $wclk_rise}]
+        set rclk_time [expr {$base + $rclk_rise}]
+
+        # write port
+        set inputs_time [expr {$wclk_time - $write_setup}]
+        if {[dict exists $cycle write]} {
+            lassign [dict get $cycle write] address word
+            dict lappend changes wen [list $inputs_time 1]
+            foreach bit [bits $address 4] index_bit {3 2 1 0} {
+                dict lappend changes waddr$index_bit [list $inputs_time $bit]
+            }
+            foreach bit [bits $word 8] index_bit {7 6 5 4 3 2 1 0} {
+                dict lappend changes wdata$index_bit [list $inputs_time $bit]
+            }
+        } else {
+            dict lappend changes wen [list $inputs_time 0]
+        }
+        if {[dict exists $cycle write] || $free_clocks} {
+            dict lappend changes wclk [list $wclk_time 1] [list [expr {$wclk_time + $wclk_high}] 0]
+        }
+        if {[dict exists $cycle hold]} {
+            lassign [dict get $cycle hold] address word
+            set hold_at [expr {$wclk_time + $hold_time}]
+            foreach bit [bits $address 4] index_bit {3 2 1 0} {
+                dict lappend changes waddr$index_bit [list $hold_at $bit]
+            }
+            foreach bit [bits $word 8] index_bit {7 6 5 4 3 2 1 0} {
+                dict lappend changes wdata$index_bit [list $hold_at $bit]
+            }
+        }
+
+        # read port
+        if {[dict exists $cycle read]} {
+            set address_time [expr {$rclk_time - $read_setup}]
+            foreach bit [bits [dict get $cycle read] 4] index_bit {3 2 1 0} {
+                dict lappend changes raddr$index_bit [list $address_time $bit]
+            }
+        }
+        if {[dict exists $cycle read] || $free_clocks} {
+            dict lappend changes rclk [list $rclk_time 1] [list [expr {$rclk_time + $rclk_high}] 0]
+        }
+        incr index
+    }
+    set lines {}
+    dict for {name list} $changes {
+        lappend lines [format "v%-8s %-10s 0 %s" $name ${name}_in [pwl 0 $list]]
+    }
+    return [join $lines \n]
+}
+
+# Read windows: expected words from a model of the contents, writes of a
+# cycle landing after its read. Unknown words and collisions are skipped.
+proc read_windows {cycles start contents} {
+    global period rclk_rise
+    set lines {}
+    set index 0
+    foreach cycle $cycles {
+        set rise [expr {$start + $index * $period + $rclk_rise}]
+        if {[dict exists $cycle read]} {
+            set row [dict get $cycle read]
+            set collision [expr {[dict exists $cycle write] && [lindex [dict get $cycle write] 0] == $row}]
+            if {[dict exists $contents $row] && !$collision} {
+                lappend lines [format "%.4e %.4e %02X %02X" [expr {($rise - 0.1) * 1e-9}] \
+                    [expr {($rise + $period) * 1e-9}] [dict get $contents $row] [mask_of $row]]
+            }
+        }
+        if {[dict exists $cycle write]} {
+            lassign [dict get $cycle write] address word
+            dict set contents $address $word
+        }
+        incr index
+    }
+    return [join $lines \n]
+}
+
+# Initial conditions of the real cells from a word per row.
+proc initial {contents} {
+    global rows columns
+    set lines {}
+    dict for {row word} $contents {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {![real_cell $row $column]} continue
+            set bit [expr {($word >> $column) & 1}]
+            set cell xh.xmacro.xarray.xc${row}_$column
+            set line ".ic"
+            foreach node {n2 n4 n6 x3 x5} {
+                append line " v($cell.$node)=[level $bit]"
+            }
+            foreach node {n1 n3 n5 n7} {
+                append line " v($cell.$node)=[level [expr {!$bit}]]"
+            }
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc write_file {name text} {
+    global out
+    set file [open [file join $out benches $name] w]
+    puts -nonewline $file $text
+    close $file
+}
+
+proc deck {name title array supplies body control} {
+    set rule "*-----------------------------------------------------------------------"
+    set text "$rule\n* $name.sp : $title\n$rule\n"
+    append text "* Generated by benches/macro_gen.tcl; edit the generator, not this file.\n\n"
+    append text ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n"
+    append text ".include sg13g2_stdcell.spice\n"
+    foreach cell {dsrl_bit wl_decoder write_driver read_sense rf_ctrl} {
+        append text ".include ../build/netlist/$cell.spice\n"
+    }
+    append text ".include ../macro/vescar_rf16x8.sp\n.include $array\n.include harness.sp\n\n"
+    append text "* The macro benches time digital edges, where the default reltol is\n"
+    append text "* within 1% of 1e-4 and twice as fast.\n.options reltol=1e-3\n\n"
+    append text ".param vdd=1.2\n$supplies\n\n"
+    append text "xh wclk_in wen_in waddr3_in waddr2_in waddr1_in waddr0_in\n"
+    append text "+ wdata7_in wdata6_in wdata5_in wdata4_in wdata3_in wdata2_in wdata1_in wdata0_in\n"
+    append text "+ rclk_in raddr3_in raddr2_in raddr1_in raddr0_in\n"
+    append text "+ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 vddm vddb 0 harness\n\n"
+    append text "$body\n\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n$control\n.endc\n\n.end\n"
+    write_file $name.sp $text
+}
+
+set plain_supplies "vmacro vddm 0 {vdd}\nvbench vddb 0 {vdd}"
+set read_vectors "v(xh.rclk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)"
+
+proc stop_time {cycles start} {
+    global period
+    return [ns [expr {$start + ([llength $cycles] + 1) * $period}]]
+}
+
+#-----------------------------------------------------------------------
+# function: checkerboard and its inverse, both ports busy
+#-----------------------------------------------------------------------
+
+# Word r is written in cycle r and read in cycle r + 1, while word r + 1
+# is written, so both ports work on the same columns in every cycle.
+set cycles {}
+set contents [dict create]
+for {set row 0} {$row < $rows} {incr row} {
+    dict set contents $row [checkerboard $row 1]
+}
+for {set pass 0} {$pass < 2} {incr pass} {
+    for {set row 0} {$row < $rows} {incr row} {
+        set cycle [dict create write [list $row [checkerboard $row $pass]]]
+        if {$pass || $row} {
+            dict set cycle read [expr {($row + $rows - 1) % $rows}]
+        }
+        lappend cycles $cycle
+    }
+}
+lappend cycles [dict create read [expr {$rows - 1}]]
+
+deck function "checkerboard and its inverse through the macro" array_critical.sp $plain_supplies \
+    "[stimulus $cycles 0 1]\n\n[initial $contents]" \
+    "save $read_vectors\ntran 200p [stop_time $cycles 0]\nwrdata function.dat $read_vectors"
+write_file function_reads.txt "# t_start t_end expected mask (generated by benches/macro_gen.tcl)\n[read_windows $cycles 0 $contents]\n"
+
+#-----------------------------------------------------------------------
+# read: far cell and row, column neighbours leaking against the keeper
+#-----------------------------------------------------------------------
+
+# Every column-7 neighbour stores 0, so its read port is on below an off
+# wordline device and leaks from RBL7.
+set contents [dict create]
+for {set row 0} {$row < $rows} {incr row} {
+    dict set contents $row 0x00
+}
+set cycles [list \
+    [dict create read 15] \
+    [dict create write {15 0xFF}] \
+    [dict create read 15] \
+    [dict create write {15 0x00}] \
+    [dict create read 15] \
+    [dict create write {15 0xFF}] \
+    [dict create read 15]]
+
+deck read "read access of the far cell" array_critical.sp $plain_supplies \
+    "[stimulus $cycles 0 0]\n\n[initial $contents]" \
+    "save $read_vectors\ntran 200p [stop_time $cycles 0]\nwrdata read.dat $read_vectors"
+write_file read_reads.txt "# t_start t_end expected mask (generated by benches/macro_gen.tcl)\n[read_windows $cycles 0 $contents]\n"
+
+#-----------------------------------------------------------------------
+# write: far cell settling, and a hold-time change of the inputs
+#-----------------------------------------------------------------------
+
+# In the last cycle the address and data move to row 14 and 0x00 at the
+# flip-flop hold time; row 15 must still take 0xFF and row 14 keep its 1.
+set contents [dict create]
+for {set row 0} {$row < $last_row} {incr row} {
+    dict set contents $row [expr {$row == 14 ? 0x80 : 0x00}]
+}
+dict set contents 15 0x00
+set cycles [list \
+    [dict create write {15 0xFF}] \
+    [dict create write {15 0x00}] \
+    [dict create write {15 0xFF} hold {14 0x00}]]
+set cell_vectors {}
+set neighbour_vectors {}
+foreach node {n1 n2 n3 n4 n5 n6 n7 x3 x5} {
+    lappend cell_vectors v(xh.xmacro.xarray.xc15_7.$node)
+    lappend neighbour_vectors v(xh.xmacro.xarray.xc14_7.$node)
+}
+set cell_vectors "v(xh.xmacro.wwl15) [join $cell_vectors]"
+set neighbour_vectors [join $neighbour_vectors]
+
+deck write "write settling of the far cell" array_critical.sp $plain_supplies \
+    "[stimulus $cycles 0 0]\n\n[initial $contents]" \
+    "save $cell_vectors $neighbour_vectors\ntran 200p [stop_time $cycles 0]\nwrdata write.dat $cell_vectors\nwrdata neighbour.dat $neighbour_vectors"
+set lines {"# name kind t_from t_to stored (generated by benches/macro_gen.tcl)"}
+foreach cycle $cycles index {0 1 2} {
+    set from [expr {($index * $period) * 1e-9}]
+    set to   [expr {(($index + 1) * $period) * 1e-9}]
+    set stored [expr {[lindex [dict get $cycle write] 1] != 0}]
+    lappend lines [format "write%d settle %.4e %.4e %d" $index $from $to $stored]
+}
+lappend lines [format "neighbour keep %.4e %.4e 1" 0 [expr {[llength $cycles] * $period * 1e-9}]]
+write_file write_cases.txt "[join $lines \n]\n"
+
+#-----------------------------------------------------------------------
+# energy: one write and one read of the critical row, every bit toggling
+#-----------------------------------------------------------------------
+
+set contents [dict create 15 0x00]
+set cycles [list \
+    [dict create read 15] \
+    [dict create write {15 0xFF}] \
+    [dict create read 15] \
+    [dict create write {15 0x00}] \
+    [dict create read 15]]
+set first  [ns [expr {1 * $period}]]
+set middle [ns [expr {3 * $period}]]
+set last   [ns [expr {5 * $period}]]
+set measure "meas tran charge_rise integ i(vmacro) from=$first to=$middle
+meas tran charge_fall integ i(vmacro) from=$middle to=$last
+meas tran supply avg v(vddm) from=$first to=$last
+let word_rise_pj = -charge_rise * supply * 1e12
+let word_fall_pj = -charge_fall * supply * 1e12
+let word_pj = max(word_rise_pj, word_fall_pj)
+print word_rise_pj word_fall_pj word_pj"
+deck energy "energy of one write and one read of a word" array_critical.sp $plain_supplies \
+    "[stimulus $cycles 0 0]\n\n[initial $contents]" \
+    "save i(vmacro) v(vddm)\ntran 200p [stop_time $cycles 0]\n$measure"
+
+#-----------------------------------------------------------------------
+# leakage: full array in hold, clocks stopped
+#-----------------------------------------------------------------------
+
+set contents [dict create]
+for {set row 0} {$row < $rows} {incr row} {
+    dict set contents $row [checkerboard $row 0]
+}
+proc initial_full {contents} {
+    global columns
+    set lines {}
+    dict for {row word} $contents {
+        for {set column 0} {$column < $columns} {incr column} {
+            set bit [expr {($word >> $column) & 1}]
+            set cell xh.xmacro.xarray.xc${row}_$column
+            set line ".ic"
+            foreach node {n2 n4 n6 x3 x5} {append line " v($cell.$node)=[level $bit]"}
+            foreach node {n1 n3 n5 n7} {append line " v($cell.$node)=[level [expr {!$bit}]]"}
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+set measure "meas tran idle avg i(vmacro) from=10n to=20n
+let per_bit_na = -idle / 128 * 1e9
+print per_bit_na"
+deck leakage "hold current of the full macro" ../macro/vescar_array.sp $plain_supplies \
+    "[stimulus {} 0 0]\n\n[initial_full $contents]" \
+    "save i(vmacro)\ntran 100p 20n\n$measure"
+
+#-----------------------------------------------------------------------
+# retention: hold at vret, then read back at nominal supply
+#-----------------------------------------------------------------------
+
+set contents [dict create]
+for {set row 0} {$row < $rows} {incr row} {
+    dict set contents $row [checkerboard $row 0]
+}
+set ramp "pwl(0 {vdd} 5n {vdd} 25n {vret} 75n {vret} 95n {vdd})"
+set supplies ".param vret=0.9\nvmacro vddm 0 $ramp\nvbench vddb 0 $ramp"
+set start 100.0
+set cycles {}
+for {set row 0} {$row < $rows} {incr row} {
+    lappend cycles [dict create read $row]
+}
+deck retention "contents held at vret and read back" array_critical.sp $supplies \
+    "[stimulus $cycles $start 0]\n\n[initial $contents]" \
+    "save $read_vectors\ntran 200p [stop_time $cycles $start]\nwrdata retention.dat $read_vectors"
+write_file retention_reads.txt "# t_start t_end expected mask (generated by benches/macro_gen.tcl)\n[read_windows $cycles $start $contents]\n"

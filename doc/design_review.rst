@@ -1,0 +1,131 @@
+.. ---------------------------------------------------------------------
+.. design_review.rst : review findings and the runs that cover them
+.. ---------------------------------------------------------------------
+
+=====================
+VESCAR design review
+=====================
+
+1. Scope
+========
+
+The plan was reviewed against the specification before any circuit was
+drawn, by working concrete cases through it. A second reading of the plan
+and the specification added the R-cases below. Each finding is listed with
+its failing case, its severity, the fix taken and the bench or run that
+covers it. Where that bench has not run yet at the corners named, the
+finding stands on the pending list (``signoff/pending``).
+
+2. Findings
+===========
+
+The findings and their coverage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A read port on N2 reads wrong while a pair through the slow CE7
+       (N5 with N7, N5 with X3, N3 with N5) holds N2 wrong for 0.3 to
+       0.6 ns; the discharged RBL turns its keeper off and RDATA stays
+       wrong for the cycle.
+     - serious
+     - Read port gated by N1, which only a direct strike or N2 with N4
+       flips, and whose restoring path does not wait on CE7, X3 or X5.
+     - ``strike_read`` bench, row upset_read_errors.
+   * - DR-2
+     - Transparent-low input latches stay open after the wordline rises,
+       so inputs launched on the same edge write a second row.
+     - serious
+     - Kit flip-flops capture the inputs at the clock's rise; the enable
+       is the clock AND a delayed clock; WCLK low time of 2 ns or more;
+       PRE_N falls after a delay.
+     - ``write`` bench hold-time case with the neighbour row checked
+       (own row write_hold_neighbour); ``function`` bench.
+   * - DR-3
+     - The N3/N5 race is worst for a stored 0 at fs, 1.08 V and for a
+       stored 1 at sf, 1.08 V; neither was a corner.
+     - serious
+     - fs_hot at 1.08 V and sf_cold in the corner set; the strike bench
+       prints the race margin.
+     - ``strike`` bench at fs_hot and sf_cold, race_margin_ps.
+   * - DR-4
+     - Bitlines left at the data just written help a struck node back
+       through its own off transmission gate.
+     - moderate
+     - The strike bench holds the bitlines at the opposite data.
+     - ``strike`` bench stimulus.
+   * - DR-5
+     - A square 80 um2 cell and an enable on all sixteen row gates give
+       2.4 pJ a word against 2.0 pJ.
+     - serious
+     - Cell about 4 um by 20 um, so columns are 64 um; EN enters one
+       predecoder only.
+     - ``energy`` bench, row word_energy.
+   * - DR-6
+     - The device count and time points of the checkerboard bench were
+       under-counted, which puts the CI run near its limit.
+     - serious
+     - Lumped loads merged to one device for each line and device type;
+       bench drivers and loads are small kit cells.
+     - Measured bench times in the design notes.
+   * - DR-7
+     - The recovery budget left out the four-stage chain CE5, X5, CE7,
+       CE2 of the pair N5 with N7.
+     - moderate
+     - Recovery budgeted at 0.7 ns for that chain; the strike report
+       gives each case's recovery.
+     - ``strike`` bench per-case figures.
+   * - DR-8
+     - Full-swing WBL and WBLB edges couple into the dynamic RBL of the
+       same column and can trip the skewed inverter.
+     - moderate
+     - RBL midway between WBL and WBLB; the wire estimates couple RBL to
+       both.
+     - ``function`` bench, with reads and writes on the same columns in
+       the same cycles.
+   * - DR-9
+     - Retention at 0.9 V was planned on one cell, so a wordline glitch
+       during the supply ramp would not be seen.
+     - moderate
+     - Retention bench on the critical row and column, supply ramped in
+       hold and back, read at nominal supply.
+     - ``retention`` bench, stretch row retention_0v9.
+   * - R-1
+     - Mismatch runs only at ss_hot, where the race is easy; a 10 ps
+       nominal margin at fs_hot can be lost in a skewed die.
+     - serious
+     - 30 fixed-seed samples of the strike bench at fs_hot and sf_cold as
+       a recorded make target (``make race-mismatch``), then a minimum
+       nominal margin set from that spread.
+     - Pending: not run yet.
+   * - R-2
+     - RCLK had no minimum high or low time, so a short high phase
+       latches the precharged state.
+     - serious
+     - RCLK high at least 4.0 ns and low at least 2.0 ns in the port
+       table; read, function and strike_read run at those minimums.
+     - ``read``, ``function`` and ``strike_read`` benches.
+   * - R-3
+     - A struck read that is correct only after the promised 3.5 ns
+       passes a bench that looks at the end of the read; strikes just
+       before RCLK fall were missing.
+     - serious
+     - The struck-read bench carries the output latch and column load,
+       counts RDATA wrong at any time from 3.5 ns after RCLK rise to the
+       next rise, and strikes before RCLK fall.
+     - ``strike_read`` bench.
+   * - R-4
+     - A continuous reader can latch a word that is neither the old nor
+       the new one while the same word is written.
+     - moderate
+     - Reader rule in the datasheet: a value is used only after two
+       consecutive equal reads.
+     - Pending: a same-word write swept across the read window is not
+       built yet.

@@ -1,0 +1,430 @@
+#-----------------------------------------------------------------------
+# meas.tcl : waveform measurements of the VESCAR benches
+#-----------------------------------------------------------------------
+
+package require Tcl 8.6
+package provide meas 1.0
+
+namespace eval meas {
+    namespace export load column value_at crossings recovery access \
+        read_errors race read_table read_words read_labels cell_levels shortname
+    # a plain decimal real: no nan, inf, hex, octal or binary forms
+    variable realRE {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+}
+
+proc meas::Fail {kind msg} {
+    return -code error -errorcode [list MEAS {*}$kind] $msg
+}
+
+# Fail unless every named variable of the caller holds a finite real.
+proc meas::Real {args} {
+    variable realRE
+    foreach name $args {
+        upvar 1 $name v
+        if {![regexp $realRE $v] || abs(double($v)) == Inf} {
+            Fail ARG "$name is not a finite real: '$v'"
+        }
+    }
+}
+
+proc meas::shortname {name} {
+    set n [string map {) {}} $name]
+    set i [expr {max([string last . $n], [string last ( $n])}]
+    return [string tolower [string range $n [expr {$i + 1}] end]]
+}
+
+proc meas::load {path} {
+    variable realRE
+    if {![file isfile $path]} {Fail LOAD "no such file: $path"}
+    if {[catch {open $path r} f]} {Fail LOAD "cannot open $path: $f"}
+    set text [read $f]
+    close $f
+    set lineno 0
+    set header {}
+    set rows 0
+    foreach line [split $text \n] {
+        incr lineno
+        if {[string is space $line]} continue
+        # fast path: a line of plain decimal characters is a Tcl list
+        set ok [regexp {^[-+.0-9eE \t\r]*$} $line]
+        set fields [expr {$ok ? $line : [regexp -all -inline {\S+} $line]}]
+        if {![llength $header]} {
+            # header line
+            if {[regexp $realRE [lindex $fields 0]]} {
+                Fail LOAD "$path: no header line (line $lineno starts with a number)"
+            }
+            if {[string tolower [lindex $fields 0]] ne "time"} {
+                Fail LOAD "$path: first column is '[lindex $fields 0]', not 'time'"
+            }
+            if {[llength $fields] < 2} {Fail LOAD "$path: header has no data column"}
+            set header $fields
+            set short {}
+            foreach name $fields {
+                set s [shortname $name]
+                if {$s eq ""} {Fail LOAD "$path: column '$name' has an empty short name"}
+                if {$s in $short} {Fail LOAD "$path: two columns with short name '$s'"}
+                lappend short $s
+                set col($s) {}
+            }
+            set ncol [llength $fields]
+            continue
+        }
+        if {[llength $fields] != $ncol} {
+            Fail LOAD "$path line $lineno: [llength $fields] fields, expected $ncol"
+        }
+        # fast check (no 3-digit exponent, so finite): string is double
+        if {$ok && [regexp {[eE][-+]?[0-9]{3}} $line]} {set ok 0}
+        foreach v $fields s $short {
+            if {!($ok && [string is double -strict $v]) &&
+                (![regexp $realRE $v] || abs(double($v)) == Inf)} {
+                Fail LOAD "$path line $lineno: '$v' is not a finite real (column $s)"
+            }
+            lappend col($s) $v
+        }
+        set t [lindex $fields 0]
+        if {$rows && $t <= $tprev} {
+            Fail LOAD "$path line $lineno: time $t not after $tprev"
+        }
+        set tprev $t
+        incr rows
+    }
+    if {![llength $header]} {Fail LOAD "$path: empty file"}
+    if {$rows < 2} {Fail LOAD "$path: $rows data row(s), need at least 2"}
+    set data [dict create]
+    foreach s $short {dict set data $s $col($s)}
+    return [dict create file $path names $header short $short \
+                time $col(time) data $data]
+}
+
+# Values of a column, by short (or full) name.
+proc meas::column {wave name} {
+    set s [shortname $name]
+    if {![dict exists $wave data $s]} {
+        Fail COLUMN "no column '$name' in [dict get $wave file]\
+            (columns: [join [dict get $wave short] {, }])"
+    }
+    return [dict get $wave data $s]
+}
+
+proc meas::InRange {wave args} {
+    set tl [dict get $wave time]
+    foreach t $args {
+        if {$t < [lindex $tl 0] || $t > [lindex $tl end]} {
+            Fail RANGE "time $t outside the waveform\
+                ([lindex $tl 0] .. [lindex $tl end]) of [dict get $wave file]"
+        }
+    }
+}
+
+# Linear interpolation of values vl over times tl at t (t within range).
+proc meas::Interp {tl vl t} {
+    set i [lsearch -sorted -real -bisect $tl $t]
+    if {$i >= [llength $tl] - 1} {return [lindex $vl end]}
+    if {$i < 0} {set i 0}
+    set ta [lindex $tl $i]; set va [lindex $vl $i]
+    set tb [lindex $tl $i+1]; set vb [lindex $vl $i+1]
+    return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+}
+
+proc meas::value_at {wave name t} {
+    Real t
+    InRange $wave $t
+    return [Interp [dict get $wave time] [column $wave $name] $t]
+}
+
+# Flat list {t v t v ...} of a column on [from,to], with the end points
+# interpolated and every sample strictly between them.
+proc meas::Window {wave name from to} {
+    InRange $wave $from $to
+    set tl [dict get $wave time]
+    set vl [column $wave $name]
+    set pts [list $from [Interp $tl $vl $from]]
+    set i [lsearch -sorted -real -bisect $tl $from]
+    for {incr i} {$i < [llength $tl] && [lindex $tl $i] < $to} {incr i} {
+        if {[lindex $tl $i] > $from} {lappend pts [lindex $tl $i] [lindex $vl $i]}
+    }
+    lappend pts $to [Interp $tl $vl $to]
+    return $pts
+}
+
+# Crossings of LEVEL by column NAME with time in [FROM,TO]: a list of
+# {time rise|fall}. A sample exactly at LEVEL is no crossing by itself;
+# the crossing is counted when the signal leaves it on the other side,
+# at the time it first reached LEVEL.
+proc meas::crossings {wave name level {from -Inf} {to Inf}} {
+    Real level
+    foreach x {from to} {if {[set $x] ni {-Inf Inf}} {Real $x}}
+    set tl [dict get $wave time]
+    set vl [column $wave $name]
+    set n [llength $tl]
+    # start a little before FROM: on the last sample off LEVEL
+    set i [expr {max(0, [lsearch -sorted -real -bisect $tl $from])}]
+    while {$i > 0 && [lindex $vl $i] == $level} {incr i -1}
+    set out {}
+    set prev 0
+    set tz {}
+    for {} {$i < $n} {incr i} {
+        set t [lindex $tl $i]
+        set v [lindex $vl $i]
+        set s [expr {$v > $level ? 1 : ($v < $level ? -1 : 0)}]
+        if {$s == 0} {
+            if {$tz eq ""} {set tz $t}
+        } else {
+            if {$prev != 0 && $s != $prev} {
+                if {$tz ne ""} {
+                    set tc $tz
+                } else {
+                    set tc [expr {$tp + ($level - $vp) * ($t - $tp) / ($v - $vp)}]
+                }
+                if {$tc > $to} break
+                if {$tc >= $from} {
+                    lappend out [list $tc [expr {$s > 0 ? "rise" : "fall"}]]
+                }
+            }
+            set prev $s
+            set tz {}
+            if {$t > $to} break
+        }
+        set tp $t
+        set vp $v
+    }
+    return $out
+}
+
+# Recovery of a struck cell. EXPECTED: dict short node name -> 0|1.
+# Returns {recovered 1 time SECONDS node NODE} (time 0, node {} if no node
+# ever leaves its band) or, when some node is out of band at T1,
+# {recovered 0 bound T1-T0 nodes {NODES}}: no 'time' key for a miss.
+proc meas::recovery {wave t0 t1 expected vdd} {
+    Real t0 t1 vdd
+    if {$t1 <= $t0} {Fail ARG "recovery window \[$t0,$t1\] is empty"}
+    if {$vdd <= 0} {Fail ARG "VDD must be positive"}
+    if {![dict size $expected]} {Fail ARG "no expected node levels"}
+    set last {}
+    set lastnode {}
+    set bad {}
+    dict for {node lvl} $expected {
+        if {$lvl ni {0 1}} {Fail ARG "level of $node must be 0 or 1, not '$lvl'"}
+        set th [expr {$lvl ? 0.9 * $vdd : 0.1 * $vdd}]
+        set lo {}
+        set pout 0
+        foreach {t v} [Window $wave $node $t0 $t1] {
+            set out [expr {$lvl ? $v < $th : $v > $th}]
+            if {$out} {
+                set lo $t
+            } elseif {$pout} {
+                set lo [expr {$tp + ($th - $vp) * ($t - $tp) / ($v - $vp)}]
+            }
+            set pout $out
+            set tp $t
+            set vp $v
+        }
+        if {$pout} {lappend bad $node}
+        if {$lo ne "" && ($last eq "" || $lo > $last)} {
+            set last $lo
+            set lastnode $node
+        }
+    }
+    if {[llength $bad]} {
+        return [dict create recovered 0 bound [expr {$t1 - $t0}] nodes $bad]
+    }
+    if {$last eq ""} {return [dict create recovered 1 time 0.0 node {}]}
+    return [dict create recovered 1 time [expr {$last - $t0}] node $lastnode]
+}
+
+proc meas::CheckRead {r nbits} {
+    if {[llength $r] ni {3 4}} {Fail ARG "read '$r' is not {t_start t_end word ?mask?}"}
+    lassign $r ts te word mask
+    if {$mask eq ""} {set mask [expr {(1 << $nbits) - 1}]}
+    Real ts te
+    if {$te <= $ts} {Fail ARG "read '$r': t_end not after t_start"}
+    foreach value [list $word $mask] {
+        if {![string is entier -strict $value] || $value < 0 || $value >= (1 << $nbits)} {
+            Fail ARG "read '$r': word or mask is not a $nbits-bit value"
+        }
+    }
+    if {$mask == 0} {Fail ARG "read '$r': the mask compares no bit"}
+    return [list $ts $te $word $mask]
+}
+
+proc meas::ClockEdge {wave clock ts te vdd} {
+    set from [expr {$ts - 0.2e-9}]
+    foreach x [crossings $wave $clock [expr {$vdd / 2.0}] $from $te] {
+        if {[lindex $x 1] eq "rise"} {return [lindex $x 0]}
+    }
+    Fail NOCLOCK "no rising edge of $clock in \[$from,$te\]"
+}
+
+# Worst read access time: {time S read I bit B edge rise|fall output NAME}.
+# Reads and bits are numbered from 0. Output crossings count from the clock
+# edge (or t_start if earlier) to t_end; the last one gives the time.
+proc meas::access {wave clock outputs reads vdd} {
+    Real vdd
+    set half [expr {$vdd / 2.0}]
+    set best {}
+    set i 0
+    foreach r $reads {
+        lassign [CheckRead $r [llength $outputs]] ts te word mask
+        InRange $wave $ts $te
+        set tc [ClockEdge $wave $clock $ts $te $vdd]
+        set b 0
+        foreach out $outputs {
+            if {!(($mask >> $b) & 1)} {
+                incr b
+                continue
+            }
+            set want [expr {($word >> $b) & 1}]
+            set vend [value_at $wave $out $te]
+            if {$want ? $vend <= $half : $vend >= $half} {
+                Fail [list WRONGREAD $i $b] "wrong read: read $i bit $b ($out)\
+                    is $vend V at t_end $te, expected $want"
+            }
+            set xs [crossings $wave $out $half [expr {min($ts, $tc)}] $te]
+            if {[llength $xs]} {
+                lassign [lindex $xs end] tx edge
+                set a [expr {$tx - $tc}]
+                if {$best eq "" || $a > [dict get $best time]} {
+                    set best [dict create time $a read $i bit $b edge $edge output $out]
+                }
+            }
+            incr b
+        }
+        incr i
+    }
+    if {$best eq ""} {Fail NOFIGURE "no output crosses VDD/2 in any read: no access time"}
+    return $best
+}
+
+# (read, bit) pairs on the wrong side of VDD/2 at any time in
+# [clock rise + VALID, t_end]: {count E errors {{i b} ...} reads R bits B}.
+proc meas::read_errors {wave clock outputs reads vdd valid} {
+    Real vdd valid
+    set half [expr {$vdd / 2.0}]
+    set errs {}
+    set nbits 0
+    set i 0
+    foreach r $reads {
+        lassign [CheckRead $r [llength $outputs]] ts te word mask
+        InRange $wave $ts $te
+        set from [expr {[ClockEdge $wave $clock $ts $te $vdd] + $valid}]
+        if {$from > $te} {Fail ARG "read $i: clock edge + valid time is after t_end"}
+        set b 0
+        foreach out $outputs {
+            if {!(($mask >> $b) & 1)} {
+                incr b
+                continue
+            }
+            set want [expr {($word >> $b) & 1}]
+            foreach {t v} [Window $wave $out $from $te] {
+                if {$want ? $v <= $half : $v >= $half} {
+                    lappend errs [list $i $b]
+                    break
+                }
+            }
+            incr b
+            incr nbits
+        }
+        incr i
+    }
+    return [dict create count [llength $errs] errors $errs reads $i bits $nbits]
+}
+
+# N3/N5 race of the DSRL cell storing STORED (n7 holds not STORED).
+# chain: first crossing of VDD/2 by n7 toward STORED in [T0,T1], minus T0.
+# restore: in the partner strike [PT0,PT1], last crossing of VDD/2 by n3
+# or n5 back toward not STORED, minus PT0 (both must end there).
+# Returns {chain S restore S margin S} with margin = chain - restore.
+proc meas::race {wave t0 t1 stored pt0 pt1 vdd} {
+    Real t0 t1 pt0 pt1 vdd
+    if {$stored ni {0 1}} {Fail ARG "stored value must be 0 or 1"}
+    InRange $wave $t0 $t1 $pt0 $pt1
+    set half [expr {$vdd / 2.0}]
+    set chain {}
+    set dir [expr {$stored ? "rise" : "fall"}]
+    foreach x [crossings $wave n7 $half $t0 $t1] {
+        if {[lindex $x 1] eq $dir} {
+            set chain [expr {[lindex $x 0] - $t0}]
+            break
+        }
+    }
+    if {$chain eq ""} {
+        Fail NOPROBE "n7 never crosses VDD/2 toward $stored in \[$t0,$t1\]:\
+            the race probe did not work"
+    }
+    set back [expr {$stored ? "fall" : "rise"}]
+    set last {}
+    foreach node {n3 n5} {
+        foreach x [crossings $wave $node $half $pt0 $pt1] {
+            lassign $x t d
+            if {$d eq $back && ($last eq "" || $t > $last)} {set last $t}
+        }
+        set v [value_at $wave $node $pt1]
+        if {$stored ? $v >= $half : $v <= $half} {
+            Fail NORESTORE "$node is not back at [expr {!$stored}] at $pt1 in the partner case"
+        }
+    }
+    if {$last eq ""} {
+        Fail NORESTORE "n3/n5 never cross VDD/2 back in \[$pt0,$pt1\]: the partner strike did not work"
+    }
+    set restore [expr {$last - $pt0}]
+    return [dict create chain $chain restore $restore margin [expr {$chain - $restore}]]
+}
+
+# Lines of a small text table: {{lineno {fields}} ...}, skipping blank
+# lines and '#' comments, every line with exactly NFIELDS fields.
+proc meas::read_table {path nfields} {
+    if {![file isfile $path]} {Fail LOAD "no such file: $path"}
+    if {[catch {open $path r} f]} {Fail LOAD "cannot open $path: $f"}
+    set text [read $f]
+    close $f
+    set out {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        regsub {#.*} $line {} line
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} continue
+        if {[llength $fields] ni $nfields} {
+            Fail LOAD "$path line $lineno: [llength $fields] fields, expected [join $nfields { or }]"
+        }
+        lappend out [list $lineno $fields]
+    }
+    if {![llength $out]} {Fail LOAD "$path: no entries"}
+    return $out
+}
+
+# Read windows: t_start t_end expected_hex ?mask_hex? ?label? a line.
+proc meas::read_words {path} {
+    set reads {}
+    foreach row [read_table $path {3 4 5}] {
+        lassign $row lineno fields
+        set words {}
+        foreach hex [lrange $fields 2 3] {
+            if {![regexp {^(?:0[xX])?([0-9a-fA-F]{1,2})$} $hex -> digits]} {
+                Fail LOAD "$path line $lineno: '$hex' is not an 8-bit hex word"
+            }
+            lappend words [scan $digits %x]
+        }
+        lappend reads [list {*}[lrange $fields 0 1] {*}$words]
+    }
+    return $reads
+}
+
+# The label of each read window, or its number where it has none.
+proc meas::read_labels {path} {
+    set labels {}
+    foreach row [read_table $path {3 4 5}] {
+        lappend labels [lindex $row 1 4]
+    }
+    return [lmap label $labels index [lsearch -all $labels *] {
+        expr {$label eq "" ? $index : $label}
+    }]
+}
+
+# DSRL node levels for a stored value: a on n2 n4 n6 x3 x5, not a elsewhere.
+proc meas::cell_levels {stored} {
+    if {$stored ni {0 1}} {Fail ARG "stored value must be 0 or 1, not '$stored'"}
+    set other [expr {!$stored}]
+    return [dict create n1 $other n2 $stored n3 $other n4 $stored n5 $other \
+                n6 $stored n7 $other x3 $stored x5 $stored]
+}

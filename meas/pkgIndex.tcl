@@ -1,0 +1,5 @@
+#-----------------------------------------------------------------------
+# pkgIndex.tcl : package index of meas
+#-----------------------------------------------------------------------
+
+package ifneeded meas 1.0 [list source [file join $dir meas.tcl]]
