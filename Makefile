@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists generate check-generated sim test clean
+.PHONY: all netlists generate check-generated sim test signoff race-mismatch clean
 
 all: netlists
 
@@ -71,3 +71,21 @@ test:
 
 sim: netlists
 	signoff sim $(CONFIG) function --corner tt
+
+#-----------------------------------------------------------------------
+# Recorded sweeps (too long for CI)
+#-----------------------------------------------------------------------
+
+# 30 fixed-seed mismatch samples of the strike bench where the N3/N5 race
+# is tightest; the record is committed, failures too.
+race-mismatch: netlists
+	@mkdir -p runs
+	echo "# Record of make race-mismatch (schematic, 30 fixed-seed samples a corner)" > runs/race_mismatch.txt
+	signoff sim $(CONFIG) strike --corner fs_hot,sf_cold --samples 30 -j 4 2>&1 | tee -a runs/race_mismatch.txt
+	@for corner in fs_hot sf_cold; do for figure in race_margin_a0_ps race_margin_a1_ps recovery_ns; do \
+	    tclsh meas/spread.tcl $$figure $$corner build/signoff/vescar.sim.strike/spec/strike/$${corner}_sample_*/post.log \
+	        | tee -a runs/race_mismatch.txt || exit 1; \
+	done; done
+
+signoff: netlists
+	signoff run $(CONFIG)

@@ -382,12 +382,15 @@ proc initial_full {contents} {
     }
     return [join $lines \n]
 }
+# The operating point of 128 bistable cells does not converge within the
+# bench's time, so the run starts from the initial conditions (uic) and
+# the idle current is taken after 10 ns of settling.
 set measure "meas tran idle avg i(vmacro) from=10n to=20n
 let per_bit_na = -idle / 128 * 1e9
 print per_bit_na"
 deck leakage "hold current of the full macro" ../macro/vescar_array.sp $plain_supplies \
     "[stimulus {} 0 0]\n\n[initial_full $contents]" \
-    "save i(vmacro)\ntran 100p 20n\n$measure"
+    "save i(vmacro)\ntran 100p 20n uic\n$measure"
 
 #-----------------------------------------------------------------------
 # retention: hold at vret, then read back at nominal supply

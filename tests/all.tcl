@@ -12,13 +12,19 @@ foreach f [lsort [glob -directory $dir *.test]] {
     catch {exec [info nameofexecutable] $f {*}$argv 2>@1} out
     puts $out
     set tail [file tail $f]
-    if {![regexp {Total\s+\d+\s+Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)} $out -> p n]} {
+    if {![regexp {Total\s+\d+\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> p skipped n]} {
         incr failed
         lappend failures "$tail (did not finish)"
         continue
     }
     incr passed $p
     incr failed $n
+
+    # A skipped test did not run, so it counts as failed
+    if {$skipped} {
+        incr failed $skipped
+        lappend failures "$tail ($skipped skipped)"
+    }
     set names [regexp -all -inline {(?n)^==== (\S+) FAILED$} $out]
     foreach {- name} $names {lappend failures $name}
     if {[llength $names] / 2 != $n} {lappend failures "$tail (unnamed failures)"}

@@ -412,6 +412,19 @@ foreach {n argv pattern} {
     } -match glob -result [list 1 {} "write_report: $pattern"]
 }
 
+proc spread {args} {
+    run spread.tcl race_margin_ps fs_hot {*}[lmap name $args {expr {"tests/cases/$name"}}]
+}
+
+test drv-33 {spread of a figure, in both orders} -body {
+    list [spread spread_a.log spread_b.log spread_c.log] [lindex [spread spread_c.log spread_b.log spread_a.log] 1]
+} -result {{0 {fs_hot race_margin_ps: samples = 3, least = 1, greatest = 4, mean = 2.333, sigma = 1.53} {}} {fs_hot race_margin_ps: samples = 3, least = 1, greatest = 4, mean = 2.333, sigma = 1.53}}
+
+test drv-34 {spread fails on a garbled value, a missing file and a lone file} -body {
+    list [lindex [spread spread_a.log spread_garbled.log] 2] [lindex [spread spread_a.log nosuch.log] 2] \
+        [lindex [spread spread_a.log] 2] [lindex [spread spread_a.log write.txt] 2]
+} -match glob -result {{spread: *'4.0x' is not a number} {spread: no such file: *} {spread: a spread needs two files or more} {spread: *no line 'race_margin_ps = number'}}
+
 # ---- the committed inputs are what the generator writes --------------------------
 
 test gen-1 {gen_cases.tcl reproduces tests/cases} -body {
@@ -424,7 +437,7 @@ test gen-1 {gen_cases.tcl reproduces tests/cases} -body {
         if {$new ne $old} {lappend diff $f}
     }
     list [llength [glob -directory $d *]] $diff
-} -result {33 {}}
+} -result {37 {}}
 
 file delete -force $scratch
 cleanupTests

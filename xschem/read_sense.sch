@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 *-----------------------------------------------------------------------
-* read_sense.sch : read bitline precharge, keeper and sense inverter
+* read_sense.sch : read bitline precharge, keeper and filtered sense
 *-----------------------------------------------------------------------
 }
 G {}
@@ -18,26 +18,106 @@ C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=PRE_N}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lv_pmos.sym} 250 0 0 0 {name=MP_KEEP w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 270 -30 0 1 {name=l10 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 230 0 0 0 {name=l11 sig_type=std_logic lab=SO}
-C {lab_pin.sym} 270 30 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 270 0 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lv_pmos.sym} 500 -90 0 0 {name=MP_SI w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
-C {lab_pin.sym} 520 -120 0 1 {name=l14 sig_type=std_logic lab=SO}
-C {lab_pin.sym} 480 -90 0 0 {name=l15 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 520 -60 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 -90 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {lv_nmos.sym} 500 90 0 0 {name=MN_SI w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 520 60 0 1 {name=l18 sig_type=std_logic lab=SO}
-C {lab_pin.sym} 480 90 0 0 {name=l19 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 520 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 90 0 1 {name=l21 sig_type=std_logic lab=VSS}
+T {restores RBL inside 1 ns at ss} 60 15 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 300 0 0 0 {name=MP_KEEP w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u}
+C {lab_pin.sym} 320 -30 0 1 {name=l10 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 280 0 0 0 {name=l11 sig_type=std_logic lab=SO}
+C {lab_pin.sym} 320 30 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 0 0 1 {name=l13 sig_type=std_logic lab=VDD}
+T {loses to one port at sf -40 C; recharges RBL after a struck N1} 360 15 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 600 -90 0 0 {name=MP_SI w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 620 -120 0 1 {name=l14 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 580 -90 0 0 {name=l15 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 620 -60 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -90 0 1 {name=l17 sig_type=std_logic lab=VDD}
+T {trip near 0.6 V: short SI pulse on a strike} 660 -75 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 600 90 0 0 {name=MN_SI w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 620 60 0 1 {name=l18 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 580 90 0 0 {name=l19 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 620 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 90 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lv_pmos.sym} 900 -90 0 0 {name=MP_SIN w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 920 -120 0 1 {name=l22 sig_type=std_logic lab=SI_N}
+C {lab_pin.sym} 880 -90 0 0 {name=l23 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 920 -60 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 -90 0 1 {name=l25 sig_type=std_logic lab=VDD}
+T {fast reset path of the filter} 960 -75 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 900 90 0 0 {name=MN_SIN w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 920 60 0 1 {name=l26 sig_type=std_logic lab=SI_N}
+C {lab_pin.sym} 880 90 0 0 {name=l27 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 920 120 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 90 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lv_pmos.sym} 1200 -90 0 0 {name=MP_DLY1 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1220 -120 0 1 {name=l30 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1180 -90 0 0 {name=l31 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 1220 -60 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -90 0 1 {name=l33 sig_type=std_logic lab=VDD}
+T {fast reset} 1260 -75 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 1200 90 0 0 {name=MN_DLY1 w=0.15u l=0.45u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1220 60 0 1 {name=l34 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1180 90 0 0 {name=l35 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 1220 120 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 90 0 1 {name=l37 sig_type=std_logic lab=VSS}
+T {long L: slow fall} 1260 105 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 1500 -90 0 0 {name=MP_DLY2 w=0.15u l=0.45u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1520 -120 0 1 {name=l38 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 1480 -90 0 0 {name=l39 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1520 -60 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -90 0 1 {name=l41 sig_type=std_logic lab=VDD}
+T {long L: slow rise} 1560 -75 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 1500 90 0 0 {name=MN_DLY2 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1520 60 0 1 {name=l42 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 1480 90 0 0 {name=l43 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1520 120 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 90 0 1 {name=l45 sig_type=std_logic lab=VSS}
+T {fast reset} 1560 105 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 1800 -90 0 0 {name=MP_DLY3 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1820 -120 0 1 {name=l46 sig_type=std_logic lab=DLY_N}
+C {lab_pin.sym} 1780 -90 0 0 {name=l47 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 1820 -60 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -90 0 1 {name=l49 sig_type=std_logic lab=VDD}
+T {fast reset} 1860 -75 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 1800 90 0 0 {name=MN_DLY3 w=0.15u l=0.45u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1820 60 0 1 {name=l50 sig_type=std_logic lab=DLY_N}
+C {lab_pin.sym} 1780 90 0 0 {name=l51 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 1820 120 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 90 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {long L: slow fall} 1860 105 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 2100 -180 0 0 {name=MP_NORA w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2120 -210 0 1 {name=l54 sig_type=std_logic lab=NOR_P}
+C {lab_pin.sym} 2080 -180 0 0 {name=l55 sig_type=std_logic lab=SI_N}
+C {lab_pin.sym} 2120 -150 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -180 0 1 {name=l57 sig_type=std_logic lab=VDD}
+T {stacked pull-up of SO} 2160 -165 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 2100 -60 0 0 {name=MP_NORB w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2120 -90 0 1 {name=l58 sig_type=std_logic lab=SO}
+C {lab_pin.sym} 2080 -60 0 0 {name=l59 sig_type=std_logic lab=DLY_N}
+C {lab_pin.sym} 2120 -30 0 1 {name=l60 sig_type=std_logic lab=NOR_P}
+C {lab_pin.sym} 2120 -60 0 1 {name=l61 sig_type=std_logic lab=VDD}
+T {last input on top, first to switch} 2160 -45 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 2100 90 0 0 {name=MN_NORA w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2120 60 0 1 {name=l62 sig_type=std_logic lab=SO}
+C {lab_pin.sym} 2080 90 0 0 {name=l63 sig_type=std_logic lab=SI_N}
+C {lab_pin.sym} 2120 120 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 90 0 1 {name=l65 sig_type=std_logic lab=VSS}
+T {drops SO at once when RBL recovers} 2160 105 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 2400 90 0 0 {name=MN_NORB w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2420 60 0 1 {name=l66 sig_type=std_logic lab=SO}
+C {lab_pin.sym} 2380 90 0 0 {name=l67 sig_type=std_logic lab=DLY_N}
+C {lab_pin.sym} 2420 120 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 90 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {Sizes and reasons (W / L in um)
 precharge PMOS   1.5 / 0.13     restores RBL inside 1 ns at ss, 1.08 V, 125 C
-keeper PMOS      0.5 / 0.13     holds RBL against fifteen leaking ports; slows a
-                                 selected port so a short strike on N1 does not trip SO
-sense inverter   P 1.5  N 0.3   trip point above VDD/2, SO rises early in the fall
-The keeper is gated by SO: once SO rises it lets go and the port finishes the fall.
-The keeper window is narrow: W 0.55 no longer reads at sf, 1.08 V, -40 C, while at
-ff and fs a 0.3 ns wrong N1 still trips SO. The strike needs a fix in the port.} -400 300 0 0 0.35 0.35 {}
+keeper PMOS      0.35 / 0.13    loses to one port at sf, 1.08 V, -40 C while fully on;
+                                 holds RBL against fifteen leaking ports at fs, 125 C
+sense inverter   P 1.0  N 0.3   SI trips near 0.6 V
+delay chain      three inverters, the slow device 0.15 / 0.45, reset devices 0.3 / 0.13
+output NOR       P 1.5 stacked  N 0.3
+
+SO = SI and SI delayed: SO rises only after RBL has stayed below the trip point for
+the chain delay, about 0.45 ns at tt and 0.55 ns at ss, and falls one gate after RBL
+recovers. The keeper stays on through that time, so a port turned on by a struck N1
+pulls RBL down against it, and the keeper brings RBL back once the cell restores N1.
+The chain is gate delays like the cell's own recovery and tracks it over the corners.
+The keeper is fully on until SO rises, so it must lose to the port with no help from
+SO; above about 0.4 um a read of 0 at sf no longer trips SI.} -400 400 0 0 0.35 0.35 {}

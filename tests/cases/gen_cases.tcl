@@ -186,3 +186,10 @@ put write_ok.cases "${hdr}write0 settle 0 5e-9 1\nwrite1 settle 5e-9 12e-9 0\nne
 put write_rev.cases "${hdr}neighbour keep 0 12e-9 1\nwrite1 settle 5e-9 12e-9 0\nwrite0 settle 0 5e-9 1\n"
 put write_norise.cases "${hdr}late settle 9.5e-9 12e-9 0\n"
 put write_garbled.cases "${hdr}write0 settle 0 5e-9 1\nwrite1 hold 5e-9 12e-9 0\n"
+
+# ---- spread_*.log: race_margin_ps 1, 2 and 4 in three sample logs
+# (mean 2.333, sigma 1.528); a later line of a file wins.
+put spread_a.log "race_margin_ps = 9\nrecovery_ns = 0.5\nrace_margin_ps = 1\n"
+put spread_b.log "race_margin_ps = 2\n"
+put spread_c.log "race_margin_a0_ps = 7\nrace_margin_ps = 4.0\n"
+put spread_garbled.log "race_margin_ps = 4.0x\n"

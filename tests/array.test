@@ -1,0 +1,103 @@
+#-----------------------------------------------------------------------
+# array.test : lumped array loads against the built cell netlist
+#-----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+eval configure $argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# ---------------------------------------------------------------- helpers
+
+proc read_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc microns {word} {
+    if {![regexp {^([0-9.]+)u$} $word -> value]} {error "width '$word' is not in um"}
+    return $value
+}
+
+# Summed widths of the line-facing devices of dsrl_bit, by line and type.
+proc facing_of {netlist} {
+    set sums [dict create]
+    foreach key {wbl_n wbl_p wblb_n wblb_p wwl_n wwl_p wwlb_n wwlb_p port} {dict set sums $key 0.0}
+    set inside ""
+    foreach line [split $netlist \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {set inside [lindex $words 1]}
+            .ends   {set inside ""}
+        }
+        if {$inside eq "read_port" && [lindex $words 2] eq "RWL"} {
+            regexp {w=(\S+)} $line -> width
+            dict set sums port [microns $width]
+        }
+        if {$inside ne "dsrl_bit"} continue
+        if {[lsearch $words cgce] > 0} {
+            regexp {wp=(\S+)} $line -> wp
+            regexp {wn=(\S+)} $line -> wn
+            dict set sums wwl_p  [expr {[dict get $sums wwl_p] + [microns $wp]}]
+            dict set sums wwlb_n [expr {[dict get $sums wwlb_n] + [microns $wn]}]
+            continue
+        }
+        if {![regexp {sg13_lv_([np])mos w=(\S+)} $line -> type width]} continue
+        lassign $words name drain gate source
+        foreach line_name {WBL WBLB} {
+            if {$line_name in [list $drain $source]} {
+                set key [string tolower $line_name]_$type
+                dict set sums $key [expr {[dict get $sums $key] + [microns $width]}]
+            }
+        }
+        if {$gate in {WWL WWLB}} {
+            set key [string tolower $gate]_$type
+            dict set sums $key [expr {[dict get $sums $key] + [microns $width]}]
+        }
+    }
+    return $sums
+}
+
+proc generator_table {} {
+    global root
+    set text [read_text [file join $root macro array_gen.tcl]]
+    if {![regexp {array set facing \{([^\}]*)\}} $text -> body]} {error "no facing table in array_gen.tcl"}
+    return $body
+}
+
+# ---------------------------------------------------------------- tests
+
+test array-1 {the generator's facing widths equal the cell netlist's} -body {
+    set built [facing_of [read_text [file join $root build netlist dsrl_bit.spice]]]
+    set differences {}
+    foreach {key value} [generator_table] {
+        if {abs([dict get $built $key] - $value) > 1e-6} {
+            lappend differences "$key table $value netlist [dict get $built $key]"
+        }
+    }
+    set differences
+} -result {}
+
+test array-2 {the parser sums a known netlist} -body {
+    facing_of {
+.subckt read_port G RWL RBL VSS
+XMNR RBL RWL MID VSS sg13_lv_nmos w=0.6u l=0.13u
+.ends
+.subckt dsrl_bit WWL WWLB WBL WBLB RWL RBL VDD VSS
+XCE1 n2 n4 n1 WWL WWLB VDD VSS cgce wp=0.4u wn=0.2u
+XCE2 n5 n7 n2 WWL WWLB VDD VSS cgce wp=0.8u wn=0.3u
+XMNW1 WBLB WWL n1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMPW1 n1 WWLB WBLB VDD sg13_lv_pmos w=0.25u l=0.13u
+XMNW2 WBL WWL n2 VSS sg13_lv_nmos w=0.35u l=0.13u
+.ends
+    }
+} -result {wbl_n 0.35 wbl_p 0.0 wblb_n 0.15 wblb_p 0.25 wwl_n 0.5 wwl_p 1.2000000000000002 wwlb_n 0.5 wwlb_p 0.25 port 0.6}
+
+test array-3 {a width without its unit fails} -body {
+    facing_of ".subckt dsrl_bit\nXMNW1 WBLB WWL n1 VSS sg13_lv_nmos w=0.15 l=0.13u\n.ends"
+} -returnCodes error -result {width '0.15' is not in um}
+
+cleanupTests

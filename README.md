@@ -1,0 +1,105 @@
+<!-- README.md : VESCAR two-port DSRL register file -->
+
+# VESCAR
+
+VESCAR is a 16-word by 8-bit two-port configuration register file for the
+transceiver of a low-orbit satellite radio, in IHP SG13G2 sg13_lv devices
+at 1.2 V (1.08 to 1.32 V, -40 to 125 C). A serial bus writes it on WCLK
+while the synthesizer reads it on RCLK, and the two clocks are
+asynchronous. Each bit is a double-node-upset self-recoverable latch
+(DSRL): seven clock-gated two-input C-elements and two inverters, after
+"A Low Overhead and Double-Node-Upset Self-Recoverable Latch", Section
+III.A. A particle that flips one node or two nodes of a bit in hold is
+undone by the bit itself, and the read port is gated by the node that
+such strikes disturb least.
+
+The leaf cells are xschem sheets, the macro is hand-written SPICE, and the
+benches are plain ngspice decks driven and measured by the project's own
+Tcl.
+
+## 1. Block diagram
+
+The macro is built from the blocks below.
+
+```
+ WADDR, WEN ──►┐                        ┌─► WWL/WWLB[15:0] ──┐
+ WDATA ───────►├─► rf_ctrl ─► WA, WE ──► wl_decoder (write)   │
+ WCLK ────────►│   (flip-flops,  WD ───► write_driver x8 ─► WBL/WBLB[7:0]
+ RADDR ───────►│    enables,     RA, RE ─► wl_decoder (read) ─► RWL[15:0]
+ RCLK ────────►│    PRE_N,                                   ▼
+ RDATA ◄───────┘    latches) ◄─ SO ◄─ read_sense x8 ◄─ RBL[7:0] ◄─ 16 x 8 dsrl_bit
+```
+
+| Block | File | Contents |
+|---|---|---|
+| dsrl_bit | xschem/dsrl_bit.sch (with cgce.sch, read_port.sch) | seven clock-gated C-elements, two inverters, seven write transmission gates, two-transistor read port on N1 |
+| wl_decoder | xschem/wl_decoder.sch | two 2-to-4 predecoders (EN in one), NAND2 rows, WL and WLB drivers |
+| write_driver | xschem/write_driver.sch | WBL = D and WBLB = not D, full swing |
+| read_sense | xschem/read_sense.sch | RBL precharge, keeper gated by SO, high-skewed inverter |
+| rf_ctrl | xschem/rf_ctrl.sch | kit flip-flops on every input, enables with a delayed rise, PRE_N with a delayed fall, inverting output latches |
+| vescar_rf16x8 | macro/vescar_rf16x8.sp, macro/vescar_array.sp | top level and the full array |
+
+## 2. Ports and timing
+
+The macro's ports are listed below. Every input is taken by a kit
+flip-flop at its clock's rising edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| WCLK | in | write clock; the selected word is written while WCLK is high |
+| WEN | in | write enable |
+| WADDR[3:0], WDATA[7:0] | in | write address and data |
+| RCLK | in | read clock; a read starts at RCLK rise |
+| RADDR[3:0] | in | read address |
+| RDATA[7:0] | out | read data, valid 3.5 ns after RCLK rise until the next RCLK rise |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The clocks must keep the times below; the benches run at the minimums.
+
+| Parameter | Minimum | Reason |
+|---|---|---|
+| WCLK high | 3.0 ns | enable delay plus the write |
+| WCLK low | 2.0 ns | wordline off before new data reaches the bitlines |
+| RCLK high | 4.0 ns | the slowest read, a struck one included, before the output latch closes |
+| RCLK low | 2.0 ns | PRE_N delay and the bitline precharge |
+| input hold after clock rise | 0.4 ns | flip-flop hold plus the clock buffer |
+
+A read of the word that is being written in the same window returns an
+undefined value for the bits that change. A reader that runs on its own
+clock must use a value only after two consecutive equal reads of it.
+Contents are undefined after power-up until written.
+
+## 3. Results
+
+The figures below come from the schematic netlists (no layout is drawn
+yet), each from the run named beside it. `sim B` stands for `signoff sim
+signoff/vescar.toml B --corner tt --samples 0`; the corner figures come
+from `signoff run signoff/vescar.toml`, whose table lands in
+build/signoff/vescar/spec/table.md.
+
+RESULTS_TABLE
+
+## 4. Sign-off
+
+The project needs `signoff`, the sign-off command installed on the
+machine. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that every miss is on the list of open items, signoff/pending, which CI
+prints. The configuration signoff/vescar.toml includes
+signoff/vescar.limits.toml, an exact copy of the locked specification
+table.
+
+## 5. Building and testing
+
+`make netlists` writes the leaf netlists from the xschem sheets into
+build/netlist. `make sim` runs the checkerboard bench at typical and
+prints its bit errors. `make check-generated` confirms that the generated
+benches and arrays equal what their generators write now.
+
+The test command is `make test`: it runs the unit tests of the
+measurement package and of the array loads, and closes with a line
+`N passed, N failed`. `.ci/run` installs what is missing, builds from
+source, runs `make test`, prints signoff/pending and runs `signoff run`
+on signoff/vescar.toml.
+
+The tools used are xschem, ngspice, Tcl 8.6 with tcltest, GNU make and
+the IHP SG13G2 kit under PDK_ROOT.
