@@ -2,11 +2,7 @@
 # macro_gen.tcl : writes the macro benches and their read files
 #-----------------------------------------------------------------------
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-
-# An optional argument names another root to write into, for checks.
-set out [expr {$argc ? [lindex $argv 0] : $root}]
-file mkdir [file join $out benches]
+source [file join [file dirname [info script]] stimulus.tcl]
 
 #-----------------------------------------------------------------------
 # Cycle timing (ns)
@@ -14,7 +10,6 @@ file mkdir [file join $out benches]
 
 # RCLK runs at its minimum high and low times, 4.0 and 2.0 ns.
 set period      6.0
-set edge        0.1
 set rclk_rise   1.0
 set rclk_high   4.0
 set wclk_rise   1.5
@@ -57,44 +52,6 @@ proc real_cell {row column} {
 proc mask_of {row} {
     global last_row last_column
     return [expr {$row == $last_row ? 0xFF : (1 << $last_column)}]
-}
-
-proc level {bit} {
-    return [expr {$bit ? "{vdd}" : "0"}]
-}
-
-proc ns {value} {
-    return [format %.4gn $value]
-}
-
-# PWL from a start level and a list of {time level} changes. A change
-# before the first edge sets the start level.
-proc pwl {start changes} {
-    global edge
-    set changes [lsort -real -index 0 $changes]
-    while {[llength $changes] && [lindex $changes 0 0] < $edge} {
-        set start   [lindex $changes 0 1]
-        set changes [lrange $changes 1 end]
-    }
-    set points [list 0 [level $start]]
-    set now $start
-    foreach change $changes {
-        lassign $change time bit
-        if {$bit == $now} continue
-        lappend points [ns $time] [level $now] [ns [expr {$time + $edge}]] [level $bit]
-        set now $bit
-    }
-    set lines {}
-    set line "pwl("
-    foreach {time value} $points {
-        if {[string length $line] > 80} {
-            lappend lines $line
-            set line "+ "
-        }
-        append line "$time $value "
-    }
-    lappend lines "[string trimright $line])"
-    return [join $lines \n]
 }
 
 #-----------------------------------------------------------------------

@@ -2,11 +2,7 @@
 # strike_read_gen.tcl : writes the struck-read bench and its windows
 #-----------------------------------------------------------------------
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-
-# An optional argument names another root to write into, for checks.
-set out [expr {$argc ? [lindex $argv 0] : $root}]
-file mkdir [file join $out benches]
+source [file join [file dirname [info script]] stimulus.tcl]
 
 #-----------------------------------------------------------------------
 # Timing (ns)
@@ -15,7 +11,6 @@ file mkdir [file join $out benches]
 # The wordline and precharge follow RCLK as the macro's enables do: RWL
 # rises 1.0 ns after RCLK, PRE_N falls 0.4 ns after RCLK falls.
 set period       6.0
-set edge         0.1
 set rclk_rise    1.0
 set rclk_high    4.0
 set rwl_delay    1.0
@@ -33,33 +28,6 @@ set cycle_slots {{before_read before_fall} {rwl_rise} {evaluation}}
 set nodes {n1 n2 n3 n4 n5 n6 n7 x3 x5}
 
 # ---------------------------------------------------------------- helpers
-
-proc ns {value} {
-    return [format %.4gn $value]
-}
-
-proc level {bit} {
-    return [expr {$bit ? "{vdd}" : "0"}]
-}
-
-proc pwl {changes} {
-    global edge
-    set points {}
-    set now 0
-    foreach change [lsort -real -index 0 $changes] {
-        lassign $change time bit
-        if {$bit == $now} continue
-        lappend points [ns $time] [level $now] [ns [expr {$time + $edge}]] [level $bit]
-        set now $bit
-    }
-    set text "pwl(0 0"
-    set count 0
-    foreach {time value} $points {
-        if {[incr count] % 6 == 0} {append text "\n+"}
-        append text " $time $value"
-    }
-    return "$text)"
-}
 
 # Levels that a stored value puts on each node.
 proc node_level {node stored} {
@@ -173,7 +141,7 @@ xload    rdata0 0 cparasitic c=10f
 * stimulus
 "
 dict for {name changes} $signals {
-    append text [format "v%-6s %-8s 0 %s\n" $name ${name}_in [pwl $changes]]
+    append text [format "v%-6s %-8s 0 %s\n" $name ${name}_in [pwl 0 $changes]]
 }
 append text "\n* strikes\n[join $sources \n]\n"
 
