@@ -15,7 +15,7 @@ proc level {bit} {
 }
 
 proc ns {value} {
-    return [format %.4gn $value]
+    return [format %.6gn $value]
 }
 
 # PWL from a start level and a list of {time level} changes. A change

@@ -21,10 +21,10 @@ C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=VDD}
 T {restores RBL inside 1 ns at ss} 60 15 0 0 0.2 0.2 {}
 C {lv_pmos.sym} 300 0 0 0 {name=MP_KEEP w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u}
 C {lab_pin.sym} 320 -30 0 1 {name=l10 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 280 0 0 0 {name=l11 sig_type=std_logic lab=SO}
+C {lab_pin.sym} 280 0 0 0 {name=l11 sig_type=std_logic lab=KEEP_OFF}
 C {lab_pin.sym} 320 30 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 0 0 1 {name=l13 sig_type=std_logic lab=VDD}
-T {loses to one port at sf -40 C; recharges RBL after a struck N1} 360 15 0 0 0.2 0.2 {}
+T {gated by KEEP_OFF; loses to one port at sf -40 C, recharges RBL after a struck N1} 360 15 0 0 0.2 0.2 {}
 C {lv_pmos.sym} 600 -90 0 0 {name=MP_SI w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 620 -120 0 1 {name=l14 sig_type=std_logic lab=SI}
 C {lab_pin.sym} 580 -90 0 0 {name=l15 sig_type=std_logic lab=RBL}
@@ -106,18 +106,45 @@ C {lab_pin.sym} 2420 60 0 1 {name=l66 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 2380 90 0 0 {name=l67 sig_type=std_logic lab=DLY_N}
 C {lab_pin.sym} 2420 120 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 90 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lv_pmos.sym} 2400 -330 0 0 {name=MP_KDLY w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2420 -360 0 1 {name=l200 sig_type=std_logic lab=KDLY}
+C {lab_pin.sym} 2380 -330 0 0 {name=l201 sig_type=std_logic lab=SO}
+C {lab_pin.sym} 2420 -300 0 1 {name=l202 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -330 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {fast: keeper back on when SO falls} 2460 -315 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 2400 -210 0 0 {name=MN_KDLY w=0.15u l=0.45u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 2420 -240 0 1 {name=l204 sig_type=std_logic lab=KDLY}
+C {lab_pin.sym} 2380 -210 0 0 {name=l205 sig_type=std_logic lab=SO}
+C {lab_pin.sym} 2420 -180 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -210 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {long L: keeper hold-off} 2460 -195 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 2700 -330 0 0 {name=MP_KOFF w=0.15u l=0.45u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 2720 -360 0 1 {name=l208 sig_type=std_logic lab=KEEP_OFF}
+C {lab_pin.sym} 2680 -330 0 0 {name=l209 sig_type=std_logic lab=KDLY}
+C {lab_pin.sym} 2720 -300 0 1 {name=l210 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 -330 0 1 {name=l211 sig_type=std_logic lab=VDD}
+T {long L: keeper hold-off} 2760 -315 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 2700 -210 0 0 {name=MN_KOFF w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2720 -240 0 1 {name=l212 sig_type=std_logic lab=KEEP_OFF}
+C {lab_pin.sym} 2680 -210 0 0 {name=l213 sig_type=std_logic lab=KDLY}
+C {lab_pin.sym} 2720 -180 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 -210 0 1 {name=l215 sig_type=std_logic lab=VSS}
+T {fast} 2760 -195 0 0 0.2 0.2 {}
 T {Sizes and reasons (W / L in um)
 precharge PMOS   1.5 / 0.13     restores RBL inside 1 ns at ss, 1.08 V, 125 C
 keeper PMOS      0.35 / 0.13    loses to one port at sf, 1.08 V, -40 C while fully on;
                                  holds RBL against fifteen leaking ports at fs, 125 C
 sense inverter   P 1.0  N 0.3   SI trips near 0.6 V
-delay chain      three inverters, the slow device 0.15 / 0.45, reset devices 0.3 / 0.13
+delay chain      three inverters, slow device 0.15 / 0.45, reset devices 0.3 / 0.13
 output NOR       P 1.5 stacked  N 0.3
+keeper hold-off  two inverters, slow device 0.15 / 0.45
 
 SO = SI and SI delayed: SO rises only after RBL has stayed below the trip point for
-the chain delay, about 0.45 ns at tt and 0.55 ns at ss, and falls one gate after RBL
-recovers. The keeper stays on through that time, so a port turned on by a struck N1
-pulls RBL down against it, and the keeper brings RBL back once the cell restores N1.
-The chain is gate delays like the cell's own recovery and tracks it over the corners.
-The keeper is fully on until SO rises, so it must lose to the port with no help from
-SO; above about 0.4 um a read of 0 at sf no longer trips SI.} -400 400 0 0 0.35 0.35 {}
+the chain delay, about 0.37 ns at tt and 0.65 ns at ss, and falls one gate after RBL
+recovers. The keeper lets go only after SO has been high for the hold-off, so a port
+turned on by a struck N1 pulls RBL down against it and the keeper brings RBL back once
+the cell restores N1, even when SO has already risen. The keeper must therefore lose
+to the port with no help from SO; above about 0.4 um a read of 0 at sf fails.
+The filter cannot cover the whole strike pulse at tt: the read access at ss bounds it.
+A struck stored 1 can still pulse SO early in the read; the hold-off undoes it before
+the data is due.} -400 400 0 0 0.35 0.35 {}

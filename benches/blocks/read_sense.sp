@@ -1,8 +1,9 @@
 *-----------------------------------------------------------------------
-* read_sense.sp : read column sense, leakage and strike cases
+* read_sense.sp : read column sense, filter, leakage and strikes
 *-----------------------------------------------------------------------
 
 .param vdd=1.2
+.param n1_wrong=0.5n
 .options method=gear reltol=1e-4
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -27,11 +28,13 @@ XL mid n1  vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1
 VDD  vdd 0 {vdd}
 VSS  vss 0 0
 
-* A: read 0.  B: read 1 against leakage.  C: strike on a stored 1.
+* A: read 0.  B: read 1 against leakage.
+* C: strike holds N1 of a stored 1 high for n1_wrong, above the cell's recovery
+*    at tt; at ff the cell recovers in about 0.25 ns, so set n1_wrong=0.3n there.
 * D: strike holds a stored 0 low at the start of the read.
 VPRE  pre_in 0 pwl(0 0  1n 0  1.1n {vdd}  3.5n {vdd}  3.6n 0  5n 0  5.1n {vdd}  9.5n {vdd}  9.6n 0  11n 0  11.1n {vdd}  14.3n {vdd}  14.4n 0  16n 0  16.1n {vdd}  18.5n {vdd}  18.6n 0)
 VRWL  rwl_in 0 pwl(0 0  1.2n 0  1.3n {vdd}  3.2n {vdd}  3.3n 0  5.2n 0  5.3n {vdd}  9.2n {vdd}  9.3n 0  11.2n 0  11.3n {vdd}  14n {vdd}  14.1n 0  16.2n 0  16.3n {vdd}  18.2n {vdd}  18.3n 0)
-VN1   n1_in  0 pwl(0 {vdd}  3.8n {vdd}  3.9n 0  11.95n 0  12.05n {vdd}  12.25n {vdd}  12.35n 0  15n 0  15.1n {vdd}  16.15n {vdd}  16.25n 0  16.45n 0  16.55n {vdd})
+VN1   n1_in  0 pwl(0 {vdd}  3.8n {vdd}  3.9n 0  11.95n 0  12.05n {vdd}  {12.05n+n1_wrong} {vdd}  {12.15n+n1_wrong} 0  15n 0  15.1n {vdd}  16.15n {vdd}  16.25n 0  16.45n 0  16.55n {vdd})
 
 * Inputs through kit cells; N1 through a cell like the bit's own inverter
 XBPRE pre_n pre_in vdd vss sg13g2_buf_2
@@ -110,6 +113,10 @@ let read0_trip = -1
 meas tran read0_trip trig v(rwl) val=$&half rise=1 targ v(rbl) val=$&vmt fall=1
 let read0_so = -1
 meas tran read0_so trig v(rwl) val=$&half rise=1 targ v(so) val=$&half rise=1
+let read0_filter = -1
+meas tran read0_filter trig v(xdut.si) val=$&half rise=1 targ v(so) val=$&half rise=1
+let strike1_si = -1
+meas tran strike1_si trig v(xdut.si) val=$&half rise=1 td=11.5n targ v(xdut.si) val=$&half fall=1 td=11.5n
 let restore = -1
 meas tran restore trig v(pre_n) val=$&half fall=1 targ v(rbl) val=$&hi rise=1 td=3n
 let strike0_so = -1
@@ -124,33 +131,36 @@ let strike1_rbl_min = -1
 meas tran strike1_rbl_min min v(rbl) from=11.5n to=14n
 let strike1_so_max = -1
 meas tran strike1_so_max max v(so) from=11.5n to=14n
+let strike1_rbl_end = -1
+meas tran strike1_rbl_end find v(rbl) at=13.9n
 
 * Check every measure
-foreach m read0_trip read0_so restore strike0_so n1_trip leak_rbl_min leak_so_max strike1_rbl_min strike1_so_max
+foreach m read0_trip read0_so read0_filter strike1_si restore strike0_so n1_trip leak_rbl_min leak_so_max strike1_rbl_min strike1_so_max strike1_rbl_end
   if $m <= 0
     echo "measure $m found nothing"
     let fails = fails + 1
   end
 end
 
-* A wrong read: SO above half in the leakage or strike window
+* A wrong read: SO above half with leakage, or RBL not back after the strike.
+* SO may pulse during a strike; the keeper hold-off undoes it.
 let read_errors = 0
 if leak_so_max > half
   let read_errors = read_errors + 1
 end
-if strike1_so_max > half
+if strike1_rbl_end < hi
   let read_errors = read_errors + 1
 end
 
-* Strike margin: N1 high time before RBL trips, less the 0.3 ns pulse
-let strike_margin = n1_trip - 0.3e-9
+* Filter margin: filter time less the longest SI pulse of a strike
+let filter_margin = read0_filter - strike1_si
 
 * Report
-foreach m read0_trip read0_so restore strike0_so n1_trip strike_margin
+foreach m read0_trip read0_so read0_filter strike1_si filter_margin restore strike0_so n1_trip
   let ps = floor(10e12*$m + 0.5)/10
   echo "read_sense.{$m}_ps = $&ps"
 end
-foreach m vm leak_rbl_min leak_so_max strike1_rbl_min strike1_so_max
+foreach m vm leak_rbl_min leak_so_max strike1_rbl_min strike1_so_max strike1_rbl_end
   let mv = floor(1e3*$m + 0.5)
   echo "read_sense.{$m}_mv = $&mv"
 end

@@ -22,12 +22,17 @@ Tcl.
 The macro is built from the blocks below.
 
 ```
- WADDR, WEN ──►┐                        ┌─► WWL/WWLB[15:0] ──┐
- WDATA ───────►├─► rf_ctrl ─► WA, WE ──► wl_decoder (write)   │
- WCLK ────────►│   (flip-flops,  WD ───► write_driver x8 ─► WBL/WBLB[7:0]
- RADDR ───────►│    enables,     RA, RE ─► wl_decoder (read) ─► RWL[15:0]
- RCLK ────────►│    PRE_N,                                   ▼
- RDATA ◄───────┘    latches) ◄─ SO ◄─ read_sense x8 ◄─ RBL[7:0] ◄─ 16 x 8 dsrl_bit
+              ┌──────────┐ WA, WE  ┌────────────┐ WWL/WWLB[15:0]
+ WCLK, WEN ──►│          ├────────►│ wl_decoder ├──────────────┐
+ WADDR[3:0] ─►│          │         └────────────┘              ▼
+ WDATA[7:0] ─►│          │ WD      ┌──────────────┐    ┌────────────────┐
+              │ rf_ctrl  ├────────►│ write_driver ├───►│                │
+ RCLK ───────►│          │         └──────────────┘    │ 16 x 8         │
+ RADDR[3:0] ─►│          │ RA, RE  ┌────────────┐ RWL  │ dsrl_bit array │
+              │          ├────────►│ wl_decoder ├─────►│                │
+ RDATA[7:0] ◄─┤          │ SO      ┌────────────┐ RBL  │                │
+              │          │◄────────┤ read_sense │◄─────┤                │
+              └──────────┘ PRE_N ─►└────────────┘      └────────────────┘
 ```
 
 | Block | File | Contents |
