@@ -51,27 +51,59 @@ from 28.6 ps to 61.3 ps.
 1.4 Struck reads of a stored 1
 ------------------------------
 
-The struck-read bench gives five wrong reads at tt, all for a stored 1
-struck on N1 with N2 or N1 with N4 at wordline rise, at mid-evaluation or
-before the read. N1 stays wrong until its partner recovers, about 0.5 ns,
-while one port takes RBL to the sense threshold in about 0.27 ns; SO
-rises, turns the keeper off, and RBL stays low for the rest of the read. A
-port and keeper ratio alone has no window over the corners: a keeper that
-holds a 0.3 ns pulse at ff and fs no longer lets a real 0 read at sf.
+The first struck-read bench gave five wrong reads at tt (four at ss_hot,
+five at fs_hot), all for a stored 1 struck on N1 with N2 or N1 with N4 at
+wordline rise, at mid-evaluation or before the read. N1 stays wrong until
+its partner recovers, about 0.5 ns at tt, while one port takes RBL to the
+sense threshold in about 0.27 ns; SO rose, turned the keeper off, and RBL
+stayed low for the rest of the read. A port and keeper ratio alone has no
+window over the corners: a keeper that holds a 0.3 ns pulse at ff and fs
+no longer lets a real 0 read at sf.
 
-1.5 Energy a word over its limit
+read_sense now filters its output. SO is the sense output AND a copy of it
+delayed by three inverters with one slow device each (0.37 ns at tt,
+0.65 ns at ss_hot), and the keeper is gated by SO delayed again by two such
+stages, so it stays on through the filter time and recharges RBL once N1
+is back. Three trials on the way failed:
+
+- The keeper of 0.5 um, held on through the filter, kept RBL above the
+  trip point when a 0 was read at sf_cold; it is now 0.35 um.
+- Four filter stages with a NAND and an inverter made struck reads of a 0
+  at ss_hot too late; three stages and one NOR fit.
+- A higher trip point (PMOS 2.5 um) lengthened the strike pulse on the
+  sense output more than it sped up real reads; the PMOS is now 1.0 um.
+
+With the filter alone the strike pulse at tt (0.6 to 0.74 ns) outlasted
+the filter and passed only by chance; the keeper hold-off is what makes
+it pass. The read access rose from 1.34 ns to 1.70 ns at tt and from
+2.18 ns to 2.86 ns at ss_hot. A struck stored 1 can still flip RDATA
+briefly early in a read, before the 3.5 ns point at which RDATA is
+promised.
+
+1.5 Strike instants rounded in the bench generators
+---------------------------------------------------
+
+The generators printed times with four significant digits, so every strike
+of the struck-read bench after 100 ns was moved by up to 50 ps (186.35 ns
+became 186.3 ns) and fell outside the forced short steps. Times are now
+printed with six digits.
+
+1.6 Energy a word over its limit
 --------------------------------
 
-One write plus one read of a word takes 3.36 pJ at tt against 2.0 pJ.
-Supplies split by block in a scratch copy of the energy bench gave, a word:
-control 1.65 pJ, write decoder 0.39 pJ, read decoder 0.24 pJ, write
-drivers 0.57 pJ, read sense 0.27 pJ and array 0.07 pJ. The control block's
-seventeen kit flip-flops, its clock buffers and its delay cells take about
-three quarters of its share, which the budget put at 0.8 pJ. The levers
-left are flip-flops clocked only on an enabled write, fewer clock buffer
-stages, and inverter delays in place of the delay cells.
+One write plus one read of a word took 3.36 pJ at tt against 2.0 pJ
+before the read filter of section 1.4, and takes 3.59 pJ with it. Supplies
+split by block in a scratch copy of the energy bench, before the filter,
+gave a word: control 1.65 pJ, write decoder 0.39 pJ, read decoder
+0.24 pJ, write drivers 0.57 pJ, read sense 0.27 pJ and array 0.07 pJ. The
+budget gave the control about 0.8 pJ. Its current in the same run came in
+bursts at the clock edges, about 0.45 pC at each WCLK rise and 0.3 pC at
+each RCLK edge, which points at its seventeen flip-flops, clock buffers
+and delay cells; no finer split was run. The levers left are flip-flops
+clocked only on an enabled write, fewer clock buffer stages, and inverter
+delays in place of the delay cells.
 
-1.6 Hold operating point of the full array
+1.7 Hold operating point of the full array
 ------------------------------------------
 
 The leakage bench runs the full 16 by 8 array. Its operating point with
@@ -79,7 +111,16 @@ initial conditions on 128 bistable cells was still in gmin stepping after
 11 minutes. The bench now starts from the initial conditions (uic) and
 takes the idle current after 10 ns of settling.
 
-1.7 Tool traps
+1.8 Write bench operating point at sf_cold
+------------------------------------------
+
+The write bench set rows 14 and 15 by initial conditions, and its
+operating point failed at sf_cold (gmin and source stepping, then
+"timestep too small"). Node sets in their place converged but left row 14
+at the wrong value. The bench now writes both rows before the timed
+cycles, with no initial conditions.
+
+1.9 Tool traps
 --------------
 
 - The machine sets PDK to another kit, and the kit's xschemrc then fails
@@ -96,7 +137,9 @@ takes the idle current after 10 ns of settling.
 ==================
 
 The processor time of each bench at tt, one ngspice thread, is given in
-the following table. The critical macro holds 2,966 transistors (3,298
+the following table, from ``signoff sim`` runs of the committed benches.
+The whole ``signoff run`` took 30 minutes on 8 cores (165 processor
+minutes), the longest part being the function bench at its five corners. The critical macro holds 2,966 transistors (3,298
 with the bench's drivers and loads); the full macro of the leakage bench
 holds 9,366.
 
@@ -114,13 +157,13 @@ holds 9,366.
      - 31 s
    * - strike_read
      - one cell with sense and latch, 270 reads
-     - 200 s
+     - 222 s
    * - read
      - critical macro, 7 cycles
-     - 135 s
+     - 146 s
    * - write
-     - critical macro, 3 cycles
-     - 95 s
+     - critical macro, 5 cycles
+     - 77 s
    * - energy
      - critical macro, 5 cycles
      - 103 s

@@ -77,12 +77,38 @@ Contents are undefined after power-up until written.
 ## 3. Results
 
 The figures below come from the schematic netlists (no layout is drawn
-yet), each from the run named beside it. `sim B` stands for `signoff sim
-signoff/vescar.toml B --corner tt --samples 0`; the corner figures come
-from `signoff run signoff/vescar.toml`, whose table lands in
-build/signoff/vescar/spec/table.md.
+yet), each from the run named beside it: `signoff run` is `signoff run
+signoff/vescar.toml`, whose table lands in build/signoff/vescar/spec/table.md,
+and `sim write` is `signoff sim signoff/vescar.toml write --corner sf_cold
+--samples 0`.
 
-RESULTS_TABLE
+The worst corner is taken over the five corners of the configuration:
+tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V,
+-40 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.08 V, 125 C).
+
+| Row | Limit | tt | Worst corner | Run |
+|---|---|---|---|---|
+| upset_recovery, strike onset to every node within 10% | at most 1.0 ns | 0.561 ns | 0.909 ns, ss_hot | signoff run |
+| upset_recovery_mismatch, 30 samples at ss_hot | at most 1.0 ns | | 0.981 ns, sample 11 | signoff run |
+| race_margin, N3/N5 race (own row) | at least 40 ps | 71.2 ps | 60.9 ps, ff_cold | signoff run |
+| upset_read_errors, struck reads wrong after 3.5 ns | 0 | 0 | 0 | signoff run |
+| plain_pair_flips at the strike charge | 1 | 1 | 1 | signoff run |
+| strike_charge, charge over critical charge | 2.97 to 3.03 | 3.012 (17.8 fC over 5.91 fC) | tt only | signoff run |
+| read_access, RCLK to RDATA | at most 3.5 ns | 1.704 ns | 2.859 ns, ss_hot | signoff run |
+| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.249 ns | 0.428 ns, ss_hot | signoff run; sf_cold 0.264 ns from sim write |
+| write_hold_neighbour, inputs moved at hold time (own row) | 0 | 0 | 0 | signoff run; sf_cold from sim write |
+| function_typical and function, bits read wrong | 0 of 46 | 0 | 0 | signoff run |
+| word_energy, one write and one read | at most 2.0 pJ | 3.59 pJ (missed) | tt only | signoff run |
+| hold_leakage, per bit | at most 5 nA | 3.94 nA | tt only | signoff run |
+| retention_0v9 (stretch), bits wrong after 0.9 V hold | 0 | 0 of 23 | tt only | signoff run |
+| upset_recovery_fast (stretch) | at most 0.5 ns | 0.561 ns | 0.909 ns, ss_hot | signoff run |
+
+The 30-sample spread of the race at fs_hot and sf_cold is recorded in
+runs/race_mismatch.txt (`make race-mismatch`, schematic): the least
+margin was 46.8 ps (sf_cold, stored 1) with a sigma of 4.8 ps, and the
+worst recovery 0.775 ns. The rows still open, with their reasons, are in
+signoff/pending; the timed model, the March C- controller, the drawn bit
+cell and the four planted faults are not built yet.
 
 ## 4. Sign-off
 
