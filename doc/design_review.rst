@@ -9,10 +9,11 @@ VESCAR design review
 1. Scope
 ========
 
-The plan was reviewed against the specification before any circuit was
-drawn, by working concrete cases through it. A second reading of the plan
-and the specification added the R-cases below. Each finding is listed with
-its failing case, its severity, the fix taken and the bench or run that
+Before any circuit was drawn, concrete cases were worked through the plan
+against the specification (DR-1 to DR-9); a second reading of the plan
+and the specification added the R-cases. The R-cases were then checked by
+the shortest simulation that shows each, where one is built. Each
+finding is listed with its failing case, its severity, the fix taken and the bench or run that
 covers it. Where that bench has not run yet at the corners named, the
 finding stands on the pending list (``signoff/pending``).
 
@@ -102,9 +103,10 @@ The findings and their coverage are given in the following table.
        nominal margin at fs_hot can be lost in a skewed die.
      - serious
      - 30 fixed-seed samples of the strike bench at fs_hot and sf_cold as
-       a recorded make target (``make race-mismatch``), then a minimum
-       nominal margin set from that spread.
-     - Pending: not run yet.
+       a recorded make target (``make race-mismatch``); its sigma of at
+       most 6.4 ps set a minimum nominal margin of 40 ps at every corner.
+     - ``make race-mismatch`` (runs/race_mismatch.txt); own row
+       race_margin on the ``strike`` bench.
    * - R-2
      - RCLK had no minimum high or low time, so a short high phase
        latches the precharged state.
@@ -119,7 +121,8 @@ The findings and their coverage are given in the following table.
      - serious
      - The struck-read bench carries the output latch and column load,
        counts RDATA wrong at any time from 3.5 ns after RCLK rise to the
-       next rise, and strikes before RCLK fall.
+       next rise, and strikes before RCLK fall. It found wrong reads, and
+       read_sense now filters its output and holds its keeper on.
      - ``strike_read`` bench.
    * - R-4
      - A continuous reader can latch a word that is neither the old nor

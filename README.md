@@ -95,7 +95,7 @@ tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V,
 | plain_pair_flips at the strike charge | 1 | 1 | 1 | signoff run |
 | strike_charge, charge over critical charge | 2.97 to 3.03 | 3.012 (17.8 fC over 5.91 fC) | tt only | signoff run |
 | read_access, RCLK to RDATA | at most 3.5 ns | 1.704 ns | 2.859 ns, ss_hot | signoff run |
-| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.249 ns | 0.428 ns, ss_hot | signoff run; sf_cold 0.264 ns from sim write |
+| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.247 ns | 0.428 ns, ss_hot | signoff run; sf_cold 0.264 ns from sim write |
 | write_hold_neighbour, inputs moved at hold time (own row) | 0 | 0 | 0 | signoff run; sf_cold from sim write |
 | function_typical and function, bits read wrong | 0 of 46 | 0 | 0 | signoff run |
 | word_energy, one write and one read | at most 2.0 pJ | 3.59 pJ (missed) | tt only | signoff run |
