@@ -13,9 +13,10 @@ Before any circuit was drawn, concrete cases were worked through the plan
 against the specification (DR-1 to DR-9); a second reading of the plan
 and the specification added the R-cases. The R-cases were then checked by
 the shortest simulation that shows each, where one is built. Each
-finding is listed with its failing case, its severity, the fix taken and the bench or run that
-covers it. Where that bench has not run yet at the corners named, the
-finding stands on the pending list (``signoff/pending``).
+finding is listed with its failing case, its severity, the fix taken and
+the bench or run that covers it. Where that bench has not run yet at the
+corners named, the finding stands on the pending list
+(``signoff/pending``).
 
 2. Findings
 ===========
