@@ -40,7 +40,7 @@ The macro is built from the blocks below.
 | dsrl_bit | xschem/dsrl_bit.sch (with cgce.sch, read_port.sch) | seven clock-gated C-elements, two inverters, seven write transmission gates, two-transistor read port on N1 |
 | wl_decoder | xschem/wl_decoder.sch | two 2-to-4 predecoders (EN in one), NAND2 rows, WL and WLB drivers |
 | write_driver | xschem/write_driver.sch | WBL = D and WBLB = not D, full swing |
-| read_sense | xschem/read_sense.sch | RBL precharge, keeper gated by SO, high-skewed inverter |
+| read_sense | xschem/read_sense.sch | RBL precharge, skewed inverter, pulse filter on SO against struck reads, keeper released only after SO has held |
 | rf_ctrl | xschem/rf_ctrl.sch | kit flip-flops on every input, enables with a delayed rise, PRE_N with a delayed fall, inverting output latches |
 | vescar_rf16x8 | macro/vescar_rf16x8.sp, macro/vescar_array.sp | top level and the full array |
 
