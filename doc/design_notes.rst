@@ -138,7 +138,7 @@ cycles, with no initial conditions.
 
 The processor time of each bench at tt, one ngspice thread, is given in
 the following table, from ``signoff sim`` runs of the committed benches.
-The whole ``signoff run`` took 30 minutes on 8 cores (165 processor
+The whole ``signoff run`` in CI took 28 minutes on 8 cores (136 processor
 minutes), the longest part being the function bench at its five corners. The critical macro holds 2,966 transistors (3,298
 with the bench's drivers and loads); the full macro of the leakage bench
 holds 9,366.

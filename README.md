@@ -77,10 +77,9 @@ Contents are undefined after power-up until written.
 ## 3. Results
 
 The figures below come from the schematic netlists (no layout is drawn
-yet), each from the run named beside it: `signoff run` is `signoff run
-signoff/vescar.toml`, whose table lands in build/signoff/vescar/spec/table.md,
-and `sim write` is `signoff sim signoff/vescar.toml write --corner sf_cold
---samples 0`.
+yet), from `signoff run signoff/vescar.toml` as CI runs it (27 minutes on
+8 cores); its table lands in build/signoff/vescar/spec/table.md and
+values.csv beside it.
 
 The worst corner is taken over the five corners of the configuration:
 tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V,
@@ -95,8 +94,8 @@ tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V,
 | plain_pair_flips at the strike charge | 1 | 1 | 1 | signoff run |
 | strike_charge, charge over critical charge | 2.97 to 3.03 | 3.012 (17.8 fC over 5.91 fC) | tt only | signoff run |
 | read_access, RCLK to RDATA | at most 3.5 ns | 1.704 ns | 2.859 ns, ss_hot | signoff run |
-| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.247 ns | 0.428 ns, ss_hot | signoff run; sf_cold 0.264 ns from sim write |
-| write_hold_neighbour, inputs moved at hold time (own row) | 0 | 0 | 0 | signoff run; sf_cold from sim write |
+| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.247 ns | 0.425 ns, ss_hot | signoff run |
+| write_hold_neighbour, inputs moved at hold time (own row) | 0 | 0 | 0 | signoff run |
 | function_typical and function, bits read wrong | 0 of 46 | 0 | 0 | signoff run |
 | word_energy, one write and one read | at most 2.0 pJ | 3.59 pJ (missed) | tt only | signoff run |
 | hold_leakage, per bit | at most 5 nA | 3.94 nA | tt only | signoff run |
