@@ -77,7 +77,7 @@ Contents are undefined after power-up until written.
 ## 3. Results
 
 The figures below come from the schematic netlists (no layout is drawn
-yet), from `signoff run signoff/vescar.toml` as CI runs it (27 minutes on
+yet), from `signoff run signoff/vescar.toml` as CI runs it (28 minutes on
 8 cores); its table lands in build/signoff/vescar/spec/table.md and
 values.csv beside it.
 
