@@ -145,13 +145,14 @@ proc read_windows {cycles start contents} {
     return [join $lines \n]
 }
 
-# Initial conditions of the real cells from a word per row.
-proc initial {contents} {
-    global rows columns
+# Initial conditions from a word per row, on the real cells of the
+# critical array or on every cell of the full one.
+proc initial {contents {full 0}} {
+    global columns
     set lines {}
     dict for {row word} $contents {
         for {set column 0} {$column < $columns} {incr column} {
-            if {![real_cell $row $column]} continue
+            if {!$full && ![real_cell $row $column]} continue
             set bit [expr {($word >> $column) & 1}]
             set cell xh.xmacro.xarray.xc${row}_$column
             set line ".ic"
@@ -325,21 +326,6 @@ set contents [dict create]
 for {set row 0} {$row < $rows} {incr row} {
     dict set contents $row [checkerboard $row 0]
 }
-proc initial_full {contents} {
-    global columns
-    set lines {}
-    dict for {row word} $contents {
-        for {set column 0} {$column < $columns} {incr column} {
-            set bit [expr {($word >> $column) & 1}]
-            set cell xh.xmacro.xarray.xc${row}_$column
-            set line ".ic"
-            foreach node {n2 n4 n6 x3 x5} {append line " v($cell.$node)=[level $bit]"}
-            foreach node {n1 n3 n5 n7} {append line " v($cell.$node)=[level [expr {!$bit}]]"}
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
 # The operating point of 128 bistable cells does not converge within the
 # bench's time, so the run starts from the initial conditions (uic) and
 # the idle current is taken after 10 ns of settling.
@@ -347,7 +333,7 @@ set measure "meas tran idle avg i(vmacro) from=10n to=20n
 let per_bit_na = -idle / 128 * 1e9
 print per_bit_na"
 deck leakage "hold current of the full macro" ../macro/vescar_array.sp $plain_supplies \
-    "[stimulus {} 0 0]\n\n[initial_full $contents]" \
+    "[stimulus {} 0 0]\n\n[initial $contents 1]" \
     "save i(vmacro)\ntran 100p 20n uic\n$measure"
 
 #-----------------------------------------------------------------------
