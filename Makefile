@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists generate check-generated sim test signoff race-mismatch clean
+.PHONY: all netlists generate check-generated sim test signoff race-mismatch crossings clean
 
 all: netlists
 
@@ -89,3 +89,15 @@ race-mismatch: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# The shortest bench of each block (strike for the cell; write for the
+# write path; read for the read path and control) at the crossings that
+# the ranges allow, once before the corners close.
+CROSSINGS := ss_cold,ff_hot_low,fs_cold,sf_hot,fs_hot_high,tt_wire_high,tt_wire_low
+
+crossings: netlists
+	@mkdir -p runs
+	echo "# Record of make crossings (benches/crossings.toml, no mismatch samples)" > runs/crossings.txt
+	signoff sim benches/crossings.toml strike write read --corner $(CROSSINGS) --samples 0 -j 4 \
+	    --out $(BUILD)/crossings 2>&1 | tee -a runs/crossings.txt
+	cat $(BUILD)/crossings/spec/table.md >> runs/crossings.txt

@@ -133,3 +133,86 @@ The findings and their coverage are given in the following table.
        consecutive equal reads.
      - Pending: a same-word write swept across the read window is not
        built yet.
+
+3. Findings on the first cut
+============================
+
+The first cut was read as netlists and strike waveforms, and short strike
+runs were made on copies of its cell with capacitors on the nine nodes and
+with other sizes. Those findings and their coverage are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The nine nodes of the cell carried no wire. With 1 fF a node the
+       worst recovery at ss_hot was 1.156 ns (N2 with N7, stored 0),
+       with 2 fF 1.403 ns, against 1.0 ns. The slow CE7 that wins the
+       N3/N5 race is the stage that restores N7.
+     - serious
+     - A wire estimate of 1 fF on every node of the cell benches until
+       the cell was drawn, the extraction after. Clock devices wider than
+       the data devices on the slow chains only, and a faster CE7 paid
+       for by the race margin that the wire adds, chosen in one recorded
+       sweep.
+     - ``make sizing-sweep`` (runs/sizing_sweep.txt); ``strike`` bench
+       on the extracted cell (upset_recovery, upset_recovery_mismatch,
+       race_margin); ``make race-mismatch`` on the extracted cell.
+   * - RV-2
+     - N6 feeds both CE3 and CE5; with the N3 and N5 drains at opposite
+       ends of the cell it would span about 18 um (2.7 fF) and recover in
+       1.174 ns.
+     - serious
+     - Placement by fan-out; every pair is struck wherever its drains
+       lie.
+     - Extracted per-node capacitance in the design notes; ``strike``
+       bench on the extracted cell.
+   * - RV-3
+     - With 2 fF a node and wide clock devices, N1 with N2 and N1 with N4
+       struck at mid-evaluation read wrong at ss_hot.
+     - serious
+     - ``strike_read`` at ss_hot is a column of the sizing sweep; N1, N2,
+       N4 and CE1 are kept short and fast.
+     - ``strike_read`` bench on the extracted cell (upset_read_errors).
+   * - RV-4
+     - Word energy of 3.59 pJ at tt against 2.0 pJ; the floors with kit
+       sequential cells are already over 2.0 pJ.
+     - serious
+     - Own edge-triggered input registers and output latches, inverter
+       delays, no unused read-decoder outputs, sizes set by the timing
+       margins; the energy bench prints the split by block.
+     - ``energy`` bench (word_energy and its split); ``write`` bench
+       hold case with the new registers (write_hold_neighbour).
+   * - RV-5
+     - The access budget left out the struck-read filter, 0.65 ns at
+       ss_hot.
+     - serious
+     - Filter and keeper hold-off in the block table and the budget; the
+       decoders are not shrunk at the access margin's expense.
+     - ``read`` bench on the extracted cell (read_access).
+   * - RV-6
+     - The inner nodes of a C-element stack were never struck.
+     - moderate
+     - A strike there reaches the output only through a conducting
+       device; a recorded run strikes the inner nodes of CE2, CE3, CE5
+       and CE7 paired with N7 and N2.
+     - ``make stack-strikes`` (runs/stack_strikes.txt).
+   * - RV-7
+     - With wider clock devices, a plain pair of the same sizes could be
+       read as one of clock-device width.
+     - moderate
+     - The plain pair is built from the C-element data transistors only.
+     - ``qcrit`` bench (strike_charge, plain_pair_flips).
+   * - RV-8
+     - The planted fault on the clock of CE7 was not built.
+     - moderate
+     - Built: a patch puts the clock gates of CE7 on the wrong wordline
+       phase.
+     - ``[[fault]]`` on upset_recovery in signoff/vescar.toml.
