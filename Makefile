@@ -6,8 +6,10 @@ SHELL    := /bin/bash
 CONFIG   := signoff/vescar.toml
 BUILD    := build
 NETLISTS := $(BUILD)/netlist
-SHEETS   := cgce read_port dsrl_bit wl_decoder write_driver read_sense rf_ctrl
-CELLS    := dsrl_bit wl_decoder write_driver read_sense rf_ctrl
+SHEETS   := cgce read_port dsrl_bit wl_decoder read_decoder write_driver read_sense \
+            input_register output_latch rf_ctrl
+CELLS    := dsrl_bit wl_decoder read_decoder write_driver read_sense \
+            input_register output_latch rf_ctrl
 
 # xschem reads the kit name from PDK, which the machine may set to another kit
 export PDK := ihp-sg13g2
@@ -39,7 +41,7 @@ clean:
 
 GENERATED := macro/vescar_array.sp benches/array_critical.sp \
              benches/function.sp benches/function_reads.txt benches/read.sp benches/read_reads.txt \
-             benches/write.sp benches/write_cases.txt benches/energy.sp benches/leakage.sp \
+             benches/write.sp benches/write_cases.txt benches/energy.sp benches/energy_macro.sp benches/leakage.sp \
              benches/retention.sp benches/retention_reads.txt \
              benches/strike_read.sp benches/strike_read_reads.txt \
              benches/strike.sp benches/strike_cases.txt

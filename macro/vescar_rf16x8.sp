@@ -11,7 +11,7 @@
 + VDD VSS
 
 *-----------------------------------------------------------------------
-* Control: input flip-flops, enables, precharge, output latches
+* Control: input registers, enables, precharge, output latches
 *-----------------------------------------------------------------------
 
 xcontrol WCLK WEN WADDR3 WADDR2 WADDR1 WADDR0
@@ -34,13 +34,10 @@ xwrite_decoder WA3 WA2 WA1 WA0 WE
 + WWLB7 WWLB6 WWLB5 WWLB4 WWLB3 WWLB2 WWLB1 WWLB0
 + VDD VSS wl_decoder
 
-* The read decoder's complement outputs have no load.
 xread_decoder RA3 RA2 RA1 RA0 RE
 + RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8
 + RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0
-+ RWLB15 RWLB14 RWLB13 RWLB12 RWLB11 RWLB10 RWLB9 RWLB8
-+ RWLB7 RWLB6 RWLB5 RWLB4 RWLB3 RWLB2 RWLB1 RWLB0
-+ VDD VSS wl_decoder
++ VDD VSS read_decoder
 
 *-----------------------------------------------------------------------
 * Column periphery

@@ -13,12 +13,12 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=PRE_N}
 C {opin.sym} -400 80 0 0 {name=p3 lab=SO}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
-C {lv_pmos.sym} 0 0 0 0 {name=MP_PRE w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lv_pmos.sym} 0 0 0 0 {name=MP_PRE w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=PRE_N}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=VDD}
-T {restores RBL inside 1 ns at ss} 60 15 0 0 0.2 0.2 {}
+T {restores RBL inside 1 ns at ss; small PRE_N load} 60 15 0 0 0.2 0.2 {}
 C {lv_pmos.sym} 300 0 0 0 {name=MP_KEEP w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u}
 C {lab_pin.sym} 320 -30 0 1 {name=l10 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 280 0 0 0 {name=l11 sig_type=std_logic lab=KEEP_OFF}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 2720 -180 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2720 -210 0 1 {name=l215 sig_type=std_logic lab=VSS}
 T {fast} 2760 -195 0 0 0.2 0.2 {}
 T {Sizes and reasons (W / L in um)
-precharge PMOS   1.5 / 0.13     restores RBL inside 1 ns at ss, 1.08 V, 125 C
+precharge PMOS   0.8 / 0.13     restores RBL inside 1 ns at ss, 1.08 V, 125 C
 keeper PMOS      0.35 / 0.13    loses to one port at sf, 1.08 V, -40 C while fully on;
                                  holds RBL against fifteen leaking ports at fs, 125 C
 sense inverter   P 1.0  N 0.3   SI trips near 0.6 V

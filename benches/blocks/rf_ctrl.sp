@@ -8,8 +8,11 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/netlist/input_register.spice
+.include build/netlist/output_latch.spice
 .include build/netlist/rf_ctrl.spice
 .include build/netlist/wl_decoder.spice
+.include build/netlist/read_decoder.spice
 .include build/netlist/write_driver.spice
 
 *-----------------------------------------------------------------------
@@ -82,8 +85,7 @@ XWDEC wa3 wa2 wa1 wa0 we
 + vdd vss wl_decoder
 XRDEC ra3 ra2 ra1 ra0 re
 + rw15 rw14 rw13 rw12 rw11 rw10 rw9 rw8 rw7 rw6 rw5 rw4 rw3 rw2 rw1 rw0
-+ rb15 rb14 rb13 rb12 rb11 rb10 rb9 rb8 rb7 rb6 rb5 rb4 rb3 rb2 rb1 rb0
-+ vdd vss wl_decoder
++ vdd vss read_decoder
 
 * Wordline load lumped on every row: gates and 24 fF of wire
 XCW0  ww0  0 cparasitic c=110f
