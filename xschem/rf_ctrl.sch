@@ -35,13 +35,13 @@ C {lab_pin.sym} 20 -940 0 1 {name=l5 sig_type=std_logic lab=WCLK_N}
 C {lab_pin.sym} -20 -910 0 0 {name=l6 sig_type=std_logic lab=WCLK}
 C {lab_pin.sym} 20 -880 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -910 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {lv_pmos.sym} 400 -1090 0 0 {name=MP_WCLK_D w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lv_pmos.sym} 400 -1090 0 0 {name=MP_WCLK_D w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u}
 C {lab_pin.sym} 420 -1120 0 1 {name=l9 sig_type=std_logic lab=WCLK_D}
 C {lab_pin.sym} 380 -1090 0 0 {name=l10 sig_type=std_logic lab=WCLK_N}
 C {lab_pin.sym} 420 -1060 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -1090 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {thirteen registers, NAND3, delay and 24 fF wire} 460 -1075 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 400 -910 0 0 {name=MN_WCLK_D w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lv_nmos.sym} 400 -910 0 0 {name=MN_WCLK_D w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 420 -940 0 1 {name=l13 sig_type=std_logic lab=WCLK_D}
 C {lab_pin.sym} 380 -910 0 0 {name=l14 sig_type=std_logic lab=WCLK_N}
 C {lab_pin.sym} 420 -880 0 1 {name=l15 sig_type=std_logic lab=VSS}
@@ -56,13 +56,13 @@ C {lab_pin.sym} 980 -1090 0 0 {name=l20 sig_type=std_logic lab=WCLK_D}
 C {lab_pin.sym} 1020 -1060 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -1090 0 1 {name=l22 sig_type=std_logic lab=VDD}
 T {fast reset} 1060 -1075 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 1000 -910 0 0 {name=MN_WDLY1 w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_nmos.sym} 1000 -910 0 0 {name=MN_WDLY1 w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1020 -940 0 1 {name=l23 sig_type=std_logic lab=WDLY1}
 C {lab_pin.sym} 980 -910 0 0 {name=l24 sig_type=std_logic lab=WCLK_D}
 C {lab_pin.sym} 1020 -880 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -910 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {long L: slow fall} 1060 -895 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 1300 -1090 0 0 {name=MP_WDLY2 w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_pmos.sym} 1300 -1090 0 0 {name=MP_WDLY2 w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1320 -1120 0 1 {name=l27 sig_type=std_logic lab=WDLY2}
 C {lab_pin.sym} 1280 -1090 0 0 {name=l28 sig_type=std_logic lab=WDLY1}
 C {lab_pin.sym} 1320 -1060 0 1 {name=l29 sig_type=std_logic lab=VDD}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 1620 -1120 0 1 {name=l35 sig_type=std_logic lab=WDLY3}
 C {lab_pin.sym} 1580 -1090 0 0 {name=l36 sig_type=std_logic lab=WDLY2}
 C {lab_pin.sym} 1620 -1060 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -1090 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {lv_nmos.sym} 1600 -910 0 0 {name=MN_WDLY3 w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_nmos.sym} 1600 -910 0 0 {name=MN_WDLY3 w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1620 -940 0 1 {name=l39 sig_type=std_logic lab=WDLY3}
 C {lab_pin.sym} 1580 -910 0 0 {name=l40 sig_type=std_logic lab=WDLY2}
 C {lab_pin.sym} 1620 -880 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -910 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {lv_pmos.sym} 1900 -1090 0 0 {name=MP_WDLY4 w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_pmos.sym} 1900 -1090 0 0 {name=MP_WDLY4 w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1920 -1120 0 1 {name=l43 sig_type=std_logic lab=WCLK_DLY}
 C {lab_pin.sym} 1880 -1090 0 0 {name=l44 sig_type=std_logic lab=WDLY3}
 C {lab_pin.sym} 1920 -1060 0 1 {name=l45 sig_type=std_logic lab=VDD}
@@ -226,13 +226,13 @@ C {lab_pin.sym} 20 60 0 1 {name=l152 sig_type=std_logic lab=RCLK_N}
 C {lab_pin.sym} -20 90 0 0 {name=l153 sig_type=std_logic lab=RCLK}
 C {lab_pin.sym} 20 120 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 90 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {lv_pmos.sym} 400 -90 0 0 {name=MP_RCLK_D w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lv_pmos.sym} 400 -90 0 0 {name=MP_RCLK_D w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u}
 C {lab_pin.sym} 420 -120 0 1 {name=l156 sig_type=std_logic lab=RCLK_D}
 C {lab_pin.sym} 380 -90 0 0 {name=l157 sig_type=std_logic lab=RCLK_N}
 C {lab_pin.sym} 420 -60 0 1 {name=l158 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -90 0 1 {name=l159 sig_type=std_logic lab=VDD}
 T {four registers, eight latches, gates and 24 fF wire} 460 -75 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 400 90 0 0 {name=MN_RCLK_D w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lv_nmos.sym} 400 90 0 0 {name=MN_RCLK_D w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 420 60 0 1 {name=l160 sig_type=std_logic lab=RCLK_D}
 C {lab_pin.sym} 380 90 0 0 {name=l161 sig_type=std_logic lab=RCLK_N}
 C {lab_pin.sym} 420 120 0 1 {name=l162 sig_type=std_logic lab=VSS}
@@ -247,13 +247,13 @@ C {lab_pin.sym} 980 -90 0 0 {name=l167 sig_type=std_logic lab=RCLK_D}
 C {lab_pin.sym} 1020 -60 0 1 {name=l168 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -90 0 1 {name=l169 sig_type=std_logic lab=VDD}
 T {fast reset} 1060 -75 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 1000 90 0 0 {name=MN_RDLY1 w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_nmos.sym} 1000 90 0 0 {name=MN_RDLY1 w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1020 60 0 1 {name=l170 sig_type=std_logic lab=RDLY1}
 C {lab_pin.sym} 980 90 0 0 {name=l171 sig_type=std_logic lab=RCLK_D}
 C {lab_pin.sym} 1020 120 0 1 {name=l172 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 90 0 1 {name=l173 sig_type=std_logic lab=VSS}
 T {long L: slow fall} 1060 105 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 1300 -90 0 0 {name=MP_RDLY2 w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_pmos.sym} 1300 -90 0 0 {name=MP_RDLY2 w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1320 -120 0 1 {name=l174 sig_type=std_logic lab=RDLY2}
 C {lab_pin.sym} 1280 -90 0 0 {name=l175 sig_type=std_logic lab=RDLY1}
 C {lab_pin.sym} 1320 -60 0 1 {name=l176 sig_type=std_logic lab=VDD}
@@ -270,12 +270,12 @@ C {lab_pin.sym} 1620 -120 0 1 {name=l182 sig_type=std_logic lab=RDLY3}
 C {lab_pin.sym} 1580 -90 0 0 {name=l183 sig_type=std_logic lab=RDLY2}
 C {lab_pin.sym} 1620 -60 0 1 {name=l184 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -90 0 1 {name=l185 sig_type=std_logic lab=VDD}
-C {lv_nmos.sym} 1600 90 0 0 {name=MN_RDLY3 w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_nmos.sym} 1600 90 0 0 {name=MN_RDLY3 w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1620 60 0 1 {name=l186 sig_type=std_logic lab=RDLY3}
 C {lab_pin.sym} 1580 90 0 0 {name=l187 sig_type=std_logic lab=RDLY2}
 C {lab_pin.sym} 1620 120 0 1 {name=l188 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 90 0 1 {name=l189 sig_type=std_logic lab=VSS}
-C {lv_pmos.sym} 1900 -90 0 0 {name=MP_RDLY4 w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_pmos.sym} 1900 -90 0 0 {name=MP_RDLY4 w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1920 -120 0 1 {name=l190 sig_type=std_logic lab=RCLK_DLY1}
 C {lab_pin.sym} 1880 -90 0 0 {name=l191 sig_type=std_logic lab=RDLY3}
 C {lab_pin.sym} 1920 -60 0 1 {name=l192 sig_type=std_logic lab=VDD}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 1920 60 0 1 {name=l194 sig_type=std_logic lab=RCLK_DLY1}
 C {lab_pin.sym} 1880 90 0 0 {name=l195 sig_type=std_logic lab=RDLY3}
 C {lab_pin.sym} 1920 120 0 1 {name=l196 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 90 0 1 {name=l197 sig_type=std_logic lab=VSS}
-C {lv_pmos.sym} 2200 -90 0 0 {name=MP_PDLY1 w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_pmos.sym} 2200 -90 0 0 {name=MP_PDLY1 w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2220 -120 0 1 {name=l198 sig_type=std_logic lab=PDLY1}
 C {lab_pin.sym} 2180 -90 0 0 {name=l199 sig_type=std_logic lab=RCLK_DLY1}
 C {lab_pin.sym} 2220 -60 0 1 {name=l200 sig_type=std_logic lab=VDD}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 2480 -90 0 0 {name=l207 sig_type=std_logic lab=PDLY1}
 C {lab_pin.sym} 2520 -60 0 1 {name=l208 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 -90 0 1 {name=l209 sig_type=std_logic lab=VDD}
 T {fast} 2560 -75 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 2500 90 0 0 {name=MN_PDLY2 w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_nmos.sym} 2500 90 0 0 {name=MN_PDLY2 w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2520 60 0 1 {name=l210 sig_type=std_logic lab=RCLK_DLY2}
 C {lab_pin.sym} 2480 90 0 0 {name=l211 sig_type=std_logic lab=PDLY1}
 C {lab_pin.sym} 2520 120 0 1 {name=l212 sig_type=std_logic lab=VSS}
