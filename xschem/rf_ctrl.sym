@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 *-----------------------------------------------------------------------
-* rf_ctrl.sym : register file clocks, flops, enables, latches
+* rf_ctrl.sym : register file clocks, registers, enables, latches
 *-----------------------------------------------------------------------
 }
 G {}

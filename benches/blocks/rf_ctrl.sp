@@ -146,16 +146,15 @@ XWDRV7 wd7 wbl7 wblb7 vdd vss write_driver
 XCBL7  wbl7 0 cparasitic c=40f
 XCBLB7 wblb7 0 cparasitic c=45f
 
-* Eight precharge PMOS gates and 64 um of wire
-XPRE0 vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPRE1 vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPRE2 vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPRE3 vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPRE4 vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPRE5 vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPRE6 vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPRE7 vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XCPRE pre_n 0 cparasitic c=10f
+* Eight precharge PMOS gates; rf_ctrl carries the wire estimate of PRE_N
+XPRE0 vdd pre_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XPRE1 vdd pre_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XPRE2 vdd pre_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XPRE3 vdd pre_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XPRE4 vdd pre_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XPRE5 vdd pre_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XPRE6 vdd pre_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XPRE7 vdd pre_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * RDATA into kit flip-flops and 10 fF
 XOFF0 oq0 oqn0 vss rdata0 vdd vdd vss sg13g2_dfrbp_1
