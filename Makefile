@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists generate check-generated sim test signoff race-mismatch clean
+.PHONY: all netlists generate check-generated sim test signoff race-mismatch sizing-sweep stack-strikes clean
 
 all: netlists
 
@@ -42,7 +42,8 @@ GENERATED := macro/vescar_array.sp benches/array_critical.sp \
              benches/write.sp benches/write_cases.txt benches/energy.sp benches/leakage.sp \
              benches/retention.sp benches/retention_reads.txt \
              benches/strike_read.sp benches/strike_read_reads.txt \
-             benches/strike.sp benches/strike_cases.txt
+             benches/strike.sp benches/strike_cases.txt \
+             benches/stack_strike.sp benches/stack_strike_cases.txt
 
 generate:
 	tclsh macro/array_gen.tcl
@@ -86,6 +87,26 @@ race-mismatch: netlists
 	    tclsh meas/spread.tcl $$figure $$corner build/signoff/vescar.sim.strike/spec/strike/$${corner}_sample_*/post.log \
 	        | tee -a runs/race_mismatch.txt || exit 1; \
 	done; done
+
+# Sizing candidates of the bit (benches/sizing_candidates.tcl), all or
+# those named in CANDIDATES; each run appends its section to the record.
+CANDIDATES :=
+sizing-sweep: netlists
+	@mkdir -p runs
+	@test -f runs/sizing_sweep.txt || echo "# Record of make sizing-sweep (schematic variants, cwire 1 fF a node, nominal corners)" > runs/sizing_sweep.txt
+	@set -o pipefail; { echo; echo "# make sizing-sweep$(if $(CANDIDATES), CANDIDATES=\"$(CANDIDATES)\")"; \
+	    tclsh benches/sizing_sweep.tcl $(CANDIDATES); } 2>&1 | tee -a runs/sizing_sweep.txt
+
+# Strikes on the inner stack nodes of CE2, CE3, CE5 and CE7 with n7 and
+# with n2; the record is committed, failures too.
+stack-strikes: netlists
+	@mkdir -p runs
+	echo "# Record of make stack-strikes (schematic, cwire 1 fF a node, nominal)" > runs/stack_strikes.txt
+	set -o pipefail; signoff sim $(CONFIG) stack_strike --corner ss_hot,sf_cold --samples 0 -j 2 2>&1 | tee -a runs/stack_strikes.txt
+	@for corner in ss_hot sf_cold; do \
+	    echo "# $$corner" | tee -a runs/stack_strikes.txt; \
+	    cat build/signoff/vescar.sim.stack_strike/spec/stack_strike/$$corner/post.log | tee -a runs/stack_strikes.txt || exit 1; \
+	done
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -2,7 +2,8 @@
 * qcrit.sp : critical charge of a plain pair and strike charge
 *-----------------------------------------------------------------------
 * A cross-coupled inverter pair with the W and L of the widest C-element
-* data transistors of dsrl_bit (CE3 and CE5). A double-exponential strike
+* data transistors of dsrl_bit (CE3 and CE5); the clock devices are not
+* data transistors, however wide. A double-exponential strike
 * (0.1 ps rise, 3.0 ps fall) hits node q (at 1, pulled to VSS) or node qb
 * (at 0, pushed from VDD). The charge is searched as a fraction of the
 * committed qstrike, so the same deck checks the committed value.

@@ -125,6 +125,11 @@ xdrive_rclk  rclk  rclk_in vdd 0 sg13g2_buf_4
 xdut  wwl wwlb wbl wblb rwl rbl vdd 0 dsrl_bit
 xsense rbl pre_n so vdd 0 read_sense
 
+* cell wire estimate on each logic node until the extracted cell replaces
+* the schematic
+.param cwire=1f
+[join [lmap node $nodes {format "xwire_%-3s xdut.%-3s 0 cparasitic c={cwire}" $node $node}] \n]
+
 * fifteen unselected ports that store 0 and leak against the keeper
 xleak rbl 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 

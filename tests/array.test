@@ -38,11 +38,13 @@ proc facing_of {netlist} {
             dict set sums port [microns $width]
         }
         if {$inside ne "dsrl_bit"} continue
+        # the clock pair of a C-element faces the wordlines
         if {[lsearch $words cgce] > 0} {
-            regexp {wp=(\S+)} $line -> wp
-            regexp {wn=(\S+)} $line -> wn
-            dict set sums wwl_p  [expr {[dict get $sums wwl_p] + [microns $wp]}]
-            dict set sums wwlb_n [expr {[dict get $sums wwlb_n] + [microns $wn]}]
+            if {![regexp {wpc=(\S+)} $line -> wpc] || ![regexp {wnc=(\S+)} $line -> wnc]} {
+                error "[lindex $words 0] has no clock widths wpc and wnc"
+            }
+            dict set sums wwl_p  [expr {[dict get $sums wwl_p] + [microns $wpc]}]
+            dict set sums wwlb_n [expr {[dict get $sums wwlb_n] + [microns $wnc]}]
             continue
         }
         if {![regexp {sg13_lv_([np])mos w=(\S+)} $line -> type width]} continue
@@ -87,17 +89,21 @@ test array-2 {the parser sums a known netlist} -body {
 XMNR RBL RWL MID VSS sg13_lv_nmos w=0.6u l=0.13u
 .ends
 .subckt dsrl_bit WWL WWLB WBL WBLB RWL RBL VDD VSS
-XCE1 n2 n4 n1 WWL WWLB VDD VSS cgce wp=0.4u wn=0.2u
-XCE2 n5 n7 n2 WWL WWLB VDD VSS cgce wp=0.8u wn=0.3u
+XCE1 n2 n4 n1 WWL WWLB VDD VSS cgce wp=0.4u wn=0.2u wpc=1.2u wnc=0.5u
+XCE2 n5 n7 n2 WWL WWLB VDD VSS cgce wp=0.8u wn=0.3u wpc=0.8u wnc=0.3u
 XMNW1 WBLB WWL n1 VSS sg13_lv_nmos w=0.15u l=0.13u
 XMPW1 n1 WWLB WBLB VDD sg13_lv_pmos w=0.25u l=0.13u
 XMNW2 WBL WWL n2 VSS sg13_lv_nmos w=0.35u l=0.13u
 .ends
     }
-} -result {wbl_n 0.35 wbl_p 0.0 wblb_n 0.15 wblb_p 0.25 wwl_n 0.5 wwl_p 1.2000000000000002 wwlb_n 0.5 wwlb_p 0.25 port 0.6}
+} -result {wbl_n 0.35 wbl_p 0.0 wblb_n 0.15 wblb_p 0.25 wwl_n 0.5 wwl_p 2.0 wwlb_n 0.8 wwlb_p 0.25 port 0.6}
 
 test array-3 {a width without its unit fails} -body {
     facing_of ".subckt dsrl_bit\nXMNW1 WBLB WWL n1 VSS sg13_lv_nmos w=0.15 l=0.13u\n.ends"
 } -returnCodes error -result {width '0.15' is not in um}
+
+test array-4 {a C-element without clock widths fails} -body {
+    facing_of ".subckt dsrl_bit\nXCE1 n2 n4 n1 WWL WWLB VDD VSS cgce wp=0.4u wn=0.2u\n.ends"
+} -returnCodes error -result {XCE1 has no clock widths wpc and wnc}
 
 cleanupTests

@@ -18,7 +18,7 @@ C {ipin.sym} -600 -620 0 0 {name=p5 lab=RWL}
 C {iopin.sym} -450 -580 0 0 {name=p6 lab=RBL}
 C {iopin.sym} -450 -540 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -450 -500 0 0 {name=p8 lab=VSS}
-C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=0.4u wn=0.2u lenp=0.13u lenn=0.13u}
+C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=0.4u wn=0.2u wpc=0.4u wnc=0.2u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} -200 -730 0 0 {name=l9 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -200 -710 0 0 {name=l10 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 0 -730 2 0 {name=l11 sig_type=std_logic lab=n1}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 0 -710 2 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -690 2 0 {name=l15 sig_type=std_logic lab=VSS}
 T {CE1 0.4/0.2 (wp/wn, L 0.13): near minimum,} -210 -610 0 0 0.2 0.2 {}
 T {PMOS 2x for the mobility; n1 is on no critical path} -210 -588 0 0 0.2 0.2 {}
-C {cgce.sym} 420 -700 0 0 {name=XCE2 wp=0.4u wn=0.2u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 420 -700 0 0 {name=XCE2 wp=0.4u wn=0.2u wpc=0.4u wnc=0.2u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} 320 -730 0 0 {name=l16 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 320 -710 0 0 {name=l17 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 520 -730 2 0 {name=l18 sig_type=std_logic lab=n2}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 520 -710 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -690 2 0 {name=l22 sig_type=std_logic lab=VSS}
 T {CE2 0.4/0.2: restores n2 last after an n7} 310 -610 0 0 0.2 0.2 {}
 T {double strike; wider than CE1 but light on n7} 310 -588 0 0 0.2 0.2 {}
-C {cgce.sym} 940 -700 0 0 {name=XCE3 wp=0.8u wn=0.4u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 940 -700 0 0 {name=XCE3 wp=0.8u wn=0.4u wpc=0.8u wnc=0.4u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} 840 -730 0 0 {name=l23 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 840 -710 0 0 {name=l24 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 1040 -730 2 0 {name=l25 sig_type=std_logic lab=n3}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1040 -690 2 0 {name=l29 sig_type=std_logic lab=VSS}
 T {CE3 0.8/0.4: restores n3 before the x3/x5,} 830 -610 0 0 0.2 0.2 {}
 T {CE7 chain flips n7; wider raises qstrike} 830 -588 0 0 0.2 0.2 {}
 T {and loads n2 and n6} 830 -566 0 0 0.2 0.2 {}
-C {cgce.sym} 1460 -700 0 0 {name=XCE4 wp=0.4u wn=0.2u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 1460 -700 0 0 {name=XCE4 wp=0.4u wn=0.2u wpc=0.4u wnc=0.2u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} 1360 -730 0 0 {name=l30 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1360 -710 0 0 {name=l31 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 1560 -730 2 0 {name=l32 sig_type=std_logic lab=n4}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1360 -670 0 0 {name=l34 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 1560 -710 2 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1560 -690 2 0 {name=l36 sig_type=std_logic lab=VSS}
 T {CE4 0.4/0.2: as CE2, for n4} 1350 -610 0 0 0.2 0.2 {}
-C {cgce.sym} -100 -380 0 0 {name=XCE5 wp=0.8u wn=0.4u lenp=0.13u lenn=0.13u}
+C {cgce.sym} -100 -380 0 0 {name=XCE5 wp=0.8u wn=0.4u wpc=0.8u wnc=0.4u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} -200 -410 0 0 {name=l37 sig_type=std_logic lab=n4}
 C {lab_pin.sym} -200 -390 0 0 {name=l38 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 0 -410 2 0 {name=l39 sig_type=std_logic lab=n5}
@@ -67,7 +67,7 @@ C {lab_pin.sym} -200 -350 0 0 {name=l41 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 0 -390 2 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -370 2 0 {name=l43 sig_type=std_logic lab=VSS}
 T {CE5 0.8/0.4: as CE3, for n5} -210 -290 0 0 0.2 0.2 {}
-C {cgce.sym} 420 -380 0 0 {name=XCE6 wp=0.4u wn=0.3u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 420 -380 0 0 {name=XCE6 wp=0.4u wn=0.3u wpc=0.4u wnc=0.3u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} 320 -410 0 0 {name=l44 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 320 -390 0 0 {name=l45 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 520 -410 2 0 {name=l46 sig_type=std_logic lab=n6}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 520 -390 2 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -370 2 0 {name=l50 sig_type=std_logic lab=VSS}
 T {CE6 0.4/0.3: n6 carries the CE3 and CE5 gates;} 310 -290 0 0 0.2 0.2 {}
 T {the wide NMOS restores it after n7 (stored 0)} 310 -268 0 0 0.2 0.2 {}
-C {cgce.sym} 940 -380 0 0 {name=XCE7 wp=0.3u wn=0.15u lenp=0.15u lenn=0.2u}
+C {cgce.sym} 940 -380 0 0 {name=XCE7 wp=0.3u wn=0.15u wpc=0.3u wnc=0.15u lenp=0.15u lenn=0.2u}
 C {lab_pin.sym} 840 -410 0 0 {name=l51 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 840 -390 0 0 {name=l52 sig_type=std_logic lab=x5}
 C {lab_pin.sym} 1040 -410 2 0 {name=l53 sig_type=std_logic lab=n7}

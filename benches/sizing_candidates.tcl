@@ -1,0 +1,89 @@
+#-----------------------------------------------------------------------
+# sizing_candidates.tcl : candidate sizes of the DSRL bit sweep
+#-----------------------------------------------------------------------
+# Read by benches/sizing_sweep.tcl. 'base' holds the first-cut sizes of
+# every swept instance of dsrl_bit; each candidate lays its changes over
+# them. Clock devices (wpc, wnc) are widened on the slow chains only:
+# CE7, CE2 and CE4 restore n7, n2 and n4, CE3 and CE5 win the n3/n5 race.
+
+base {
+    XCE1  {wp 0.4u wn 0.2u  wpc 0.4u wnc 0.2u  lenp 0.13u lenn 0.13u}
+    XCE2  {wp 0.4u wn 0.2u  wpc 0.4u wnc 0.2u  lenp 0.13u lenn 0.13u}
+    XCE3  {wp 0.8u wn 0.4u  wpc 0.8u wnc 0.4u  lenp 0.13u lenn 0.13u}
+    XCE4  {wp 0.4u wn 0.2u  wpc 0.4u wnc 0.2u  lenp 0.13u lenn 0.13u}
+    XCE5  {wp 0.8u wn 0.4u  wpc 0.8u wnc 0.4u  lenp 0.13u lenn 0.13u}
+    XCE6  {wp 0.4u wn 0.3u  wpc 0.4u wnc 0.3u  lenp 0.13u lenn 0.13u}
+    XCE7  {wp 0.3u wn 0.15u wpc 0.3u wnc 0.15u lenp 0.15u lenn 0.2u}
+    XMPX3 {l 0.25u}
+    XMNX3 {l 0.25u}
+    XMPX5 {l 0.25u}
+    XMNX5 {l 0.25u}
+}
+
+candidate first_cut "first cut: clock devices as wide as the data devices" {}
+
+candidate clock3_all "3x clock devices on all seven C-elements" {
+    XCE1 {wpc 1.2u wnc 0.6u}
+    XCE2 {wpc 1.2u wnc 0.6u}
+    XCE3 {wpc 2.4u wnc 1.2u}
+    XCE4 {wpc 1.2u wnc 0.6u}
+    XCE5 {wpc 2.4u wnc 1.2u}
+    XCE6 {wpc 1.2u wnc 0.9u}
+    XCE7 {wpc 0.9u wnc 0.45u}
+}
+
+candidate clock3_slow "3x clock devices on CE2, CE3, CE4, CE5, CE7" {
+    XCE2 {wpc 1.2u wnc 0.6u}
+    XCE3 {wpc 2.4u wnc 1.2u}
+    XCE4 {wpc 1.2u wnc 0.6u}
+    XCE5 {wpc 2.4u wnc 1.2u}
+    XCE7 {wpc 0.9u wnc 0.45u}
+}
+
+candidate clock3_slow_ce7_short "as clock3_slow, CE7 at L 0.13/0.15" {
+    XCE2 {wpc 1.2u wnc 0.6u}
+    XCE3 {wpc 2.4u wnc 1.2u}
+    XCE4 {wpc 1.2u wnc 0.6u}
+    XCE5 {wpc 2.4u wnc 1.2u}
+    XCE7 {wpc 0.9u wnc 0.45u lenp 0.13u lenn 0.15u}
+}
+
+candidate clock3_all_ce7_short "3x clock devices on all seven, CE7 at L 0.13/0.15" {
+    XCE1 {wpc 1.2u wnc 0.6u}
+    XCE2 {wpc 1.2u wnc 0.6u}
+    XCE3 {wpc 2.4u wnc 1.2u}
+    XCE4 {wpc 1.2u wnc 0.6u}
+    XCE5 {wpc 2.4u wnc 1.2u}
+    XCE6 {wpc 1.2u wnc 0.9u}
+    XCE7 {wpc 0.9u wnc 0.45u lenp 0.13u lenn 0.15u}
+}
+
+candidate wide_clock2 "CE1, CE2, CE4 data 0.6/0.3, CE6 data 0.8/0.4, 2x clock devices on all, CE7 at L 0.13/0.15" {
+    XCE1 {wp 0.6u wn 0.3u wpc 1.2u wnc 0.6u}
+    XCE2 {wp 0.6u wn 0.3u wpc 1.2u wnc 0.6u}
+    XCE3 {wpc 1.6u wnc 0.8u}
+    XCE4 {wp 0.6u wn 0.3u wpc 1.2u wnc 0.6u}
+    XCE5 {wpc 1.6u wnc 0.8u}
+    XCE6 {wp 0.8u wn 0.4u wpc 1.6u wnc 0.8u}
+    XCE7 {wpc 0.6u wnc 0.3u lenp 0.13u lenn 0.15u}
+}
+
+candidate wide_clock3 "as wide_clock2 with 3x clock devices" {
+    XCE1 {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE2 {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE3 {wpc 2.4u wnc 1.2u}
+    XCE4 {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE5 {wpc 2.4u wnc 1.2u}
+    XCE6 {wp 0.8u wn 0.4u wpc 2.4u wnc 1.2u}
+    XCE7 {wpc 0.9u wnc 0.45u lenp 0.13u lenn 0.15u}
+}
+
+candidate wide_clock2_ce7_wide "as wide_clock2 with CE7 data 0.4/0.2" {
+    XCE1 {wp 0.6u wn 0.3u wpc 1.2u wnc 0.6u}
+    XCE2 {wp 0.6u wn 0.3u wpc 1.2u wnc 0.6u}
+    XCE3 {wpc 1.6u wnc 0.8u}
+    XCE4 {wp 0.6u wn 0.3u wpc 1.2u wnc 0.6u}
+    XCE5 {wpc 1.6u wnc 0.8u}
+    XCE6 {wp 0.8u wn 0.4u wpc 1.6u wnc 0.8u}
+    XCE7 {wp 0.4u wn 0.2u wpc 0.8u wnc 0.4u lenp 0.13u lenn 0.15u}
+}

@@ -1,0 +1,289 @@
+#-----------------------------------------------------------------------
+# sizing_sweep.tcl : strike, race and wordline sweep of bit sizes
+#-----------------------------------------------------------------------
+# usage: tclsh benches/sizing_sweep.tcl ?CANDIDATE ...?
+#
+# For each candidate of benches/sizing_candidates.tcl (all, or those
+# named) a variant of build/netlist/dsrl_bit.spice is written under
+# build/sizing/NAME, and signoff runs on it: strike at ss_hot (recovery)
+# and at ff_cold, sf_cold and fs_hot (race), strike_read at ss_hot
+# (wrong reads) and cell_leakage at tt (hold current, wordline energy).
+# The WWL and WWLB gate widths are summed from the variant netlist. One
+# row a candidate goes to stdout; a run that gives no figure prints the
+# reason in place of the row. Two simulations run at a time.
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set config  signoff/vescar.toml
+set slots   2
+set corners {ss_hot ff_cold sf_cold fs_hot}
+cd $root
+
+proc fail {message} {
+    puts stderr "sizing_sweep: $message"
+    exit 1
+}
+
+#-----------------------------------------------------------------------
+# Candidates
+#-----------------------------------------------------------------------
+# The candidate file calls 'base' once and 'candidate' for each row.
+set base       {}
+set candidates {}
+proc base {sizes} {
+    set ::base $sizes
+}
+proc candidate {name about changes} {
+    if {![regexp {^\w+$} $name]} {error "bad candidate name '$name'"}
+    if {[dict exists $::candidates $name]} {error "candidate '$name' given twice"}
+    dict set ::candidates $name [dict create about $about changes $changes]
+}
+if {[catch {source benches/sizing_candidates.tcl} message]} {
+    fail "benches/sizing_candidates.tcl: $message"
+}
+if {![dict size $base] || ![dict size $candidates]} {
+    fail "benches/sizing_candidates.tcl gives no base or no candidate"
+}
+set chosen [expr {$argc ? $argv : [dict keys $candidates]}]
+foreach name $chosen {
+    if {![dict exists $candidates $name]} {fail "no candidate '$name'"}
+}
+
+# Sizes of a candidate: the base with its changes laid over.
+proc sizes {name} {
+    set sizes $::base
+    dict for {instance params} [dict get $::candidates $name changes] {
+        if {![dict exists $sizes $instance]} {error "$name: no base sizes for $instance"}
+        dict for {param value} $params {
+            if {![dict exists $sizes $instance $param]} {error "$name: $instance has no base $param"}
+            dict set sizes $instance $param $value
+        }
+    }
+    return $sizes
+}
+
+#-----------------------------------------------------------------------
+# Variant netlist
+#-----------------------------------------------------------------------
+# Every parameter named in the base is set on its instance line of the
+# dsrl_bit subcircuit; a parameter that the line lacks is an error, so a
+# changed schematic cannot be swept with stale names.
+proc variant {name} {
+    set sizes [sizes $name]
+    set file [open build/netlist/dsrl_bit.spice]
+    set text [read $file]
+    close $file
+    set out {}
+    set inside 0
+    set done {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+dsrl_bit\s} $line]} {set inside 1}
+        if {$inside && [regexp -nocase {^\.ends} $line]} {set inside 0}
+        set instance [lindex [split [string trim $line]] 0]
+        if {$inside && [dict exists $sizes $instance]} {
+            dict for {param value} [dict get $sizes $instance] {
+                if {![regsub "\\s$param=\\S+" $line " $param=$value" line]} {
+                    error "$name: $instance has no parameter $param in the netlist"
+                }
+            }
+            lappend done $instance
+        }
+        lappend out $line
+    }
+    foreach instance [dict keys $sizes] {
+        if {$instance ni $done} {error "$name: no instance $instance in dsrl_bit"}
+    }
+    set folder build/sizing/$name/netlist
+    file mkdir $folder
+    foreach path [glob build/netlist/*.spice] {
+        file copy -force $path $folder
+    }
+    set file [open $folder/dsrl_bit.spice w]
+    puts -nonewline $file "* sizing candidate $name, written by benches/sizing_sweep.tcl\n[join $out \n]"
+    close $file
+    return $folder/dsrl_bit.spice
+}
+
+# Gate width on WWL and WWLB in um: the clock pair of each C-element
+# (WL gates the PMOS, WLB the NMOS) and the write gates.
+proc gate_widths {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set width [dict create WWL 0.0 WWLB 0.0]
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+dsrl_bit\s} $line]} {set inside 1; continue}
+        if {$inside && [regexp -nocase {^\.ends} $line]} break
+        if {!$inside} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 8] eq "cgce"} {
+            # pins A B Y WL WLB VDD VSS
+            foreach {pin param} {4 wpc 5 wnc} {
+                set net [lindex $words $pin]
+                if {![regexp "\\s$param=(\[0-9.\]+)u" $line -> w]} {
+                    error "$path: no $param in um on [lindex $words 0]"
+                }
+                if {[dict exists $width $net]} {dict set width $net [expr {[dict get $width $net] + $w}]}
+            }
+        } elseif {[regexp {^XM} [lindex $words 0]]} {
+            set net [lindex $words 2]
+            if {![regexp {\sw=([0-9.]+)u} $line -> w]} {error "$path: no w in um on [lindex $words 0]"}
+            if {[dict exists $width $net]} {dict set width $net [expr {[dict get $width $net] + $w}]}
+        }
+    }
+    return $width
+}
+
+#-----------------------------------------------------------------------
+# Runs
+#-----------------------------------------------------------------------
+# A job is one bench at one corner of one candidate: {name bench corner}.
+proc folder {job} {
+    lassign $job name bench corner
+    return build/sizing/$name/${bench}_$corner
+}
+
+set jobs {}
+set widths [dict create]
+set broken [dict create]
+foreach name $chosen {
+    if {[catch {
+        set path [variant $name]
+        dict set widths $name [gate_widths $path]
+    } message]} {
+        dict set broken $name $message
+        continue
+    }
+    foreach corner $corners {lappend jobs [list $name strike $corner]}
+    lappend jobs [list $name strike_read ss_hot] [list $name cell_leakage tt]
+}
+
+# strike_read is the longest run, so it starts first.
+set jobs [lsort -command {apply {{a b} {
+    expr {([lindex $b 1] eq "strike_read") - ([lindex $a 1] eq "strike_read")}
+}}} $jobs]
+
+set running 0
+set said [dict create]
+proc start {job} {
+    global config running
+    lassign $job name bench corner
+    set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 \
+        -D netlist=build/sizing/$name/netlist --out [folder $job]]
+    set pipe [open "|$command 2>@1" r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list collect $pipe $job]
+    incr running
+}
+proc collect {pipe job} {
+    global running said
+    dict append said $job [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    catch {close $pipe}
+    incr running -1
+    set ::tick 1
+}
+foreach job $jobs {
+    while {$running >= $slots} {vwait ::tick}
+    start $job
+}
+while {$running > 0} {vwait ::tick}
+
+#-----------------------------------------------------------------------
+# Figures
+#-----------------------------------------------------------------------
+# The last 'NAME = number' line of a log; error when there is none.
+proc figure {path name} {
+    if {![file isfile $path]} {error "no $path"}
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value] && [string is double -strict $value]} {
+            set found $value
+        }
+    }
+    if {$found eq ""} {error "no '$name = number' in $path"}
+    return $found
+}
+
+# Slowest strike case of a strike report.
+proc worst_case {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set worst {}
+    foreach {- case value} [regexp -all -inline -line {^case_(\w+)_ns = (\S+)$} $text] {
+        if {$worst eq "" || $value > [lindex $worst 1]} {set worst [list $case $value]}
+    }
+    if {[regexp -line {^missed = ([1-9]\d*)$} $text -> count]} {return "missed $count"}
+    if {$worst eq ""} {error "no case in $path"}
+    return [lindex $worst 0]
+}
+
+# The reason that signoff gave for a run without figures.
+proc reason {job} {
+    set text [dict get $::said $job]
+    foreach line [split $text \n] {
+        if {[regexp {runs? failed|Error|error|no such|not } $line]} {return [string trim $line]}
+    }
+    return "no figures; see [folder $job]"
+}
+
+proc log_of {job} {
+    lassign $job name bench corner
+    set dir [folder $job]/spec/$bench/$corner
+    return [expr {$bench eq "cell_leakage" ? "$dir/run.log" : "$dir/post.log"}]
+}
+
+set rows {}
+foreach name $chosen {
+    if {[dict exists $broken $name]} {
+        lappend rows "$name: failed, [dict get $broken $name]"
+        continue
+    }
+    if {[catch {
+        set job [list $name strike ss_hot]
+        if {[catch {
+            set recovery [figure [log_of $job] recovery_ns]
+            set case     [worst_case [log_of $job]]
+        }]} {error "strike ss_hot: [reason $job]"}
+        set race {}
+        foreach corner {ff_cold sf_cold fs_hot} {
+            set job [list $name strike $corner]
+            if {[catch {lappend race [figure [log_of $job] race_margin_ps]}]} {
+                error "strike $corner: [reason $job]"
+            }
+        }
+        set job [list $name strike_read ss_hot]
+        if {[catch {set reads [figure [log_of $job] read_errors]}]} {
+            error "strike_read ss_hot: [reason $job]"
+        }
+        set job [list $name cell_leakage tt]
+        if {[catch {
+            set hold [figure [log_of $job] hold_na]
+            set word [figure [log_of $job] wordline_fj]
+        }]} {error "cell_leakage tt: [reason $job]"}
+        set w [dict get $widths $name]
+        lappend rows [format "%-22s %6.3f %-12s %7.1f %7.1f %7.1f %5d %6.2f %6.2f %6.1f %6.3f" \
+            $name $recovery $case {*}$race [expr {int($reads)}] \
+            [dict get $w WWL] [dict get $w WWLB] $word $hold]
+    } message]} {
+        lappend rows "$name: failed, $message"
+    }
+}
+
+puts "# Columns: recovery at ss_hot (ns) and its slowest case; race margin at"
+puts "# ff_cold, sf_cold, fs_hot (ps); wrong struck reads at ss_hot; gate width"
+puts "# on WWL and WWLB (um); wordline energy of one cell a write (fJ) and hold"
+puts "# current (nA) at tt."
+puts [format "%-22s %6s %-12s %7s %7s %7s %5s %6s %6s %6s %6s" \
+    candidate rec_ns case ff_ps sf_ps fs_ps reads wwl_um wwlb_um wl_fj hold_na]
+puts [join $rows \n]
+puts ""
+puts "# Candidates"
+foreach name $chosen {
+    puts "# $name: [dict get $candidates $name about]"
+}
