@@ -87,3 +87,125 @@ candidate wide_clock2_ce7_wide "as wide_clock2 with CE7 data 0.4/0.2" {
     XCE6 {wp 0.8u wn 0.4u wpc 1.6u wnc 0.8u}
     XCE7 {wp 0.4u wn 0.2u wpc 0.8u wnc 0.4u lenp 0.13u lenn 0.15u}
 }
+
+candidate restore_fast "clock3_all_ce7_short with CE2, CE4 NMOS 0.3 (clock 0.9), CE3, CE5 NMOS clock 2.0, CE1 PMOS 0.6 (clock 1.8), X3, X5 PMOS at L 0.2" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wpc 0.9u wnc 0.45u lenp 0.13u lenn 0.15u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+}
+
+candidate restore_fast_ce7p "as restore_fast with CE7 PMOS 0.4 (clock 1.2)" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wp 0.4u wpc 1.2u wnc 0.45u lenp 0.13u lenn 0.15u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+}
+
+candidate restore_fast_ce7n "as restore_fast with CE7 NMOS at L 0.13" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wpc 0.9u wnc 0.45u lenp 0.13u lenn 0.13u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+}
+
+candidate restore_fast_ce7pn "as restore_fast_ce7p with CE7 NMOS at L 0.13, X3, X5 NMOS at L 0.3" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wp 0.4u wpc 1.2u wnc 0.45u lenp 0.13u lenn 0.13u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+    XMNX3 {l 0.3u}
+    XMNX5 {l 0.3u}
+}
+
+candidate balanced "restore_fast_ce7n with CE2, CE4 PMOS 0.6 (clock 1.8)" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wpc 0.9u wnc 0.45u lenp 0.13u lenn 0.13u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+}
+
+candidate balanced_light "as balanced with CE2, CE4 PMOS 0.5 (clock 1.5)" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wpc 0.9u wnc 0.45u lenp 0.13u lenn 0.13u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+}
+
+candidate balanced_ce7p5 "as balanced with CE7 PMOS clock 1.5" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wpc 1.5u wnc 0.45u lenp 0.13u lenn 0.13u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+}
+
+candidate balanced_ce7c5 "as balanced with CE7 clock devices 1.5/0.75" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wpc 1.5u wnc 0.75u lenp 0.13u lenn 0.13u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+}
+
+candidate ce7_wide "restore_fast_ce7n with CE7 data 0.4/0.2 (clock 1.2/0.6)" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wn 0.3u wpc 1.2u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wp 0.4u wn 0.2u wpc 1.2u wnc 0.6u lenp 0.13u lenn 0.13u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+}
+
+candidate ce7_wide_light "ce7_wide with CE2, CE4 PMOS 0.5 (clock 1.5)" {
+    XCE1  {wp 0.6u wpc 1.8u wnc 0.6u}
+    XCE2  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
+    XCE3  {wpc 2.4u wnc 2.0u}
+    XCE4  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
+    XCE5  {wpc 2.4u wnc 2.0u}
+    XCE6  {wpc 1.2u wnc 0.9u}
+    XCE7  {wp 0.4u wn 0.2u wpc 1.2u wnc 0.6u lenp 0.13u lenn 0.13u}
+    XMPX3 {l 0.2u}
+    XMPX5 {l 0.2u}
+}
