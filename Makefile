@@ -6,15 +6,15 @@ SHELL    := /bin/bash
 CONFIG   := signoff/vescar.toml
 BUILD    := build
 NETLISTS := $(BUILD)/netlist
-SHEETS   := cgce read_port dsrl_bit wl_decoder write_driver read_sense rf_ctrl
-CELLS    := dsrl_bit wl_decoder write_driver read_sense rf_ctrl
+SHEETS   := cgce read_port dsrl_bit dsrl_bit_2x2 wl_decoder write_driver read_sense rf_ctrl
+CELLS    := dsrl_bit dsrl_bit_2x2 wl_decoder write_driver read_sense rf_ctrl
 
 # xschem reads the kit name from PDK, which the machine may set to another kit
 export PDK := ihp-sg13g2
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists generate check-generated sim test signoff race-mismatch clean
+.PHONY: all netlists layout generate check-generated sim test signoff race-mismatch clean
 
 all: netlists
 
@@ -32,6 +32,25 @@ $(NETLISTS)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) xschem/x
 
 clean:
 	rm -rf $(BUILD)
+
+#-----------------------------------------------------------------------
+# Layout
+#-----------------------------------------------------------------------
+
+LAYOUT  := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT)/dsrl_bit.gds
+
+# Magic ends with status 0 after a script error, so the outputs are the test
+$(LAYOUT)/dsrl_bit.gds: layout/dsrl_bit.tcl $(NETLISTS)/dsrl_bit.spice
+	@mkdir -p $(LAYOUT)
+	@rm -f $(LAYOUT)/dsrl_bit.gds $(LAYOUT)/dsrl_bit_2x2.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dsrl_bit.tcl < /dev/null > $(LAYOUT)/dsrl_bit.log 2>&1 \
+	    || { tail -20 $(LAYOUT)/dsrl_bit.log; exit 1; }
+	@test -s $(LAYOUT)/dsrl_bit.gds && test -s $(LAYOUT)/dsrl_bit_2x2.gds \
+	    || { tail -20 $(LAYOUT)/dsrl_bit.log; rm -f $(LAYOUT)/dsrl_bit.gds; exit 1; }
+	@grep '^dsrl_bit:' $(LAYOUT)/dsrl_bit.log
 
 #-----------------------------------------------------------------------
 # Generated files
