@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout generate check-generated sim test signoff race-mismatch clean
+.PHONY: all netlists layout picture generate check-generated sim test signoff race-mismatch clean
 
 all: netlists
 
@@ -51,6 +51,13 @@ $(LAYOUT)/dsrl_bit.gds: layout/dsrl_bit.tcl $(NETLISTS)/dsrl_bit.spice
 	@test -s $(LAYOUT)/dsrl_bit.gds && test -s $(LAYOUT)/dsrl_bit_2x2.gds \
 	    || { tail -20 $(LAYOUT)/dsrl_bit.log; rm -f $(LAYOUT)/dsrl_bit.gds; exit 1; }
 	@grep '^dsrl_bit:' $(LAYOUT)/dsrl_bit.log
+
+# Picture of the cell for the documents (committed, made on request)
+picture: doc/dsrl_bit_layout.png
+
+doc/dsrl_bit_layout.png: layout/dsrl_bit_png.py $(LAYOUT)/dsrl_bit.gds
+	klayout -zz -r layout/dsrl_bit_png.py -rd gds=$(LAYOUT)/dsrl_bit.gds -rd png=$@
+	@test -s $@
 
 #-----------------------------------------------------------------------
 # Generated files

@@ -20,16 +20,17 @@
 # unmirrored and so are X3 and X5, because the N3/N5 race compares them.
 #
 # Between the rows a channel holds five levels L0..L4 at the metal-2
-# pitch: WWL on L1, WWLB on L3 (metal 2, across the cell), and the
-# logic nodes on L0, L2 and L4 in metal 2 or metal 4. Each data gate is
-# one poly line from the NMOS to the PMOS with its contact on its node's
-# level; each output Y is a metal-1 strap from its NMOS to its PMOS
-# drain. The bitlines are metal-3 columns, WBLB left, RBL in the middle,
-# WBL right, joined to their contacts by metal-2 lines over the rows;
-# RWL runs on metal 4. The channel makes the cell about 4.3 um tall
-# rather than 4 um: the clock and write-gate contacts must reach both
-# wordlines without crossing, which takes the two wordline levels and
-# three node levels between the rows.
+# pitch: WWL on L1 and WWLB on L3 (metal 2, across the cell); the gate
+# contacts of the logic nodes sit on L0, L2 or L4. Each data gate is one
+# poly line from the NMOS to the PMOS; each output Y is a metal-1 strap
+# from its NMOS to its PMOS drain. A node runs on metal 4 (even levels)
+# or metal 5 (odd levels), reached by a via stack and a metal-3 jog at
+# each pin. The bitlines are metal-3 columns, WBLB left, RBL in the
+# middle, WBL right, joined to their contacts by metal-2 lines over the
+# rows; RWL runs on metal 5 over the PMOS row. The channel makes the
+# cell about 4.4 um tall rather than 4 um: the clock and write-gate
+# contacts must reach both wordlines without crossing, which takes the
+# two wordline levels and three pin levels between the rows.
 
 set root   [pwd]
 set source $root/build/netlist/dsrl_bit.spice
@@ -343,9 +344,6 @@ for {set i 0} {$i < $count} {incr i} {
 }
 set tap_right [snap [expr {$x + $tap_step}]]
 set width [snap [expr {$tap_right + $tap_x}]]
-if {[info exists ::env(DSRL_DEBUG)]} {
-    foreach col $columns {puts "COL $col"}
-}
 
 #-----------------------------------------------------------------------
 # Heights
@@ -624,7 +622,7 @@ foreach {net rows} $lines {
 #-----------------------------------------------------------------------
 # Read wordline
 #-----------------------------------------------------------------------
-# Pad on L4, metal-2 stub, metal-3 up over the empty PMOS row to RWL.
+# Pad on L4, metal-3 up over the empty PMOS row, RWL on metal 5 there.
 
 set occupied [dict create]
 proc occupy {layer level net x1 x2} {
@@ -643,20 +641,24 @@ foreach col $columns {
     via 1 $x $level(4)
     rect m2 [expr {$x - 0.37}] [expr {$level(4) - 0.1}] [expr {$x + 0.37}] [expr {$level(4) + 0.1}]
     via 2 $x $level(4)
-    rect m3 [expr {$x - 0.1}] [expr {$level(4) - 0.1}] [expr {$x + 0.1}] [expr {$row_p1 + 0.1}]
-    via 3 $x $row_p1
-    rect m4 0 [expr {$row_p1 - 0.1}] $width [expr {$row_p1 + 0.1}]
+    rect m3 [expr {$x - 0.13}] [expr {$level(4) - 0.28}] [expr {$x + 0.13}] [expr {$level(5) + 0.28}]
+    via 3 $x $level(5)
+    rect m4 [expr {$x - 0.37}] [expr {$level(5) - 0.1}] [expr {$x + 0.37}] [expr {$level(5) + 0.1}]
+    via 4 $x $level(5)
+    rect m5 0 [expr {$level(5) - 0.1}] $width [expr {$level(5) + 0.1}]
     occupy m1 4 RWL [expr {$x - 0.225}] [expr {$x + 0.225}]
     occupy m2 4 RWL [expr {$x - 0.37}] [expr {$x + 0.37}]
-    foreach k {4 5 6} {occupy m3 $k RWL [expr {$x - 0.1}] [expr {$x + 0.1}]}
+    foreach k {3 4 5 6} {occupy m3 $k RWL [expr {$x - 0.13}] [expr {$x + 0.13}]}
+    occupy m4 5 RWL [expr {$x - 0.37}] [expr {$x + 0.37}]
+    occupy m5 5 RWL 0 $width
     set rwl_x $x
 }
 
 #-----------------------------------------------------------------------
 # Logic nodes
 #-----------------------------------------------------------------------
-# Each node takes one level and one layer (metal 2, or metal 4 through a
-# stack at each pin), first fit with the longest nodes placed first.
+# Each node takes one level and one layer, first fit with the longest
+# nodes placed first.
 
 # straps and bitline columns block every level
 foreach col $columns {
@@ -738,8 +740,42 @@ proc plan_fits {net plan} {
     return 1
 }
 
-# First fit in the given net order; a net that finds no room moves to
-# the front and the routing starts again, a bounded number of times.
+# Estimated wire of a trunk and its jogs, in um of lone metal: each um
+# of metal 3 jog, each um of trunk, and each um that runs beside another
+# node's trunk or over a wordline counts.
+proc route_cost {net k layer x1 x2 trial} {
+    global route pins level
+    set cost [expr {$x2 - $x1}]
+    dict for {pin_x j} $trial {
+        set cost [expr {$cost + 2.0 * abs($level($j) - $level($k))}]
+    }
+    dict for {other choice} $route {
+        lassign $choice ok olayer
+        set vias [lmap p [dict get $pins $other] {lindex $p 1}]
+        set overlap [expr {min($x2, [tcl::mathfunc::max {*}$vias]) - max($x1, [tcl::mathfunc::min {*}$vias])}]
+        if {$overlap <= 0} continue
+        set apart [expr {abs($ok - $k)}]
+        if {$apart == 0} {
+            set weight 2.0
+        } elseif {$apart == 1} {
+            set weight 1.0
+        } elseif {$apart == 2 && $olayer eq $layer} {
+            set weight 0.6
+        } else {
+            set weight 0.1
+        }
+        set cost [expr {$cost + $weight * $overlap}]
+    }
+    # the wordlines lie on levels 1 and 3
+    foreach wl {1 3} {
+        if {abs($wl - $k) <= 1} {set cost [expr {$cost + 0.5 * ($x2 - $x1)}]}
+    }
+    return $cost
+}
+
+# Nets in the given order, each on its cheapest free option; a net that
+# finds no room moves to the front and the routing starts again, a
+# bounded number of times.
 proc route_nets {order_nets} {
     global pins occupied route pin_level failed
     set route [dict create]
@@ -749,9 +785,12 @@ proc route_nets {order_nets} {
         set x1 [expr {[tcl::mathfunc::min {*}$vias] - 0.145}]
         set x2 [expr {[tcl::mathfunc::max {*}$vias] + 0.145}]
         set chosen ""
+        set best_cost ""
+        # metal 4 on even levels and metal 5 on odd ones, so that no two
+        # trunks run side by side at the minimum space; of the options
+        # that fit, the one with the least estimated wire is kept
         foreach option {
-            {2 m4} {0 m4} {4 m4} {-1 m4} {5 m4} {-2 m4}
-            {2 m5} {0 m5} {4 m5} {-1 m5} {5 m5} {-2 m5} {2 m2} {0 m2} {4 m2}
+            {2 m4} {0 m4} {4 m4} {1 m5} {3 m5} {-2 m4} {6 m4} {-1 m5}
         } {
             lassign $option k layer
             if {![fits $layer $k $net $x1 $x2 0.21]} continue
@@ -772,14 +811,21 @@ proc route_nets {order_nets} {
                 dict set trial [lindex $pin 1] [lindex $found 0]
             }
             if {[llength $plans] == [llength [dict get $pins $net]]} {
-                set chosen $option
-                break
+                set cost [route_cost $net $k $layer $x1 $x2 $trial]
+                if {$best_cost eq "" || $cost < $best_cost} {
+                    set best_cost $cost
+                    set chosen $option
+                    set best_plans $plans
+                    set best_trial $trial
+                }
             }
         }
         if {$chosen eq ""} {
             set failed $net
             return 0
         }
+        set plans $best_plans
+        set trial $best_trial
         lassign $chosen k layer
         dict set route $net $chosen
         occupy $layer $k $net $x1 $x2
@@ -804,16 +850,6 @@ for {set attempt 0} {$attempt < 40} {incr attempt} {
 }
 if {$attempt == 40} {
     puts stderr "dsrl_bit.tcl: the logic nodes do not fit the channel levels ($failed)"
-    if {[info exists ::env(DSRL_DEBUG)]} {
-        foreach pin [dict get $pins $failed] {
-            foreach j {0 2 4} {
-                foreach item [pin_plan $failed $pin $j 2 m4] {
-                    lassign $item l v a b g
-                    if {![fits $l $v $failed $a $b $g]} {puts stderr "  pin $pin level $j blocked on $l,$v"}
-                }
-            }
-        }
-    }
     exit 1
 }
 
@@ -902,7 +938,7 @@ port_label WWL  m2 $mid $level(1) 1
 port_label WWLB m2 $mid $level(3) 2
 port_label WBL  m3 [dict get $bitline_x WBL] [expr {$height / 2.0}] 3
 port_label WBLB m3 [dict get $bitline_x WBLB] [expr {$height / 2.0}] 4
-port_label RWL  m4 $mid $row_p1 5
+port_label RWL  m5 $mid $level(5) 5
 port_label RBL  m3 [dict get $bitline_x RBL] [expr {$height / 2.0}] 6
 port_label VDD  m1 $mid $height 7
 port_label VSS  m1 $mid 0 8
@@ -932,7 +968,7 @@ set index 1
 foreach row {0 1} {
     set y0 [expr {$row * 2 * $height}]
     set sign [expr {$row ? -1 : 1}]
-    foreach {name layer y} [list WWL m2 $level(1) WWLB m2 $level(3) RWL m4 $row_p1] {
+    foreach {name layer y} [list WWL m2 $level(1) WWLB m2 $level(3) RWL m5 $level(5)] {
         port_label $name$row $layer $mid [expr {$y0 + $sign * $y}] $index
         incr index
     }
