@@ -12,25 +12,32 @@
 # Plan. One NMOS row on VSS (bottom edge), one PMOS row on VDD (top
 # edge); neighbours mirrored in y share the rails. The rows are series
 # stacks on shared contacts, left to right:
-#   tap | RP< CE5> CE1< CE6> CE2< X5> | CE4< CE3> CE7< X3>
+#   tap | RP< CE1> CE3> CE6> CE2< CE5> CE4< X5> CE7< X3> | tap
 # A C-element is R C A B Y TG BL (R rail, C clock pair, A and B data
 # gates, Y output, TG write gates, BL bitline contact); < is mirrored.
 # Neighbours share R or BL contacts. The order comes from a search that
-# minimised the wire span of the nine logic nodes; CE3 and CE5 are both
-# unmirrored and so are X3 and X5, because the N3/N5 race compares them.
+# minimised the extracted wire of the nine logic nodes, with the
+# bitline joins kept short; CE3 and CE5 are both unmirrored and so are
+# X3 and X5, because the N3/N5 race compares them.
 #
-# Between the rows a channel holds five levels L0..L4 at the metal-2
+# Between the rows a channel holds five levels L0..L4 at a 0.5 um
 # pitch: WWL on L1 and WWLB on L3 (metal 2, across the cell); the gate
 # contacts of the logic nodes sit on L0, L2 or L4. Each data gate is one
 # poly line from the NMOS to the PMOS; each output Y is a metal-1 strap
-# from its NMOS to its PMOS drain. A node runs on metal 4 (even levels)
-# or metal 5 (odd levels), reached by a via stack and a metal-3 jog at
-# each pin. The bitlines are metal-3 columns, WBLB left, RBL in the
+# from its NMOS to its PMOS drain. A node runs on metal 4 on an even
+# level or over a row, or on metal 5 over the NMOS row, reached by a
+# via stack and a metal-3 jog at each pin; no node runs over a
+# wordline. The bitlines are metal-3 columns, WBLB left, RBL in the
 # middle, WBL right, joined to their contacts by metal-2 lines over the
-# rows; RWL runs on metal 5 over the PMOS row. The channel makes the
-# cell about 4.4 um tall rather than 4 um: the clock and write-gate
-# contacts must reach both wordlines without crossing, which takes the
-# two wordline levels and three pin levels between the rows.
+# rows; RWL runs on metal 5 over the PMOS row.
+#
+# Height. The clock and write-gate contacts must reach both wordlines
+# without crossing, which takes the two wordline levels and three pin
+# levels between the rows. The level pitch is 0.08 um above the metal
+# pitch: that costs 0.32 um of height (4.71 um, and as much longer
+# bitline columns) and takes about 4% off the node wire, most of it the
+# coupling of the pin pads to the wordlines. A device wider than a row
+# makes its row taller; none is folded.
 
 set root   [pwd]
 set source $root/build/netlist/dsrl_bit.spice
@@ -170,10 +177,11 @@ set rail_half  0.15     ;# metal-1 rail half width
 set row_margin 0.31     ;# rail centre to the nearest diffusion
 set row_min    0.73     ;# row height that leaves room for the bitline pads
 set chan_end   0.28     ;# diffusion edge to the first channel level
-set pitch2     0.42     ;# level pitch (metal 2..4 with via pads)
+set pitch2     0.50     ;# level pitch, wider than metal 2..4 need
 set bar_gap    0.20     ;# diffusion edge to a clock or write-gate poly bar
 set dogbone    0.30     ;# diffusion height at a contact
 set break_step 0.51     ;# contact to contact across a diffusion break
+set pad_break  0.65     ;# the same, with gate pads on both contacts
 set tap_x      0.47     ;# tap column
 set first_x    1.15     ;# first contact column after the tap
 set tap_step   0.60     ;# last contact to the right tap
@@ -222,8 +230,8 @@ proc rp_columns {} {
 
 # Element order: name, mirrored
 set order {
-    {rp  1} {ce5 0} {ce1 1} {ce6 0} {ce2 1} {x5 0}
-    {ce4 1} {ce3 0} {ce7 1} {x3 0}
+    {rp  1} {ce1 0} {ce3 0} {ce6 0} {ce2 1} {ce5 0}
+    {ce4 1} {x5 0} {ce7 1} {x3 0}
 }
 set ce_inputs {1 {n2 n4} 2 {n5 n7} 3 {n2 n6} 4 {n3 n7} 5 {n4 n6} 6 {n1 n7} 7 {x3 x5}}
 set ce_bitline {1 WBLB 2 WBL 3 WBLB 4 WBL 5 WBLB 6 WBL 7 WBLB}
@@ -322,6 +330,21 @@ proc gate_distance {index} {
     return [snap $distance]
 }
 
+# Gate pads on a contact column: a write bitline contact carries both
+# write gates' pads, a rail contact the NMOS pad of a single clock
+proc has_pad {index} {
+    global columns
+    set col [lindex $columns $index]
+    if {[dict get $col kind] ne "c"} {return 0}
+    if {[dict get $col role] eq "BL" && [dict get $col net] ne "RBL"} {return 1}
+    if {[dict get $col role] ne "R"} {return 0}
+    foreach other $columns {
+        if {[dict get $other kind] eq "g" && [dict get $other role] eq "clk" &&
+            [dict get $other hub] == $index && ![dict get $other paired]} {return 1}
+    }
+    return 0
+}
+
 set x $first_x
 set previous ""
 for {set i 0} {$i < $count} {incr i} {
@@ -337,7 +360,11 @@ for {set i 0} {$i < $count} {incr i} {
             dict set col x [snap $x]
             dict set col d $distance
         }
-        break {set x [expr {$x + $break_step}]}
+        break {
+            set step $break_step
+            if {[has_pad [expr {$i - 1}]] && [has_pad [expr {$i + 1}]]} {set step $pad_break}
+            set x [expr {$x + $step}]
+        }
     }
     set previous [dict get $col kind]
     lset columns $i $col
@@ -578,24 +605,35 @@ foreach col $columns {
 # Bitlines
 #-----------------------------------------------------------------------
 # WBLB joins on the inner row lines, WBL and RBL on the outer ones; the
-# metal-3 columns stand at the first WBLB contact, the R contact of
-# CE1 and CE6, and the first WBL contact.
+# metal-3 columns stand at the first WBLB contact, the first R contact
+# after it, and the first WBL contact.
 
-set bitline_x [dict create]
 set bitline_cols [dict create]
-for {set i 0} {$i < $count} {incr i} {
-    set col [lindex $columns $i]
+set rails {}
+foreach col $columns {
     if {[dict get $col kind] ne "c"} continue
     if {[dict get $col role] eq "BL"} {
         dict lappend bitline_cols [dict get $col net] [dict get $col x]
     }
-    if {[dict get $col role] eq "R" && [dict exists $col element] &&
-        [dict get $col element] eq "ce1"} {
-        dict set bitline_x RBL [dict get $col x]
-    }
+    if {[dict get $col role] eq "R"} {lappend rails [dict get $col x]}
 }
+set bitline_x [dict create]
 dict set bitline_x WBLB [lindex [dict get $bitline_cols WBLB] 0]
 dict set bitline_x WBL  [lindex [dict get $bitline_cols WBL] 0]
+foreach x $rails {
+    if {$x > [dict get $bitline_x WBLB]} {
+        dict set bitline_x RBL $x
+        break
+    }
+}
+
+# RBL and WBL share the outer NMOS row line, so their spans must not meet
+set wbl_left [tcl::mathfunc::min {*}[dict get $bitline_cols WBL] [dict get $bitline_x WBL]]
+set rbl_right [tcl::mathfunc::max {*}[dict get $bitline_cols RBL] [dict get $bitline_x RBL]]
+if {$wbl_left - $rbl_right < 0.5} {
+    puts stderr "dsrl_bit.tcl: the RBL and WBL row lines meet; reorder the elements"
+    exit 1
+}
 
 set lines {WBLB {n0 p0} WBL {n1 p1} RBL {n1}}
 foreach {net rows} $lines {
@@ -786,11 +824,12 @@ proc route_nets {order_nets} {
         set x2 [expr {[tcl::mathfunc::max {*}$vias] + 0.145}]
         set chosen ""
         set best_cost ""
-        # metal 4 on even levels and metal 5 on odd ones, so that no two
-        # trunks run side by side at the minimum space; of the options
-        # that fit, the one with the least estimated wire is kept
+        # metal 4 on even levels, metal 5 only over the NMOS row, so that
+        # no two trunks run side by side at the minimum space and none
+        # runs over a wordline; of the options that fit, the one with the
+        # least estimated wire is kept
         foreach option {
-            {2 m4} {0 m4} {4 m4} {1 m5} {3 m5} {-2 m4} {6 m4} {-1 m5}
+            {2 m4} {0 m4} {4 m4} {-2 m4} {6 m4} {-1 m5}
         } {
             lassign $option k layer
             if {![fits $layer $k $net $x1 $x2 0.21]} continue
