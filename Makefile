@@ -131,7 +131,7 @@ sizing-sweep: netlists
 stack-strikes: netlists
 	@mkdir -p runs
 	echo "# Record of make stack-strikes (schematic, cwire 1 fF a node, nominal)" > runs/stack_strikes.txt
-	set -o pipefail; signoff sim $(CONFIG) stack_strike --corner ss_hot,sf_cold --samples 0 -j 2 2>&1 | tee -a runs/stack_strikes.txt
+	set -o pipefail; signoff sim $(CONFIG) stack_strike --corner ss_hot,sf_cold --samples 0 -j 2 --schematic --at cwire=1f 2>&1 | tee -a runs/stack_strikes.txt
 	@for corner in ss_hot sf_cold; do \
 	    echo "# $$corner" | tee -a runs/stack_strikes.txt; \
 	    cat build/signoff/vescar.sim.stack_strike/spec/stack_strike/$$corner/post.log | tee -a runs/stack_strikes.txt || exit 1; \

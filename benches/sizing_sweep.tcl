@@ -168,8 +168,12 @@ set said [dict create]
 proc start {job} {
     global config running
     lassign $job name bench corner
-    set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 \
+    set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --schematic \
         -D netlist=build/sizing/$name/netlist --out [folder $job]]
+    # The candidates are schematics, so the strike decks carry the wire estimate
+    if {$bench in {strike strike_read}} {
+        lappend command --at cwire=1f
+    }
     set pipe [open "|$command 2>@1" r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list collect $pipe $job]

@@ -198,9 +198,10 @@ proc write_bench {bench about} {
         "*$ruler" \
         "* Wire estimate" \
         "*$ruler" \
-        "* cwire on each logic node until the extracted cell replaces the" \
-        "* schematic; the kit's parasitic capacitor follows the cap corner." \
-        ".param cwire = 1f"
+        "* cwire on each logic node, on top of the extracted cell's own wire:" \
+        "* 0 in sign-off, 1 fF for the schematic in make sizing-sweep. The" \
+        "* kit's parasitic capacitor follows the cap corner." \
+        ".param cwire = 0"
     foreach n $nodes {
         lappend d [format "%-16s %-14s cparasitic c={cwire}" Xwire_$n "xdut.$n 0"]
     }

@@ -125,9 +125,9 @@ xdrive_rclk  rclk  rclk_in vdd 0 sg13g2_buf_4
 xdut  wwl wwlb wbl wblb rwl rbl vdd 0 dsrl_bit
 xsense rbl pre_n so vdd 0 read_sense
 
-* cell wire estimate on each logic node until the extracted cell replaces
-* the schematic
-.param cwire=1f
+* cwire on each logic node, on top of the extracted cell's own wire: 0 in
+* sign-off, 1 fF for the schematic in make sizing-sweep
+.param cwire=0
 [join [lmap node $nodes {format "xwire_%-3s xdut.%-3s 0 cparasitic c={cwire}" $node $node}] \n]
 
 * fifteen unselected ports that store 0 and leak against the keeper

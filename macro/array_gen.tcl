@@ -75,31 +75,39 @@ proc cell {row column} {
         WWL$row WWLB$row WBL$column WBLB$column RWL$row RBL$column]
 }
 
-proc wires {} {
+# Each drawn cell carries its own metal on the lines that cross it, so a
+# line's estimate covers only the cells that are lumped on it: REAL_ROWS
+# lists, for each column, how many of its cells are real, and REAL_COLUMNS
+# the same for each row.
+proc wires {real_rows real_columns} {
     global rows columns cell_height cell_width ground_row ground_column ground_rbl coupling_rbl
-    set row_length    [expr {$columns * $cell_width}]
-    set column_length [expr {$rows * $cell_height}]
     set lines {}
     foreach line {WWL WWLB RWL} {
         for {set row 0} {$row < $rows} {incr row} {
+            set length [expr {($columns - [lindex $real_columns $row]) * $cell_width}]
+            if {$length == 0} continue
             lappend lines [format "xwire_%s%d %-9s VSS cparasitic c=%.2ff" [string tolower $line] $row \
-                $line$row [expr {$ground_row * $row_length}]]
+                $line$row [expr {$ground_row * $length}]]
         }
     }
     for {set column 0} {$column < $columns} {incr column} {
+        set length [expr {($rows - [lindex $real_rows $column]) * $cell_height}]
+        if {$length == 0} continue
         foreach {line ground} [list WBL $ground_column WBLB $ground_column RBL $ground_rbl] {
             lappend lines [format "xwire_%s%d %-9s VSS cparasitic c=%.2ff" [string tolower $line] $column \
-                $line$column [expr {$ground * $column_length}]]
+                $line$column [expr {$ground * $length}]]
         }
         foreach line {WBL WBLB} {
             lappend lines [format "xcouple_%s%d %-9s RBL%d cparasitic c=%.2ff" [string tolower $line] $column \
-                $line$column $column [expr {$coupling_rbl * $column_length}]]
+                $line$column $column [expr {$coupling_rbl * $length}]]
         }
+    }
+    if {$lines eq {}} {
+        return "* none: every cell is drawn"
     }
     return [join $lines \n]
 }
 
-# One kit device standing for COUNT cells' devices of one type on a line.
 proc lumped {name type drain gate source bulk count width} {
     global length
     set total [expr {$count * $width}]
@@ -126,7 +134,8 @@ for {set row 0} {$row < $rows} {incr row} {
         append text [cell $row $column] \n
     }
 }
-append text "\n* wire estimates\n" [wires] "\n.ends vescar_array\n"
+append text "\n* wire estimates\n" [wires [lrepeat $columns $rows] [lrepeat $rows $columns]] \
+    "\n.ends vescar_array\n"
 file mkdir [file join $out macro]
 set file [open [file join $out macro vescar_array.sp] w]
 puts -nonewline $file $text
@@ -175,7 +184,10 @@ for {set row 0} {$row < $last_row} {incr row} {
     append text [lumped xlrw$row  nmos VSS RWL$row  VSS VSS $count $facing(port)] \n
 }
 
-append text "\n* wire estimates\n" [wires] "\n.ends vescar_array\n"
+# row 15 is real in every column, column 7 in every row
+set real_rows    [concat [lrepeat $last_column 1] $rows]
+set real_columns [concat [lrepeat $last_row 1] $columns]
+append text "\n* wire estimates\n" [wires $real_rows $real_columns] "\n.ends vescar_array\n"
 file mkdir [file join $out benches]
 set file [open [file join $out benches array_critical.sp] w]
 puts -nonewline $file $text
