@@ -106,6 +106,7 @@ set text "*---------------------------------------------------------------------
 .include sg13g2_stdcell.spice
 .include ../build/netlist/dsrl_bit.spice
 .include ../build/netlist/read_sense.spice
+.include ../build/netlist/output_latch.spice
 .include strike_charge.sp
 
 .param vdd=1.2
@@ -139,7 +140,7 @@ xcouple_wbl wbl  rbl cparasitic c=3.2f
 xcouple_wblb wblb rbl cparasitic c=3.2f
 
 * inverting output latch, open while RCLK is high, and its load
-xlatch   latch_q rdata0 so rclk vdd vdd 0 sg13g2_dlhr_1
+xlatch   so rclk rdata0 vdd 0 output_latch
 xcapture capture rclk rdata0 vdd vdd 0 sg13g2_dfrbpq_1
 xload    rdata0 0 cparasitic c=10f
 
