@@ -28,8 +28,10 @@
 # level or over a row, or on metal 5 over the NMOS row, reached by a
 # via stack and a metal-3 jog at each pin; no node runs over a
 # wordline. The bitlines are metal-3 columns, WBLB left, RBL in the
-# middle, WBL right, joined to their contacts by metal-2 lines over the
-# rows; RWL runs on metal 5 over the PMOS row.
+# middle, WBL right. WBL and RBL join their contacts on metal-2 lines
+# over the rows; WBLB joins on metal-2 lines over the rails, which the
+# mirrored neighbours (same column) share, so that it crosses no data
+# gate or output strap. RWL runs on metal 5 over the PMOS row.
 #
 # Height. The clock and write-gate contacts must reach both wordlines
 # without crossing, which takes the two wordline levels and three pin
@@ -604,9 +606,10 @@ foreach col $columns {
 #-----------------------------------------------------------------------
 # Bitlines
 #-----------------------------------------------------------------------
-# WBLB joins on the inner row lines, WBL and RBL on the outer ones; the
-# metal-3 columns stand at the first WBLB contact, the first R contact
-# after it, and the first WBL contact.
+# WBL and RBL join on the inner row lines; WBLB has its pads on the
+# outer ones and drops to lines over the rails. The metal-3 columns
+# stand at the first WBLB contact, the first R contact after it, and
+# the first WBL contact.
 
 set bitline_cols [dict create]
 set rails {}
@@ -627,7 +630,7 @@ foreach x $rails {
     }
 }
 
-# RBL and WBL share the outer NMOS row line, so their spans must not meet
+# RBL and WBL share the inner NMOS row line, so their spans must not meet
 set wbl_left [tcl::mathfunc::min {*}[dict get $bitline_cols WBL] [dict get $bitline_x WBL]]
 set rbl_right [tcl::mathfunc::max {*}[dict get $bitline_cols RBL] [dict get $bitline_x RBL]]
 if {$wbl_left - $rbl_right < 0.5} {
@@ -635,15 +638,20 @@ if {$wbl_left - $rbl_right < 0.5} {
     exit 1
 }
 
-set lines {WBLB {n0 p0} WBL {n1 p1} RBL {n1}}
+set lines {WBL {n0 p0} RBL {n0} WBLB {n1 p1}}
 foreach {net rows} $lines {
     set xs [concat [dict get $bitline_cols $net] [dict get $bitline_x $net]]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
     foreach row $rows {
         set y [set row_$row]
-        rect m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
-        via 2 [dict get $bitline_x $net] $y
+        # WBLB drops from its outer pads to a line over the rail
+        set line_y $y
+        if {$net eq "WBLB"} {
+            set line_y [expr {[string index $row 0] eq "p" ? $height : 0}]
+        }
+        rect m2 $x1 [expr {$line_y - 0.1}] $x2 [expr {$line_y + 0.1}]
+        via 2 [dict get $bitline_x $net] $line_y
         foreach x [dict get $bitline_cols $net] {
             if {[string index $row 0] eq "p"} {
                 rect m1 [expr {$x - 0.13}] [expr {$pbot + 0.07}] [expr {$x + 0.13}] [expr {$y + 0.105}]
@@ -651,6 +659,7 @@ foreach {net rows} $lines {
                 rect m1 [expr {$x - 0.13}] [expr {$y - 0.105}] [expr {$x + 0.13}] [expr {$ntop - 0.07}]
             }
             via 1 $x $y
+            rect m2 [expr {$x - 0.1}] [expr {min($y, $line_y) - 0.1}] [expr {$x + 0.1}] [expr {max($y, $line_y) + 0.1}]
         }
     }
     set x [dict get $bitline_x $net]
