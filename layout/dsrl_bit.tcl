@@ -608,8 +608,8 @@ foreach col $columns {
 #-----------------------------------------------------------------------
 # WBL and RBL join on the inner row lines; WBLB has its pads on the
 # outer ones and drops to lines over the rails. The metal-3 columns
-# stand at the first WBLB contact, the first R contact after it, and
-# the first WBL contact.
+# stand at the first WBLB contact, the first WBL contact, and the R
+# contact nearest the middle of the two.
 
 set bitline_cols [dict create]
 set rails {}
@@ -623,12 +623,11 @@ foreach col $columns {
 set bitline_x [dict create]
 dict set bitline_x WBLB [lindex [dict get $bitline_cols WBLB] 0]
 dict set bitline_x WBL  [lindex [dict get $bitline_cols WBL] 0]
-foreach x $rails {
-    if {$x > [dict get $bitline_x WBLB]} {
-        dict set bitline_x RBL $x
-        break
-    }
-}
+# RBL midway between the other two, so that their opposite swings cancel
+set middle [expr {([dict get $bitline_x WBLB] + [dict get $bitline_x WBL]) / 2.0}]
+dict set bitline_x RBL [lindex [lsort -real -command [list apply {{m a b} {
+    expr {abs($a - $m) < abs($b - $m) ? -1 : (abs($a - $m) > abs($b - $m) ? 1 : 0)}
+}} $middle] $rails] 0]
 
 # RBL and WBL share the inner NMOS row line, so their spans must not meet
 set wbl_left [tcl::mathfunc::min {*}[dict get $bitline_cols WBL] [dict get $bitline_x WBL]]
