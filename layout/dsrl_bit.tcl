@@ -12,13 +12,13 @@
 # Plan. One NMOS row on VSS (bottom edge), one PMOS row on VDD (top
 # edge); neighbours mirrored in y share the rails. The rows are series
 # stacks on shared contacts, left to right:
-#   tap | RP< CE1> CE3> CE6> CE2< CE5> CE4< X5> CE7< X3> | tap
+#   tap | CE1< RP> CE3> CE6> CE2< CE5> CE4< X5> X3> CE7< | tap
 # A C-element is R C A B Y TG BL (R rail, C clock pair, A and B data
 # gates, Y output, TG write gates, BL bitline contact); < is mirrored.
 # Neighbours share R or BL contacts. The order comes from a search that
-# minimised the extracted wire of the nine logic nodes, with the
-# bitline joins kept short; CE3 and CE5 are both unmirrored and so are
-# X3 and X5, because the N3/N5 race compares them.
+# minimised the extracted wire of the nine logic nodes and of RBL, with
+# the write bitline joins kept short; CE3 and CE5 are both unmirrored
+# and so are X3 and X5, because the N3/N5 race compares them.
 #
 # Between the rows a channel holds five levels L0..L4 at a 0.5 um
 # pitch: WWL on L1 and WWLB on L3 (metal 2, across the cell); the gate
@@ -27,7 +27,7 @@
 # from its NMOS to its PMOS drain. A node runs on metal 4 on an even
 # level or over a row, or on metal 5 over the NMOS row, reached by a
 # via stack and a metal-3 jog at each pin; no node runs over a
-# wordline. The bitlines are metal-3 columns, WBLB left, RBL in the
+# wordline. The bitlines are metal-3 columns, WBLB left, RBL near the
 # middle, WBL right. WBL and RBL join their contacts on metal-2 lines
 # over the rows; WBLB joins on metal-2 lines over the rails, which the
 # mirrored neighbours (same column) share, so that it crosses no data
@@ -232,8 +232,8 @@ proc rp_columns {} {
 
 # Element order: name, mirrored
 set order {
-    {rp  1} {ce1 0} {ce3 0} {ce6 0} {ce2 1} {ce5 0}
-    {ce4 1} {x5 0} {ce7 1} {x3 0}
+    {ce1 1} {rp  0} {ce3 0} {ce6 0} {ce2 1} {ce5 0}
+    {ce4 1} {x5 0} {x3 0} {ce7 1}
 }
 set ce_inputs {1 {n2 n4} 2 {n5 n7} 3 {n2 n6} 4 {n3 n7} 5 {n4 n6} 6 {n1 n7} 7 {x3 x5}}
 set ce_bitline {1 WBLB 2 WBL 3 WBLB 4 WBL 5 WBLB 6 WBL 7 WBLB}
@@ -607,9 +607,10 @@ foreach col $columns {
 # Bitlines
 #-----------------------------------------------------------------------
 # WBL and RBL join on the inner row lines; WBLB has its pads on the
-# outer ones and drops to lines over the rails. The metal-3 columns
-# stand at the first WBLB contact, the first WBL contact, and the R
-# contact nearest the middle of the two.
+# outer ones and drops to lines over the rails. The read port sits in
+# the middle of the row, so that its RBL column (the rail contact
+# nearest its bitline contact) can stand midway between a WBLB and a
+# WBL contact, which carry the other two columns.
 
 set bitline_cols [dict create]
 set rails {}
@@ -620,19 +621,30 @@ foreach col $columns {
     }
     if {[dict get $col role] eq "R"} {lappend rails [dict get $col x]}
 }
-set bitline_x [dict create]
-dict set bitline_x WBLB [lindex [dict get $bitline_cols WBLB] 0]
-dict set bitline_x WBL  [lindex [dict get $bitline_cols WBL] 0]
-# RBL midway between the other two, so that their opposite swings cancel
-set middle [expr {([dict get $bitline_x WBLB] + [dict get $bitline_x WBL]) / 2.0}]
-dict set bitline_x RBL [lindex [lsort -real -command [list apply {{m a b} {
+# RBL at the rail contact nearest the read port's bitline contact; WBLB
+# and WBL at the pair of their contacts whose middle is nearest to it
+set rbl_contact [lindex [dict get $bitline_cols RBL] 0]
+set near [lsort -real -command [list apply {{m a b} {
     expr {abs($a - $m) < abs($b - $m) ? -1 : (abs($a - $m) > abs($b - $m) ? 1 : 0)}
-}} $middle] $rails] 0]
+}} $rbl_contact] $rails]
+set bitline_x [dict create RBL [lindex $near 0]]
+set best_offset ""
+foreach xw [dict get $bitline_cols WBLB] {
+    foreach xb [dict get $bitline_cols WBL] {
+        set off [expr {abs(($xw + $xb) / 2.0 - [dict get $bitline_x RBL])}]
+        if {$best_offset eq "" || $off < $best_offset} {
+            set best_offset $off
+            dict set bitline_x WBLB $xw
+            dict set bitline_x WBL $xb
+        }
+    }
+}
 
 # RBL and WBL share the inner NMOS row line, so their spans must not meet
-set wbl_left [tcl::mathfunc::min {*}[dict get $bitline_cols WBL] [dict get $bitline_x WBL]]
-set rbl_right [tcl::mathfunc::max {*}[dict get $bitline_cols RBL] [dict get $bitline_x RBL]]
-if {$wbl_left - $rbl_right < 0.5} {
+set wbl_span [concat [dict get $bitline_cols WBL] [dict get $bitline_x WBL]]
+set rbl_span [concat [dict get $bitline_cols RBL] [dict get $bitline_x RBL]]
+if {[tcl::mathfunc::min {*}$wbl_span] - [tcl::mathfunc::max {*}$rbl_span] < 0.5 &&
+    [tcl::mathfunc::min {*}$rbl_span] - [tcl::mathfunc::max {*}$wbl_span] < 0.5} {
     puts stderr "dsrl_bit.tcl: the RBL and WBL row lines meet; reorder the elements"
     exit 1
 }
