@@ -12,13 +12,13 @@
 # Plan. One NMOS row on VSS (bottom edge), one PMOS row on VDD (top
 # edge); neighbours mirrored in y share the rails. The rows are series
 # stacks on shared contacts, left to right:
-#   tap | RP< CE1> CE3> CE6> CE2< CE5> CE4< X5> CE7< X3> | tap
+#   tap | CE1< RP> CE3> CE6> CE2< CE5> CE4< X5> X3> CE7< | tap
 # A C-element is R C A B Y TG BL (R rail, C clock pair, A and B data
 # gates, Y output, TG write gates, BL bitline contact); < is mirrored.
 # Neighbours share R or BL contacts. The order comes from a search that
-# minimised the extracted wire of the nine logic nodes, with the
-# bitline joins kept short; CE3 and CE5 are both unmirrored and so are
-# X3 and X5, because the N3/N5 race compares them.
+# minimised the extracted wire of the nine logic nodes and of RBL, with
+# the write bitline joins kept short; CE3 and CE5 are both unmirrored
+# and so are X3 and X5, because the N3/N5 race compares them.
 #
 # Between the rows a channel holds five levels L0..L4 at a 0.5 um
 # pitch: WWL on L1 and WWLB on L3 (metal 2, across the cell); the gate
@@ -27,9 +27,11 @@
 # from its NMOS to its PMOS drain. A node runs on metal 4 on an even
 # level or over a row, or on metal 5 over the NMOS row, reached by a
 # via stack and a metal-3 jog at each pin; no node runs over a
-# wordline. The bitlines are metal-3 columns, WBLB left, RBL in the
-# middle, WBL right, joined to their contacts by metal-2 lines over the
-# rows; RWL runs on metal 5 over the PMOS row.
+# wordline. The bitlines are metal-3 columns, WBLB left, RBL near the
+# middle, WBL right. WBL and RBL join their contacts on metal-2 lines
+# over the rows; WBLB joins on metal-2 lines over the rails, which the
+# mirrored neighbours (same column) share, so that it crosses no data
+# gate or output strap. RWL runs on metal 5 over the PMOS row.
 #
 # Height. The clock and write-gate contacts must reach both wordlines
 # without crossing, which takes the two wordline levels and three pin
@@ -230,8 +232,8 @@ proc rp_columns {} {
 
 # Element order: name, mirrored
 set order {
-    {rp  1} {ce1 0} {ce3 0} {ce6 0} {ce2 1} {ce5 0}
-    {ce4 1} {x5 0} {ce7 1} {x3 0}
+    {ce1 1} {rp  0} {ce3 0} {ce6 0} {ce2 1} {ce5 0}
+    {ce4 1} {x5 0} {x3 0} {ce7 1}
 }
 set ce_inputs {1 {n2 n4} 2 {n5 n7} 3 {n2 n6} 4 {n3 n7} 5 {n4 n6} 6 {n1 n7} 7 {x3 x5}}
 set ce_bitline {1 WBLB 2 WBL 3 WBLB 4 WBL 5 WBLB 6 WBL 7 WBLB}
@@ -604,9 +606,11 @@ foreach col $columns {
 #-----------------------------------------------------------------------
 # Bitlines
 #-----------------------------------------------------------------------
-# WBLB joins on the inner row lines, WBL and RBL on the outer ones; the
-# metal-3 columns stand at the first WBLB contact, the first R contact
-# after it, and the first WBL contact.
+# WBL and RBL join on the inner row lines; WBLB has its pads on the
+# outer ones and drops to lines over the rails. The read port sits in
+# the middle of the row, so that its RBL column (the rail contact
+# nearest its bitline contact) can stand midway between a WBLB and a
+# WBL contact, which carry the other two columns.
 
 set bitline_cols [dict create]
 set rails {}
@@ -617,33 +621,48 @@ foreach col $columns {
     }
     if {[dict get $col role] eq "R"} {lappend rails [dict get $col x]}
 }
-set bitline_x [dict create]
-dict set bitline_x WBLB [lindex [dict get $bitline_cols WBLB] 0]
-dict set bitline_x WBL  [lindex [dict get $bitline_cols WBL] 0]
-foreach x $rails {
-    if {$x > [dict get $bitline_x WBLB]} {
-        dict set bitline_x RBL $x
-        break
+# RBL at the rail contact nearest the read port's bitline contact; WBLB
+# and WBL at the pair of their contacts whose middle is nearest to it
+set rbl_contact [lindex [dict get $bitline_cols RBL] 0]
+set near [lsort -real -command [list apply {{m a b} {
+    expr {abs($a - $m) < abs($b - $m) ? -1 : (abs($a - $m) > abs($b - $m) ? 1 : 0)}
+}} $rbl_contact] $rails]
+set bitline_x [dict create RBL [lindex $near 0]]
+set best_offset ""
+foreach xw [dict get $bitline_cols WBLB] {
+    foreach xb [dict get $bitline_cols WBL] {
+        set off [expr {abs(($xw + $xb) / 2.0 - [dict get $bitline_x RBL])}]
+        if {$best_offset eq "" || $off < $best_offset} {
+            set best_offset $off
+            dict set bitline_x WBLB $xw
+            dict set bitline_x WBL $xb
+        }
     }
 }
 
-# RBL and WBL share the outer NMOS row line, so their spans must not meet
-set wbl_left [tcl::mathfunc::min {*}[dict get $bitline_cols WBL] [dict get $bitline_x WBL]]
-set rbl_right [tcl::mathfunc::max {*}[dict get $bitline_cols RBL] [dict get $bitline_x RBL]]
-if {$wbl_left - $rbl_right < 0.5} {
+# RBL and WBL share the inner NMOS row line, so their spans must not meet
+set wbl_span [concat [dict get $bitline_cols WBL] [dict get $bitline_x WBL]]
+set rbl_span [concat [dict get $bitline_cols RBL] [dict get $bitline_x RBL]]
+if {[tcl::mathfunc::min {*}$wbl_span] - [tcl::mathfunc::max {*}$rbl_span] < 0.5 &&
+    [tcl::mathfunc::min {*}$rbl_span] - [tcl::mathfunc::max {*}$wbl_span] < 0.5} {
     puts stderr "dsrl_bit.tcl: the RBL and WBL row lines meet; reorder the elements"
     exit 1
 }
 
-set lines {WBLB {n0 p0} WBL {n1 p1} RBL {n1}}
+set lines {WBL {n0 p0} RBL {n0} WBLB {n1 p1}}
 foreach {net rows} $lines {
     set xs [concat [dict get $bitline_cols $net] [dict get $bitline_x $net]]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
     foreach row $rows {
         set y [set row_$row]
-        rect m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
-        via 2 [dict get $bitline_x $net] $y
+        # WBLB drops from its outer pads to a line over the rail
+        set line_y $y
+        if {$net eq "WBLB"} {
+            set line_y [expr {[string index $row 0] eq "p" ? $height : 0}]
+        }
+        rect m2 $x1 [expr {$line_y - 0.1}] $x2 [expr {$line_y + 0.1}]
+        via 2 [dict get $bitline_x $net] $line_y
         foreach x [dict get $bitline_cols $net] {
             if {[string index $row 0] eq "p"} {
                 rect m1 [expr {$x - 0.13}] [expr {$pbot + 0.07}] [expr {$x + 0.13}] [expr {$y + 0.105}]
@@ -651,6 +670,7 @@ foreach {net rows} $lines {
                 rect m1 [expr {$x - 0.13}] [expr {$y - 0.105}] [expr {$x + 0.13}] [expr {$ntop - 0.07}]
             }
             via 1 $x $y
+            rect m2 [expr {$x - 0.1}] [expr {min($y, $line_y) - 0.1}] [expr {$x + 0.1}] [expr {max($y, $line_y) + 0.1}]
         }
     }
     set x [dict get $bitline_x $net]
