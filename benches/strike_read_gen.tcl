@@ -27,6 +27,13 @@ set cycle_slots {{before_read before_fall} {rwl_rise} {evaluation}}
 
 set nodes {n1 n2 n3 n4 n5 n6 n7 x3 x5}
 
+# Column wire of the fifteen lumped cells at the drawn cell's height
+# (make layout; tests/array.test compares them), in fF/um as the array's.
+set cell_height   7.58
+set column_length [expr {15 * $cell_height}]
+set ground_rbl    0.10
+set coupling_rbl  0.05
+
 # ---------------------------------------------------------------- helpers
 
 # Levels that a stored value puts on each node.
@@ -134,10 +141,10 @@ xsense rbl pre_n so vdd 0 read_sense
 * fifteen unselected ports that store 0 and leak against the keeper
 xleak rbl 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
-* column wire estimate, 64 um
-xwire_rbl   rbl  0   cparasitic c=6.4f
-xcouple_wbl wbl  rbl cparasitic c=3.2f
-xcouple_wblb wblb rbl cparasitic c=3.2f
+* column wire estimate of the fifteen lumped cells, [format %.1f $column_length] um
+xwire_rbl    rbl  0   cparasitic c=[format %.2f [expr {$ground_rbl * $column_length}]]f
+xcouple_wbl  wbl  rbl cparasitic c=[format %.2f [expr {$coupling_rbl * $column_length}]]f
+xcouple_wblb wblb rbl cparasitic c=[format %.2f [expr {$coupling_rbl * $column_length}]]f
 
 * inverting output latch, open while RCLK is high, and its load
 xlatch   so rclk rdata0 vdd 0 output_latch

@@ -30,11 +30,12 @@ array set facing {
 set length 0.13
 
 #-----------------------------------------------------------------------
-# Wire estimates (fF/um) for a 4 um tall, 20 um wide cell
+# Wire estimates (fF/um) over the drawn cell's pitch
 #-----------------------------------------------------------------------
 
-set cell_height   4.0
-set cell_width    20.0
+# pitch of the drawn cell (make layout); tests/array.test compares them
+set cell_height   7.58
+set cell_width    26.84
 set ground_row    0.15
 set ground_column 0.15
 set ground_rbl    0.10

@@ -70,6 +70,22 @@ proc generator_table {} {
     return $body
 }
 
+# Width and height that make layout logs for the drawn cell.
+proc drawn_pitch {log} {
+    if {![regexp {dsrl_bit: width ([0-9.]+) um, height ([0-9.]+) um} $log -> width height]} {
+        error "no cell size in the layout log"
+    }
+    return [list $width $height]
+}
+
+# The value of "set NAME VALUE" in a generator's source.
+proc generator_setting {path name} {
+    if {![regexp -line "^set $name +(\\S+)" [read_text $path] -> value]} {
+        error "[file tail $path] sets no $name"
+    }
+    return $value
+}
+
 # ---------------------------------------------------------------- tests
 
 test array-1 {the generator's facing widths equal the cell netlist's} -body {
@@ -105,5 +121,27 @@ test array-3 {a width without its unit fails} -body {
 test array-4 {a C-element without clock widths fails} -body {
     facing_of ".subckt dsrl_bit\nXCE1 n2 n4 n1 WWL WWLB VDD VSS cgce wp=0.4u wn=0.2u\n.ends"
 } -returnCodes error -result {XCE1 has no clock widths wpc and wnc}
+
+test array-5 {the wire estimates use the drawn cell's pitch} -body {
+    lassign [drawn_pitch [read_text [file join $root build layout dsrl_bit.log]]] width height
+    set array [file join $root macro array_gen.tcl]
+    set column [file join $root benches strike_read_gen.tcl]
+    list [expr {abs([generator_setting $array cell_width] - $width) < 0.01}] \
+         [expr {abs([generator_setting $array cell_height] - $height) < 0.01}] \
+         [expr {abs([generator_setting $column cell_height] - $height) < 0.01}]
+} -result {1 1 1}
+
+test array-6 {the layout log parser reads a known line} -body {
+    drawn_pitch "placed\ndsrl_bit: width 26.84 um, height 7.58 um, area 203.45 um2\n"
+} -result {26.84 7.58}
+
+test array-7 {a layout log without the cell size fails} -body {
+    drawn_pitch "dsrl_bit: n3 on L-1 m5\n"
+} -returnCodes error -result {no cell size in the layout log}
+
+test array-8 {a generator without the setting fails} -body {
+    set path [makeFile "set cell_width 20.0\n" pitch_setting.tcl]
+    generator_setting $path cell_height
+} -returnCodes error -result {pitch_setting.tcl sets no cell_height}
 
 cleanupTests
