@@ -120,8 +120,211 @@ operating point failed at sf_cold (gmin and source stepping, then
 at the wrong value. The bench now writes both rows before the timed
 cycles, with no initial conditions.
 
-1.9 Tool traps
---------------
+1.9 Cell recovery with wire on its nodes
+----------------------------------------
+
+With 1 fF on each of the nine nodes (the kit's parasitic capacitor, so
+1.1 fF at ss_hot) the first-cut cell recovered in 1.181 ns at ss_hot and
+gave three wrong struck reads there. The cell was sized again with that
+wire in place in ``make sizing-sweep`` (runs/sizing_sweep.txt, schematic,
+14 candidates). The attempts that failed on the way were these:
+
+- Clock devices three times the data width on the slow chains only, with
+  CE7 at L 0.13/0.15 um, gave 0.995 ns. The restore of N6 became the
+  slowest step, so CE6 and CE1 got wide clock pairs too.
+- Wider data devices on CE1, CE2, CE4 and CE6 gave 1.046 and 0.983 ns.
+  CE2, CE4 and CE6 take N7 as an input, and their gate load slowed the
+  restore of N7 by CE7. The data devices on N7 stay narrow and only their
+  clock pairs were widened.
+- A wider CE7 PMOS (0.4 um), or CE7 data at 0.4/0.2 um, left 37 to 41 ps
+  of race margin at sf_cold, close to the 40 ps row, and was dropped.
+- Wider CE2 and CE4 NMOS alone moved the worst case to N3 with N7 at
+  0.925 ns, since N4 then waits on the PMOS of CE4; their PMOS went to
+  0.5 um (0.6 um loaded N7 too much).
+
+The chosen candidate (balanced_light) gave 0.882 ns at ss_hot (N2 with
+N7, stored 0), 0.934 ns over 30 samples, a race margin of at least 60 ps
+at every corner and no wrong struck read, all on the schematic with
+1 fF a node. Its wordline gate width rose from 4.55/2.90 um to
+12.75/8.80 um (WWL/WWLB), about 57 fJ a cell a write against 26 fJ. The
+plan's budget of 0.85 ns was not reached. Strikes on the inner stack
+nodes of CE2, CE3, CE5 and CE7 with N7 and with N2 (``make
+stack-strikes``, runs/stack_strikes.txt, schematic with 1 fF a node)
+recovered in at most 0.764 ns at ss_hot and 0.655 ns at sf_cold, below
+the nine-node worst, as a weaker strike on the output should.
+
+1.10 Energy bench windows and register start state
+--------------------------------------------------
+
+The first energy bench measured 3.59 pJ, but on a flawed stimulus. The
+input registers start at 0xFF, so its write of 0xFF moved no bitline,
+and its windows cut off the precharge after the last read and took in
+that of the cycle before. Cycle 0 now writes 0x00, and each window runs
+from one RCLK rise to the rise two cycles later. The first cut reads
+3.958 pJ on the corrected bench.
+
+1.11 Word energy, three attempts
+--------------------------------
+
+The control block was rebuilt on own transistors: static master-slave
+input registers with no reset, inverting output latches, inverter-chain
+delays, and a read decoder with no complement outputs. The three recorded
+attempts are given in the following table, all at tt on the schematic of
+the first-cut cell (``signoff sim signoff/vescar.toml energy --corner
+tt``), with the split of the worse window in pJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - word_pj
+     - Control
+     - Write decoder
+     - Read decoder
+     - Write drivers
+     - Read sense
+   * - First cut, corrected bench
+     - 3.958
+     - 1.442
+     - 0.382
+     - 0.245
+     - 0.778
+     - 1.128
+   * - 1: own registers and latches, inverter delays, no RWLB path
+     - 2.836
+     - 0.425
+     - 0.382
+     - 0.111
+     - 0.779
+     - 1.153
+   * - 2: write drivers halved, wordline drivers 5/3 um, precharge 0.8 um
+     - 2.657
+     - 0.411
+     - 0.331
+     - 0.110
+     - 0.688
+     - 1.133
+   * - 3: wordline drivers 4/2.5 um, clock drivers 2.4 um
+     - 2.642
+     - 0.407
+     - 0.314
+     - 0.109
+     - 0.696
+     - 1.131
+
+The read sense takes about 140 fJ a column: about 60 fJ while the keeper
+fights the read port through the filter and hold-off time, about 40 fJ to
+recharge RBL, and the rest in the filter. A weaker keeper or a shorter
+hold-off (L 0.2 or 0.3 um) saved 4 to 30 fJ a column but failed the
+struck stored-1 read at tt in the read_sense block bench. Writing 0
+charges WBLB with its sixteen transmission-gate drains, about 0.6 pJ.
+The floor of this read scheme is about 2.4 pJ, so word_energy stays open
+with its best figure. The next lever is architectural (a read bitline
+split in two, each half with its own sense) and needs a review first.
+The wider clock devices of section 1.9 and the extracted cell add to the
+figure; the sign-off run gives it for the cell as drawn.
+
+1.12 Control timing on own cells
+--------------------------------
+
+With the first own control block the read wordline fell 0.66 ns and
+PRE_N 0.77 ns after RCLK fall at tt, because the clock drivers and the
+enable gates were small. Wider clock drivers and enable pull-ups, and a
+precharge delay at L 0.6 um, mended it. At ff_cold the precharge now
+turns on 93 ps after the read wordline is off, positive but thin. The
+input register holds for 225 ps at ss_hot at its pins, against the
+0.4 ns of the port table.
+
+1.13 Recovery of the drawn cell, three attempts
+-----------------------------------------------
+
+The cell is drawn by layout/dsrl_bit.tcl as one NMOS row on VSS and one
+PMOS row on VDD, series stacks on shared contacts, with a routing channel
+between the rows that holds WWL, WWLB and the gate pins of the nodes; the
+nodes run on metal 4 and metal 5. Every W and L comes from the schematic
+netlist. DRC, LVS and the planted contact fault pass in every attempt
+below, but upset_recovery on the extracted cell does not, so the row
+stays open with its best figure. The attempts were measured by
+``signoff run signoff/dsrl_bit.toml``, extracted cell, and are given in
+the following table (recovery in ns, race margin in ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Node wire
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+     - Least race margin
+   * - 1: first-cut sizes, node trunks packed on metal 4 and 5
+     - 1.8 to 5.8 fF
+     - 1.212
+     - 2.019
+     - 0.747
+     - 1.541
+     - 1.566
+     - 102.1
+   * - 2: first-cut sizes, order chosen by extracted wire, trunks off
+       the wordlines, RBL between WBLB and WBL
+     - 1.8 to 4.7 fF
+     - 1.099
+     - 1.817
+     - 0.687
+     - 1.397
+     - 1.412
+     - 78.8
+   * - 3: sizes of section 1.9 in the layout of attempt 2
+     - 1.7 to 4.7 fF
+     - 0.778
+     - 1.274
+     - 0.492
+     - 0.982
+     - 1.003
+     - 72.7
+
+In every attempt the worst cases hold N7 (N4 with N7, N6 with N7, N3
+with N7), which CE7 restores. A faster CE7 (data 0.5/0.25 um, clock
+1.5/0.75 um) on attempt 3 gave 1.228 ns at ss_hot but left 20.9 ps of
+race margin at sf_cold, against the 40 ps row, and was reverted.
+
+The wire follows the number of pins on a node rather than the length of
+its trunk. Each data gate is one poly line of about 2.5 um across the
+channel, each output a metal-1 strap across it, and each pin a via stack
+with a metal-3 jog; the extraction gives about 0.09 fF for each micron of
+drawn perimeter on any layer. A channel pitch from 0.42 to 0.75 um, other
+trunk layers, or metal-2 trunks moved the total by about 5%, and leaving
+out the wordlines saved 13%. With no wire the cell recovers in 0.909 ns
+at ss_hot and the slope is about 0.25 ns a femtofarad, so 1.0 ns needs
+about 0.4 fF a node, which only a redraw as compact local groups (each
+C-element's PMOS stack over its NMOS stack, nodes on metal 1 and 2
+between neighbours) can give. That redraw is on the pending list. The
+wider clock devices of section 1.9 also made the rows 7.58 um tall, since
+the script draws every device as one finger.
+
+1.14 Layout tool traps
+----------------------
+
+- Magic's device generator draws at the origin; each device is drawn in
+  its own cell, placed, and the cell flattened so that shared contacts
+  merge.
+- Below W = 0.3 um the generator moves its contacts out by 0.03 um, so
+  the contact to gate distance is taken for each column.
+- Magic's via pads are 0.21 um tall, so the routing levels need a pitch
+  of at least 0.42 um (M2.b).
+- Magic ends with status 0 after an error in its script; make layout
+  checks that both GDS files were written.
+- In the 2x2 tile a port label needs a shape in the tile's own top cell,
+  and the two VSS rails must be joined by metal, since the substrate
+  joins nothing for LVS.
+- ``signoff sim`` runs the 30 mismatch samples of a row that has them on
+  every core unless ``--samples 0`` is given, and two runs of one bench
+  at once are refused; one run takes several corners with ``-j``.
+
+1.15 Tool traps
+---------------
 
 - The machine sets PDK to another kit, and the kit's xschemrc then fails
   part-way and netlists symbols as missing. The Makefile exports
@@ -176,3 +379,65 @@ holds 9,366.
    * - function
      - critical macro, 33 cycles
      - 737 s
+
+3. Extracted cell
+=================
+
+The drawn cell is 26.84 um wide and 7.58 um tall between rail centres
+(203.5 um2 of pitch; signoff's dsrl_bit.area_um2 of 222.9 um2 is the
+bounding box with the shared rail halves). Its extracted capacitance for
+each net, from ``signoff extract signoff/dsrl_bit.toml dsrl_bit``, is
+given in the following table. The total includes the coupling to every
+other net; the junctions are in the devices and not here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To VDD and VSS (fF)
+   * - n1
+     - 3.37
+     - 0.86
+   * - n2
+     - 3.77
+     - 0.85
+   * - n3
+     - 4.37
+     - 1.34
+   * - n4
+     - 4.33
+     - 1.27
+   * - n5
+     - 3.80
+     - 0.77
+   * - n6
+     - 3.97
+     - 1.08
+   * - n7
+     - 4.71
+     - 1.28
+   * - x3
+     - 1.92
+     - 0.58
+   * - x5
+     - 1.71
+     - 0.75
+   * - WWL
+     - 8.82
+     - 2.73
+   * - WWLB
+     - 9.17
+     - 3.02
+   * - RWL
+     - 3.02
+     - 1.29
+   * - WBL
+     - 3.48
+     - 0.52
+   * - WBLB
+     - 7.24
+     - 4.79
+   * - RBL
+     - 1.00
+     - 0.33
