@@ -37,17 +37,20 @@ The macro is built from the blocks below.
 
 | Block | File | Contents |
 |---|---|---|
-| dsrl_bit | xschem/dsrl_bit.sch (with cgce.sch, read_port.sch) | seven clock-gated C-elements, two inverters, seven write transmission gates, two-transistor read port on N1 |
-| wl_decoder | xschem/wl_decoder.sch | two 2-to-4 predecoders (EN in one), NAND2 rows, WL and WLB drivers |
+| dsrl_bit | xschem/dsrl_bit.sch (with cgce.sch, read_port.sch), layout/dsrl_bit.tcl | seven clock-gated C-elements with their own clock pairs, two inverters, seven write transmission gates, two-transistor read port on N1; drawn by a Magic script |
+| wl_decoder | xschem/wl_decoder.sch | two 2-to-4 predecoders (EN in one), NAND2 rows, WL and WLB drivers, for the write port |
+| read_decoder | xschem/read_decoder.sch | the same decoder with no complement outputs, for the read port |
 | write_driver | xschem/write_driver.sch | WBL = D and WBLB = not D, full swing |
 | read_sense | xschem/read_sense.sch | RBL precharge, skewed inverter, pulse filter on SO against struck reads, keeper released only after SO has held |
-| rf_ctrl | xschem/rf_ctrl.sch | kit flip-flops on every input, enables with a delayed rise, PRE_N with a delayed fall, inverting output latches |
+| input_register | xschem/input_register.sch | static master-slave register, rising edge, no reset |
+| output_latch | xschem/output_latch.sch | inverting latch, open while RCLK is high |
+| rf_ctrl | xschem/rf_ctrl.sch | input registers, enables with a delayed rise, PRE_N with a delayed fall, output latches, all own transistors |
 | vescar_rf16x8 | macro/vescar_rf16x8.sp, macro/vescar_array.sp | top level and the full array |
 
 ## 2. Ports and timing
 
-The macro's ports are listed below. Every input is taken by a kit
-flip-flop at its clock's rising edge.
+The macro's ports are listed below. Every input is taken by an input
+register at its clock's rising edge.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -114,22 +117,39 @@ cell and the four planted faults are not built yet.
 The project needs `signoff`, the sign-off command installed on the
 machine. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every miss is on the list of open items, signoff/pending, which CI
-prints. The configuration signoff/vescar.toml includes
-signoff/vescar.limits.toml, an exact copy of the locked specification
-table.
+prints. Two configurations are signed off. signoff/vescar.toml holds every
+row of the specification on the macro, with the bit cell simulated as
+extracted from its layout, and includes signoff/vescar.limits.toml.
+signoff/dsrl_bit.toml holds the drawn cell and its 2 by 2 tile (DRC, LVS,
+extraction and upset_recovery) and includes signoff/dsrl_bit.limits.toml.
+Both limits files are exact copies of the locked specification tables.
 
 ## 5. Building and testing
 
 `make netlists` writes the leaf netlists from the xschem sheets into
-build/netlist. `make sim` runs the checkerboard bench at typical and
-prints its bit errors. `make check-generated` confirms that the generated
-benches and arrays equal what their generators write now.
+build/netlist. `make layout` draws the bit cell and its 2 by 2 tile into
+build/layout with Magic, and `make picture` renders
+doc/dsrl_bit_layout.png from it with KLayout. `make sim` runs the
+checkerboard bench at typical and prints its bit errors. `make
+check-generated` confirms that the generated benches and arrays equal
+what their generators write now.
 
 The test command is `make test`: it runs the unit tests of the
 measurement package and of the array loads, and closes with a line
-`N passed, N failed`. `.ci/run` installs what is missing, builds from
-source, runs `make test`, prints signoff/pending and runs `signoff run`
-on signoff/vescar.toml.
+`N passed, N failed`. `.ci/run` installs what is missing, builds the
+netlists and the layout from source, runs `make test`, prints
+signoff/pending and runs `signoff run` on every configuration in
+signoff/.
 
-The tools used are xschem, ngspice, Tcl 8.6 with tcltest, GNU make and
-the IHP SG13G2 kit under PDK_ROOT.
+The recorded sweeps below are too long for CI. Their records are
+committed in runs/, failures too.
+
+| Target | Record | Contents |
+|---|---|---|
+| make sizing-sweep | runs/sizing_sweep.txt | cell sizing candidates on the schematic with 1 fF a node |
+| make stack-strikes | runs/stack_strikes.txt | strikes on the inner stack nodes of CE2, CE3, CE5 and CE7 |
+| make race-mismatch | runs/race_mismatch.txt | 30 samples of the race at fs_hot and sf_cold |
+| make crossings | runs/crossings.txt | strike, write and read at the corner crossings (benches/crossings.toml) |
+
+The tools used are xschem, ngspice, Magic, KLayout, Tcl 8.6 with
+tcltest, GNU make and the IHP SG13G2 kit under PDK_ROOT.
