@@ -323,7 +323,21 @@ the script draws every device as one finger.
   every core unless ``--samples 0`` is given, and two runs of one bench
   at once are refused; one run takes several corners with ``-j``.
 
-1.15 Tool traps
+1.15 Struck read at ss_hot on the extracted cell
+------------------------------------------------
+
+The struck-read bench gave no wrong read at any corner on the schematic
+with 1 fF a node, but one of 270 at ss_hot with the extracted cell (N1
+with N4 struck at mid-evaluation, stored 0), the case that the review of
+the first cut foresaw for wired nodes. N1 carries 3.4 fF of extracted
+wire and stays wrong longer than the 0.65 ns filter of read_sense. The
+bench now also carries the own output latch in place of a kit latch and
+the column wire of fifteen lumped cells at the drawn height (113.7 um).
+No fix was tried; the row is open. The levers are a shorter N1 and CE1
+in the compact redraw, or a longer filter, which the read access margin
+at ss_hot (3.078 ns against 3.5 ns) can pay for only in part.
+
+1.16 Tool traps
 ---------------
 
 - The machine sets PDK to another kit, and the kit's xschemrc then fails
@@ -339,46 +353,45 @@ the script draws every device as one finger.
 2. Bench run times
 ==================
 
-The processor time of each bench at tt, one ngspice thread, is given in
-the following table, from ``signoff sim`` runs of the committed benches.
-The whole ``signoff run`` in CI took 28 minutes on 8 cores (136 processor
-minutes), the longest part being the function bench at its five corners. The critical macro holds 2,966 transistors (3,298
-with the bench's drivers and loads); the full macro of the leakage bench
-holds 9,366.
+The wall time of each bench at tt in the CI run on a clean clone, eight
+cores shared by the benches, is given in the following table, with the
+bit cell extracted. The whole ``signoff run`` of signoff/vescar.toml
+took 21 minutes of simulation (1249 s for the rows and 27 s for the
+fault), and .ci/run about 27 minutes with signoff/dsrl_bit.toml.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Circuit
-     - CPU time at tt
+     - Wall time at tt
    * - qcrit
      - plain pair, bisection
-     - 3 s
+     - 2 s
    * - strike
-     - one cell, 90 strikes and 2 race probes
-     - 31 s
+     - one extracted cell, 90 strikes and 2 race probes
+     - 32 s
    * - strike_read
-     - one cell with sense and latch, 270 reads
-     - 222 s
+     - one extracted cell with sense and latch, 270 reads
+     - 258 s
    * - read
      - critical macro, 7 cycles
-     - 146 s
+     - 144 s
    * - write
      - critical macro, 5 cycles
-     - 77 s
+     - 75 s
    * - energy
      - critical macro, 5 cycles
-     - 103 s
+     - 96 s
    * - leakage
      - full macro, 20 ns of hold
-     - 71 s
+     - 101 s
    * - retention
      - critical macro, supply ramp and 16 reads
-     - 297 s
+     - 367 s
    * - function
-     - critical macro, 33 cycles
-     - 737 s
+     - critical macro, 33 cycles (766 s at ff_cold)
+     - 723 s
 
 3. Extracted cell
 =================

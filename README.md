@@ -79,38 +79,51 @@ Contents are undefined after power-up until written.
 
 ## 3. Results
 
-The figures below come from the schematic netlists (no layout is drawn
-yet), from `signoff run signoff/vescar.toml` as CI runs it (28 minutes on
-8 cores); its table lands in build/signoff/vescar/spec/table.md and
-values.csv beside it.
+The figures below come from `signoff run signoff/vescar.toml` as CI runs
+it on a clean clone, with the bit cell extracted from its layout and the
+periphery as schematics, unless the Run column names another run. Its
+table lands in build/signoff/vescar/spec/table.md and values.csv beside
+it. The worst corner is taken over the five corners of the
+configuration: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff,
+1.32 V, -40 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.08 V,
+125 C).
 
-The worst corner is taken over the five corners of the configuration:
-tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V,
--40 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.08 V, 125 C).
+| Row | Limit | tt | Worst corner | Cell | Run |
+|---|---|---|---|---|---|
+| upset_recovery, strike onset to every node within 10% | at most 1.0 ns | 0.778 ns | 1.274 ns, ss_hot (missed) | extracted | signoff run, both configurations |
+| upset_recovery_mismatch, 30 samples at ss_hot | at most 1.0 ns | | 1.327 ns, sample 30 (missed) | extracted | signoff run |
+| race_margin, N3/N5 race (own row) | at least 40 ps | 73.6 ps | 72.7 ps, sf_cold | extracted | signoff run |
+| upset_read_errors, struck reads wrong after 3.5 ns | 0 | 0 | 1 of 270, ss_hot (missed) | extracted | signoff run |
+| plain_pair_flips at the strike charge | 1 | 1 | 1 | plain pair | signoff run |
+| strike_charge, charge over critical charge | 2.97 to 3.03 | 3.012 (17.8 fC over 5.91 fC) | tt only | plain pair | signoff run |
+| read_access, RCLK to RDATA | at most 3.5 ns | 1.782 ns | 3.078 ns, ss_hot | extracted | signoff run |
+| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.589 ns | 0.970 ns, ss_hot | extracted | signoff run |
+| write_hold_neighbour, inputs moved at hold time (own row) | 0 | 0 | 0 | extracted | signoff run |
+| function_typical and function, bits read wrong | 0 of 46 | 0 | 0 | extracted | signoff run |
+| word_energy, one write and one read | at most 2.0 pJ | 3.547 pJ (missed) | tt only | extracted | signoff run |
+| hold_leakage, per bit | at most 5 nA | 1.40 nA | tt only | extracted | signoff run |
+| retention_0v9 (stretch), bits wrong after 0.9 V hold | 0 | 0 | tt only | extracted | signoff run |
+| upset_recovery_fast (stretch) | at most 0.5 ns | 0.778 ns | 1.274 ns, ss_hot | extracted | signoff run |
 
-| Row | Limit | tt | Worst corner | Run |
-|---|---|---|---|---|
-| upset_recovery, strike onset to every node within 10% | at most 1.0 ns | 0.561 ns | 0.909 ns, ss_hot | signoff run |
-| upset_recovery_mismatch, 30 samples at ss_hot | at most 1.0 ns | | 0.981 ns, sample 11 | signoff run |
-| race_margin, N3/N5 race (own row) | at least 40 ps | 71.2 ps | 60.9 ps, ff_cold | signoff run |
-| upset_read_errors, struck reads wrong after 3.5 ns | 0 | 0 | 0 | signoff run |
-| plain_pair_flips at the strike charge | 1 | 1 | 1 | signoff run |
-| strike_charge, charge over critical charge | 2.97 to 3.03 | 3.012 (17.8 fC over 5.91 fC) | tt only | signoff run |
-| read_access, RCLK to RDATA | at most 3.5 ns | 1.704 ns | 2.859 ns, ss_hot | signoff run |
-| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.247 ns | 0.425 ns, ss_hot | signoff run |
-| write_hold_neighbour, inputs moved at hold time (own row) | 0 | 0 | 0 | signoff run |
-| function_typical and function, bits read wrong | 0 of 46 | 0 | 0 | signoff run |
-| word_energy, one write and one read | at most 2.0 pJ | 3.59 pJ (missed) | tt only | signoff run |
-| hold_leakage, per bit | at most 5 nA | 3.94 nA | tt only | signoff run |
-| retention_0v9 (stretch), bits wrong after 0.9 V hold | 0 | 0 of 23 | tt only | signoff run |
-| upset_recovery_fast (stretch) | at most 0.5 ns | 0.561 ns | 0.909 ns, ss_hot | signoff run |
+The race margin at each corner, from the same run, is 73.6 ps at tt,
+126.6 ps at ss_hot, 76.2 ps at ff_cold, 72.7 ps at sf_cold and 81.8 ps
+at fs_hot. The energy bench splits the word energy at tt by block supply
+as follows: control 0.405 pJ, write decoder 0.615 pJ, read decoder
+0.107 pJ, write drivers 1.214 pJ, read sense 1.259 pJ and array
+-0.054 pJ (the array returns charge that the drivers put on its lines).
 
-The 30-sample spread of the race at fs_hot and sf_cold is recorded in
-runs/race_mismatch.txt (`make race-mismatch`, schematic): the least
-margin was 46.8 ps (sf_cold, stored 1) with a sigma of 4.8 ps, and the
-worst recovery 0.775 ns. The rows still open, with their reasons, are in
-signoff/pending; the timed model, the March C- controller, the drawn bit
-cell and the four planted faults are not built yet.
+The drawn cell is 26.84 um wide and 7.58 um tall (203.5 um2 of pitch),
+and its nine nodes carry 1.7 to 4.7 fF of extracted wire against the
+0.6 fF that the plan allowed, which is why upset_recovery misses. The
+three recorded attempts at the cell's recovery, the three at the word
+energy, the per-node capacitance and the sizing sweep are in
+doc/design_notes.rst. The rows still open, with their reasons, are in
+signoff/pending. The timed model, the March C- controller, the compact
+redraw of the cell and two planted faults are not built yet, and the
+planted fault on the clock of CE7 cannot be shown caught while
+upset_recovery fails without it.
+
+![Bit cell layout](doc/dsrl_bit_layout.png)
 
 ## 4. Sign-off
 
