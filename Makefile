@@ -148,6 +148,7 @@ CROSSINGS := ss_cold,ff_hot_low,fs_cold,sf_hot,fs_hot_high,tt_wire_high,tt_wire_
 crossings: netlists
 	@mkdir -p runs
 	echo "# Record of make crossings (benches/crossings.toml, no mismatch samples)" > runs/crossings.txt
-	set -o pipefail; signoff sim benches/crossings.toml strike write read --corner $(CROSSINGS) --samples 0 -j 3 \
-	    --out $(BUILD)/crossings 2>&1 | tee -a runs/crossings.txt
-	cat $(BUILD)/crossings/spec/table.md >> runs/crossings.txt
+	set -o pipefail; status=0; \
+	signoff sim benches/crossings.toml strike write read --corner $(CROSSINGS) --samples 0 -j 3 \
+	    --out $(BUILD)/crossings 2>&1 | tee -a runs/crossings.txt || status=$$?; \
+	cat $(BUILD)/crossings/spec/table.md >> runs/crossings.txt && exit $$status

@@ -337,7 +337,24 @@ No fix was tried; the row is open. The levers are a shorter N1 and CE1
 in the compact redraw, or a longer filter, which the read access margin
 at ss_hot (3.078 ns against 3.5 ns) can pay for only in part.
 
-1.16 Tool traps
+1.16 Corner crossings
+---------------------
+
+``make crossings`` ran strike, write and read once at the crossings of
+benches/crossings.toml with the extracted cell (runs/crossings.txt).
+Two cases miss. At fs, 1.08 V and -40 C the race margin is 19.7 ps
+against the 40 ps of row race_margin, because the cold fast NMOS speeds
+the X3, X5 and CE7 chain more than the slow PMOS restore of N3 and N5
+gains; the five corners of the configuration put fs at 125 C only. At
+ss, 1.08 V and -40 C the worst recovery is 1.364 ns, above the 1.274 ns
+of ss_hot. The read and write benches at ss, 1.08 V and -40 C did not
+finish within signoff's 30-minute limit, so those rows are not measured
+there. At the other crossings read access is at most 2.554 ns (sf,
+1.08 V, 125 C), write settle at most 0.739 ns, and no neighbour row or
+read is wrong. None of the misses is mended yet; they stand on the
+pending list.
+
+1.17 Tool traps
 ---------------
 
 - The machine sets PDK to another kit, and the kit's xschemrc then fails
