@@ -112,6 +112,12 @@ as follows: control 0.405 pJ, write decoder 0.615 pJ, read decoder
 0.107 pJ, write drivers 1.214 pJ, read sense 1.259 pJ and array
 -0.054 pJ (the array returns charge that the drivers put on its lines).
 
+At the corner crossings run once by `make crossings` (runs/crossings.txt,
+extracted cell) the race margin falls to 19.7 ps at fs, 1.08 V, -40 C,
+the worst recovery rises to 1.364 ns at ss, 1.08 V, -40 C, and the read
+and write benches did not finish there within signoff's limit; these
+misses are listed in signoff/pending.
+
 The drawn cell is 26.84 um wide and 7.58 um tall (203.5 um2 of pitch),
 and its nine nodes carry 1.7 to 4.7 fF of extracted wire against the
 0.6 fF that the plan allowed, which is why upset_recovery misses. The
