@@ -110,8 +110,8 @@ sim: netlists
 # is tightest; the record is committed, failures too.
 race-mismatch: netlists
 	@mkdir -p runs
-	echo "# Record of make race-mismatch (schematic, 30 fixed-seed samples a corner)" > runs/race_mismatch.txt
-	signoff sim $(CONFIG) strike --corner fs_hot,sf_cold --samples 30 -j 4 2>&1 | tee -a runs/race_mismatch.txt
+	echo "# Record of make race-mismatch (extracted cell, 30 fixed-seed samples a corner)" > runs/race_mismatch.txt
+	signoff sim $(CONFIG) strike --corner fs_hot,sf_cold --samples 30 -j 7 2>&1 | tee -a runs/race_mismatch.txt
 	@for corner in fs_hot sf_cold; do for figure in race_margin_a0_ps race_margin_a1_ps recovery_ns; do \
 	    tclsh meas/spread.tcl $$figure $$corner build/signoff/vescar.sim.strike/spec/strike/$${corner}_sample_*/post.log \
 	        | tee -a runs/race_mismatch.txt || exit 1; \

@@ -107,7 +107,10 @@ configuration: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff,
 
 The race margin at each corner, from the same run, is 73.6 ps at tt,
 126.6 ps at ss_hot, 76.2 ps at ff_cold, 72.7 ps at sf_cold and 81.8 ps
-at fs_hot. The energy bench splits the word energy at tt by block supply
+at fs_hot. Over 30 fixed-seed samples at fs_hot and at sf_cold (`make
+race-mismatch`, runs/race_mismatch.txt, extracted cell) the least race
+margin is 59.3 ps (sf_cold, stored 1) with a sigma of at most 10.4 ps,
+and the worst recovery 1.043 ns. The energy bench splits the word energy at tt by block supply
 as follows: control 0.405 pJ, write decoder 0.615 pJ, read decoder
 0.107 pJ, write drivers 1.214 pJ, read sense 1.259 pJ and array
 -0.054 pJ (the array returns charge that the drivers put on its lines).
