@@ -166,7 +166,7 @@ following table.
        on the extracted cell (upset_recovery, upset_recovery_mismatch,
        race_margin). Open: the drawn cell's nodes carry 1.7 to 4.7 fF
        and it recovers in 1.274 ns at ss_hot (signoff/pending);
-       ``make race-mismatch`` has not been run on the extracted cell.
+       ``make race-mismatch`` on the extracted cell (runs/race_mismatch.txt): least margin 59.3 ps.
    * - RV-2
      - N6 feeds both CE3 and CE5; with the N3 and N5 drains at opposite
        ends of the cell it would span about 18 um (2.7 fF) and recover in
