@@ -13,6 +13,8 @@
 # reason in place of the row. Two simulations run at a time.
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root meas]
+package require meas
 set config  signoff/vescar.toml
 set slots   2
 set corners {ss_hot ff_cold sf_cold fs_hot}
@@ -197,21 +199,6 @@ while {$running > 0} {vwait ::tick}
 #-----------------------------------------------------------------------
 # Figures
 #-----------------------------------------------------------------------
-# The last 'NAME = number' line of a log; error when there is none.
-proc figure {path name} {
-    if {![file isfile $path]} {error "no $path"}
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value] && [string is double -strict $value]} {
-            set found $value
-        }
-    }
-    if {$found eq ""} {error "no '$name = number' in $path"}
-    return $found
-}
 
 # Slowest strike case of a strike report.
 proc worst_case {path} {
@@ -251,24 +238,24 @@ foreach name $chosen {
     if {[catch {
         set job [list $name strike ss_hot]
         if {[catch {
-            set recovery [figure [log_of $job] recovery_ns]
+            set recovery [meas::figure [log_of $job] recovery_ns]
             set case     [worst_case [log_of $job]]
         }]} {error "strike ss_hot: [reason $job]"}
         set race {}
         foreach corner {ff_cold sf_cold fs_hot} {
             set job [list $name strike $corner]
-            if {[catch {lappend race [figure [log_of $job] race_margin_ps]}]} {
+            if {[catch {lappend race [meas::figure [log_of $job] race_margin_ps]}]} {
                 error "strike $corner: [reason $job]"
             }
         }
         set job [list $name strike_read ss_hot]
-        if {[catch {set reads [figure [log_of $job] read_errors]}]} {
+        if {[catch {set reads [meas::figure [log_of $job] read_errors]}]} {
             error "strike_read ss_hot: [reason $job]"
         }
         set job [list $name cell_leakage tt]
         if {[catch {
-            set hold [figure [log_of $job] hold_na]
-            set word [figure [log_of $job] wordline_fj]
+            set hold [meas::figure [log_of $job] hold_na]
+            set word [meas::figure [log_of $job] wordline_fj]
         }]} {error "cell_leakage tt: [reason $job]"}
         set w [dict get $widths $name]
         lappend rows [format "%-22s %6.3f %-12s %7.1f %7.1f %7.1f %5d %6.2f %6.2f %6.1f %6.3f" \

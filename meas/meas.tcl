@@ -7,7 +7,7 @@ package provide meas 1.0
 
 namespace eval meas {
     namespace export load column value_at crossings recovery access \
-        read_errors race read_table read_words read_labels cell_levels shortname
+        read_errors race read_table read_words read_labels cell_levels shortname figure
     # a plain decimal real: no nan, inf, hex, octal or binary forms
     variable realRE {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
@@ -368,6 +368,25 @@ proc meas::race {wave t0 t1 stored pt0 pt1 vdd} {
     }
     set restore [expr {$last - $pt0}]
     return [dict create chain $chain restore $restore margin [expr {$chain - $restore}]]
+}
+
+# The last 'NAME = number' line of a bench log.
+proc meas::figure {path name} {
+    if {![file isfile $path]} {Fail LOAD "no such file: $path"}
+    if {[catch {open $path r} f]} {Fail LOAD "cannot open $path: $f"}
+    set text [read $f]
+    close $f
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                Fail LOAD "$path: $name = '$value' is not a number"
+            }
+            set found $value
+        }
+    }
+    if {$found eq ""} {Fail LOAD "$path: no line '$name = number'"}
+    return $found
 }
 
 # Lines of a small text table: {{lineno {fields}} ...}, skipping blank

@@ -440,4 +440,16 @@ test gen-1 {gen_cases.tcl reproduces tests/cases} -body {
 } -result {37 {}}
 
 file delete -force $scratch
+test figure-1 {the last printed value of a figure, a dot taken literally} -body {
+    set path [makeFile "recovery_ns = 0.5\nrace_margin_ps = 61.2\nrecovery_ns = 1.25\nrecoveryXns = 9\n" figure_log.txt]
+    list [meas::figure $path recovery_ns] [meas::figure $path race_margin_ps] \
+        [catch {meas::figure $path recovery.ns}]
+} -result {1.25 61.2 1}
+
+test figure-2 {a figure that is not a number or not there fails} -body {
+    set path [makeFile "read_errors = nan0\n" figure_bad.txt]
+    list [catch {meas::figure $path read_errors} first] $first \
+        [catch {meas::figure $path hold_na} second] $second
+} -match glob -result {1 {*read_errors = 'nan0' is not a number} 1 {*no line 'hold_na = number'}}
+
 cleanupTests
