@@ -17,7 +17,7 @@ export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists layout picture generate check-generated sim test signoff race-mismatch \
-        crossings sizing-sweep stack-strikes clean
+        crossings sizing-sweep stack-strikes bist bist-flow clean
 
 all: netlists
 
@@ -101,6 +101,14 @@ test:
 
 sim: netlists
 	signoff sim $(CONFIG) function --corner tt
+
+# March C- controller against the model in Icarus
+bist:
+	tclsh tests/bist/bist_run.tcl
+
+# Controller through the stock OpenROAD flow into build/bist_flow, two cores
+bist-flow:
+	tclsh flow/bist_flow.tcl
 
 #-----------------------------------------------------------------------
 # Recorded sweeps (too long for CI)

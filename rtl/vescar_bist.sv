@@ -58,7 +58,7 @@ module vescar_bist (
     // One macro operation takes six system clocks. Address and data
     // change at the end of phase 0, the port clock is high in phases 2
     // to 4 and low in phases 5, 0 and 1, and RDATA is taken as RCLK
-    // falls. At a 2 ns system clock that is 6 ns high and 6 ns low.
+    // falls. At a 2.5 ns system clock that is 7.5 ns high and 7.5 ns low.
     localparam logic [2:0] PHASE_INPUTS  = 3'd0;
     localparam logic [2:0] PHASE_RISE    = 3'd1;
     localparam logic [2:0] PHASE_FALL    = 3'd4;
@@ -81,12 +81,16 @@ module vescar_bist (
     // Current operation
     //-------------------------------------------------------------------
 
+    // start passes two flip-flops, so that it may come from another
+    // clock domain and stays out of the sequencer's timing paths.
+
     logic       running;
     logic [2:0] phase;
     logic       background;
     logic [2:0] element;
     logic [3:0] address;
     logic       writing;
+    logic [1:0] start_sync;
     logic       start_previous;
     logic [3:0] port_address;
     logic [7:0] read_sample;
@@ -132,6 +136,7 @@ module vescar_bist (
             element        <= 3'd0;
             address        <= 4'd0;
             writing        <= 1'b0;
+            start_sync     <= 2'b00;
             start_previous <= 1'b0;
             done           <= 1'b0;
             fail           <= 1'b0;
@@ -144,11 +149,12 @@ module vescar_bist (
             wdata          <= 8'h00;
             read_sample    <= 8'h00;
         end else begin
-            start_previous <= start;
+            start_sync     <= {start_sync[0], start};
+            start_previous <= start_sync[1];
 
             // Start on a rising edge of start
             if (!running) begin
-                if (start && !start_previous) begin
+                if (start_sync[1] && !start_previous) begin
                     running      <= 1'b1;
                     phase        <= PHASE_INPUTS;
                     background   <= 1'b0;

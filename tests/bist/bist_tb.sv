@@ -10,7 +10,7 @@ module bist_tb;
     // Settings
     //===================================================================
 
-    localparam real PERIOD        = 2.0;    // system clock, ns
+    localparam real PERIOD        = 2.5;    // system clock, ns
     localparam int  OPERATIONS    = 320;    // 10 a word, 16 words, two backgrounds
     localparam int  RUN_CYCLES    = 6 * OPERATIONS;
     localparam int  WAIT_CYCLES   = 2 * RUN_CYCLES;
@@ -196,6 +196,11 @@ module bist_tb;
         errors++;
     endtask
 
+    function automatic string kind(input logic write);
+        if (write) return "write";
+        return "read";
+    endfunction
+
     // Operation order, address and write data
     task automatic check_operation(input logic write);
         int         index;
@@ -207,8 +212,7 @@ module bist_tb;
             error($sformatf("operation %0d beyond the end of the test", index));
         else if (write !== expect_write[index] || address !== expect_address[index])
             error($sformatf("operation %0d: %s of word %0d, expected %s of word %0d", index,
-                            write ? "write" : "read", address,
-                            expect_write[index] ? "write" : "read", expect_address[index]));
+                            kind(write), address, kind(expect_write[index]), expect_address[index]));
         else if (write && (wen !== 1'b1 || wdata !== expect_data[index]))
             error($sformatf("operation %0d: write of %h with WEN %b, expected %h", index,
                             wdata, wen, expect_data[index]));
@@ -303,10 +307,11 @@ module bist_tb;
         first_error     = "";
         operations_seen = 0;
 
-        // Start pulse, results cleared
+        // Start pulse, results cleared once it has passed the synchroniser
         @(negedge clock) start = 1'b1;
         repeat (2) @(negedge clock);
         start = 1'b0;
+        repeat (3) @(negedge clock);
         if (done !== 1'b0 || fail !== 1'b0) error("start did not clear done and fail");
 
         // Done within a bounded count of cycles
@@ -434,8 +439,9 @@ module bist_tb;
         run_case("bridge_in_word_6",   1'b1, 6, 1);
         set_fault(FAULT_STUCK, 15, 7, 1'b1);
         run_case("last_stuck_at_1",    1'b1, 15, 7);
-        set_fault(FAULT_COUPLE_SET, 15, 1, 1'b1, 14, 6, 1'b0);
-        run_case("last_set_by_word_14", 1'b1, 15, 1);
+        // Seen by the final up r0 alone, in both backgrounds
+        set_fault(FAULT_COUPLE_SET, 15, 0, 1'b1, 14, 7, 1'b0);
+        run_case("last_set_by_word_14", 1'b1, 15, 0);
         set_fault(FAULT_NONE);
         run_case("fault_free_again",   1'b0);
 
