@@ -2,9 +2,6 @@
 // vescar_bist.sv : March C- self-test controller of the register file
 //-----------------------------------------------------------------------
 
-// Reset is asynchronous so that every output, WCLK and RCLK among them,
-// is defined while the system clock is stopped; its release is synchronised.
-
 module vescar_bist (
     input  logic       clock,
     input  logic       reset_n,
@@ -68,6 +65,9 @@ module vescar_bist (
     // Reset synchroniser
     //-------------------------------------------------------------------
 
+    // Reset is asynchronous so that every output, WCLK and RCLK among
+    // them, is defined while the system clock is stopped.
+
     logic [1:0] reset_pipe;
     logic       reset_sync_n;
 
@@ -80,9 +80,6 @@ module vescar_bist (
     //-------------------------------------------------------------------
     // Current operation
     //-------------------------------------------------------------------
-
-    // start passes two flip-flops, so that it may come from another
-    // clock domain and stays out of the sequencer's timing paths.
 
     logic       running;
     logic [2:0] phase;
@@ -149,6 +146,8 @@ module vescar_bist (
             wdata          <= 8'h00;
             read_sample    <= 8'h00;
         end else begin
+            // start passes two flip-flops, so that it may come from
+            // another clock domain and stays out of the sequencer's paths.
             start_sync     <= {start_sync[0], start};
             start_previous <= start_sync[1];
 
