@@ -16,7 +16,7 @@ module bist_tb;
     localparam int  WAIT_CYCLES   = 2 * RUN_CYCLES;
     localparam int  HOLD_CYCLES   = 50;
 
-    // Macro clock and data rules (README section 2)
+    // Macro clock and data rules
     localparam real WCLK_HIGH_MIN = 3.0;
     localparam real WCLK_LOW_MIN  = 2.0;
     localparam real RCLK_HIGH_MIN = 4.0;
