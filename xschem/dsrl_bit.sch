@@ -18,7 +18,7 @@ C {ipin.sym} -600 -620 0 0 {name=p5 lab=RWL}
 C {iopin.sym} -450 -580 0 0 {name=p6 lab=RBL}
 C {iopin.sym} -450 -540 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -450 -500 0 0 {name=p8 lab=VSS}
-C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=0.6u wn=0.2u wpc=1.8u wnc=0.6u lenp=0.13u lenn=0.13u}
+C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=0.8u wn=0.2u wpc=2.4u wnc=0.6u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} -200 -730 0 0 {name=l9 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -200 -710 0 0 {name=l10 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 0 -730 2 0 {name=l11 sig_type=std_logic lab=n1}
