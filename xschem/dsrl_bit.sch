@@ -173,8 +173,8 @@ C {lab_pin.sym} 1510 160 0 0 {name=l131 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1690 140 2 0 {name=l132 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1690 160 2 0 {name=l133 sig_type=std_logic lab=VSS}
 T {read port on n1 (complement of the stored value)} 1490 230 0 0 0.2 0.2 {}
-T {CE1 0.6/0.2, clock 1.8/0.6: n1 gates the read port;} -210 -610 0 0 0.2 0.2 {}
-T {the wide PMOS pair returns n1 within a struck read} -210 -588 0 0 0.2 0.2 {}
+T {CE1 0.8/0.2, clock 2.4/0.6: n1 gates the read port;} -210 -610 0 0 0.2 0.2 {}
+T {PMOS as wide as CE3's, so qstrike holds; returns n1 within a struck read} -210 -588 0 0 0.2 0.2 {}
 T {(n1 with n2 or n4 at mid-evaluation, stored 0)} -210 -566 0 0 0.2 0.2 {}
 T {CE2 0.5/0.3, clock 1.5/0.9: restores n2 last after} 310 -610 0 0 0.2 0.2 {}
 T {n2 with n7; the data pair stays narrow, as it loads n7} 310 -588 0 0 0.2 0.2 {}
