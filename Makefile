@@ -16,7 +16,7 @@ export PDK := ihp-sg13g2
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout picture generate check-generated sim test signoff race-mismatch \
+.PHONY: all netlists layout picture plots generate check-generated sim test signoff race-mismatch \
         crossings sizing-sweep stack-strikes clean
 
 all: netlists
@@ -61,6 +61,10 @@ picture: doc/dsrl_bit_layout.png
 doc/dsrl_bit_layout.png: layout/dsrl_bit_png.py $(LAYOUT)/dsrl_bit.gds
 	klayout -zz -r layout/dsrl_bit_png.py -rd gds=$(LAYOUT)/dsrl_bit.gds -rd png=$@
 	@test -s $@
+
+# Datasheet plots: strike at five corners and read at ss_hot, then gnuplot
+plots: netlists layout picture
+	tclsh doc/plots.tcl
 
 #-----------------------------------------------------------------------
 # Generated files

@@ -367,6 +367,27 @@ pending list.
 - The macro benches take half the time at reltol = 1e-3, and the read
   access moved by 1% (1.352 ns to 1.338 ns); they set it in their decks.
 
+1.18 Struck read at ss_hot mended by a wider CE1 pull-up
+-------------------------------------------------------
+
+The wrong struck read of section 1.15 (N1 with N4 at mid-evaluation,
+stored 0) waits for CE4 to restore N4 and then for CE1 to pull N1 up
+through its three series PMOS. On the extracted cell its RDATA fell
+3.545 ns after RCLK rise, against 2.48 ns for a read with no strike, and
+N1 with N2 took 3.506 ns. Widening only CE1's clock PMOS to 3.0 um left
+the wrong read (the two series data devices dominate) and made the cell
+8.18 um tall, so it was reverted. CE1's data PMOS went from 0.6 to 0.8 um
+and its clock PMOS from 1.8 to 2.4 um. The data width equals CE3's, so
+the strike charge, which follows the widest data device of each type,
+is unchanged. ``signoff sim signoff/vescar.toml strike_read strike
+--corner CORNER --samples 0`` on the extracted cell then gave no wrong
+read at any of the five corners, with the slowest struck read at 3.484 ns
+at ss_hot (16 ps inside the window). The wider CE1 loads N2 and N4, and
+the worst recovery rose from 1.274 to 1.284 ns at ss_hot and from 1.003
+to 1.011 ns at fs_hot; the race margin was unchanged (72.6 ps at
+sf_cold). ``signoff run signoff/dsrl_bit.toml`` still gives zero DRC
+errors and an LVS match at the same 26.84 by 7.58 um.
+
 2. Bench run times
 ==================
 
