@@ -31,20 +31,25 @@ test figures-3 {a count that is not a whole number fails} -body {
 # Bench
 #-----------------------------------------------------------------------
 
-set scratch [file join [temporaryDirectory] bist_run]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bist_test_[pid]]
+
+# Runs the driver into the scratch folder with ARGS, as {status output}
+proc run_driver {args} {
+    global env driver scratch
+    set saved [expr {[info exists env(SIGNOFF_DIR)] ? [list $env(SIGNOFF_DIR)] : {}}]
+    set env(SIGNOFF_DIR) $scratch
+    set status [catch {exec [info nameofexecutable] $driver {*}$args 2>@1} output]
+    if {[llength $saved]} {set env(SIGNOFF_DIR) [lindex $saved 0]} else {unset env(SIGNOFF_DIR)}
+    return [list $status $output]
+}
 
 test bench-1 {every case as expected, every output defined after reset} -body {
-    set env(SIGNOFF_DIR) $scratch
-    set log [exec [info nameofexecutable] $driver]
-    unset env(SIGNOFF_DIR)
-    list [regexp -all -line {^case .* ok$} $log] [bist_figures $scratch/bist.log]
-} -result {11 {failures 0 unknown_outputs 0}}
+    lassign [run_driver] status output
+    list $status [regexp -all -line {^case .* ok$} $output] [bist_figures $scratch/bist.log]
+} -result {0 11 {failures 0 unknown_outputs 0}}
 
 test bench-2 {a missing model file fails the run} -body {
-    set env(SIGNOFF_DIR) $scratch
-    set status [catch {exec [info nameofexecutable] $driver no_such_model.sv 2>@1} message]
-    unset env(SIGNOFF_DIR)
-    list $status $message
+    run_driver no_such_model.sv
 } -match glob -result {1 {*no such file: no_such_model.sv*}}
 
 file delete -force $scratch

@@ -79,4 +79,35 @@ test route-3 {a garbled count fails} -body {
     flow_report::route_violations [makeFile "\[INFO DRT-0199\]   Number of violations = -1.\n" route_3.log]
 } -returnCodes error -match glob -result {*route violations '-1' is not a count}
 
+#-----------------------------------------------------------------------
+# Driver
+#-----------------------------------------------------------------------
+
+# Runs flow/bist_flow.tcl with FLOW_HOME set to VALUE (unset if empty)
+# into a scratch folder, and puts both variables back after.
+proc run_driver {value} {
+    global env root
+    set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bist_flow_test_[pid]]
+    set saved {}
+    foreach name {FLOW_HOME SIGNOFF_DIR} {
+        if {[info exists env($name)]} {dict set saved $name $env($name)}
+    }
+    set env(SIGNOFF_DIR) $scratch
+    if {$value eq ""} {unset -nocomplain env(FLOW_HOME)} else {set env(FLOW_HOME) $value}
+    set status [catch {exec [info nameofexecutable] [file join $root flow bist_flow.tcl] 2>@1} message]
+    foreach name {FLOW_HOME SIGNOFF_DIR} {
+        if {[dict exists $saved $name]} {set env($name) [dict get $saved $name]} else {unset -nocomplain env($name)}
+    }
+    file delete -force $scratch
+    return [list $status $message]
+}
+
+test driver-1 {a flow that cannot run fails} -body {
+    run_driver /no_such_flow
+} -match glob -result {1 {*bist_flow: the flow failed;*}}
+
+test driver-2 {no flow named fails} -body {
+    run_driver ""
+} -match glob -result {1 {*bist_flow: FLOW_HOME is not set*}}
+
 cleanupTests
