@@ -22,7 +22,7 @@ array set facing {
     wblb_n   0.6
     wblb_p   0.6
     wwl_n    1.05
-    wwl_p    11.7
+    wwl_p    12.3
     wwlb_n   7.75
     wwlb_p   1.05
     port     0.6
