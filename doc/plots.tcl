@@ -33,6 +33,7 @@ proc run {args} {
 if {[auto_execok gnuplot] eq ""} {
     set sudo [expr {[exec id -u] == 0 ? {} : {sudo}}]
     run {*}$sudo apt-get install -y --no-install-recommends gnuplot-nox
+    auto_reset
 }
 if {[auto_execok gnuplot] eq ""} {fail "gnuplot is not installed"}
 
@@ -40,9 +41,18 @@ if {[auto_execok gnuplot] eq ""} {fail "gnuplot is not installed"}
 # Runs
 #-----------------------------------------------------------------------
 
+# signoff sim exits non-zero when a row is missed, which the open rows
+# are; every figure read below fails when its run left none.
+proc simulate {args} {
+    puts "+ signoff sim $args"
+    if {[catch {exec signoff sim {*}$args >@ stdout 2>@ stderr}]} {
+        puts "plots: signoff sim reported a missed row or a failed run"
+    }
+}
+
 file mkdir $work runs
-run signoff sim $config strike --corner [join $corners ,] --samples 0 -j 5 --out $work/strike
-run signoff sim $config read --corner ss_hot --samples 0 -j 1 --out $work/read
+simulate $config strike --corner [join $corners ,] --samples 0 -j 5 --out $work/strike
+simulate $config read --corner ss_hot --samples 0 -j 1 --out $work/read
 
 proc post {bench corner} {
     global work
@@ -89,7 +99,7 @@ foreach row $table {
 close $data
 
 set script [open $work/corners.gp w]
-puts $script "set terminal png size 640,360 font ',10'
+puts $script "set terminal png size 640,360 font ',10' noenhanced
 set output 'doc/recovery_by_corner.png'
 set title 'Worst upset recovery and N3/N5 race margin, extracted cell'
 set style data histograms
@@ -100,14 +110,13 @@ set ytics nomirror
 set y2tics
 set ylabel 'worst recovery (ns)'
 set y2label 'race margin (ps)'
-set yrange \[0:1.6\]
-set y2range \[0:200\]
-set arrow from graph 0, first 1.0 to graph 1, first 1.0 nohead dt 2 lc rgb 'red'
-set label 'recovery limit 1.0 ns' at graph 0.02, first 1.04 tc rgb 'red'
-set arrow from graph 0, second 40 to graph 1, second 40 nohead dt 3 lc rgb 'blue'
-set label 'race limit 40 ps' at graph 0.02, second 44 tc rgb 'blue'
+set yrange \[0:2.0\]
+set y2range \[0:250\]
+set key top left
 plot '$work/corners.dat' using (\$1-0.2):3:xtic(2) with boxes lc rgb '#c04040' title 'recovery', \\
-     '' using (\$1+0.2):4 axes x1y2 with boxes lc rgb '#4060c0' title 'race margin'"
+     '' using (\$1+0.2):4 axes x1y2 with boxes lc rgb '#4060c0' title 'race margin', \\
+     1.0 with lines dt 2 lc rgb '#c04040' title 'recovery limit 1.0 ns', \\
+     40 axes x1y2 with lines dt 3 lc rgb '#4060c0' title 'race margin limit 40 ps'"
 close $script
 run gnuplot $work/corners.gp
 
@@ -158,8 +167,9 @@ set vdd 0.0
 foreach column $columns {set vdd [expr {max($vdd, [lindex $column $before])}]}
 if {$vdd < 0.5} {fail "no node at VDD before the strike at $t0 s"}
 set script [open $work/upset.gp w]
-puts $script "set terminal png size 640,400 font ',10'
+puts $script "set terminal png size 640,400 font ',10' noenhanced
 set output 'doc/worst_upset_ss_hot.png'
+array colours\[9\] = \['#1f77b4', '#ff7f0e', '#2ca02c', '#d62728', '#9467bd', '#8c564b', '#e377c2', '#7f7f7f', '#17becf'\]
 set title 'Worst upset at ss_hot ($worst, [format %.3f $worst_time] ns), extracted cell'
 set xlabel 'time from strike onset (ns)'
 set ylabel 'node voltage (V)'
@@ -169,7 +179,7 @@ set yrange \[-0.2:[expr {$vdd + 0.3}]\]
 set arrow from [format %.4f $worst_time], graph 0 to [format %.4f $worst_time], graph 1 nohead dt 2
 set arrow from -0.1, [expr {0.1 * $vdd}] to 1.6, [expr {0.1 * $vdd}] nohead dt 3 lc rgb 'gray'
 set arrow from -0.1, [expr {0.9 * $vdd}] to 1.6, [expr {0.9 * $vdd}] nohead dt 3 lc rgb 'gray'
-plot for \[i=2:10\] '$work/upset.dat' using 1:i with lines lw 1.5 title word('$nodes', i-1)"
+plot for \[i=2:10\] '$work/upset.dat' using 1:i with lines lw 1.5 lc rgb colours\[i-1\] title word('$nodes', i-1)"
 close $script
 run gnuplot $work/upset.gp
 
@@ -195,7 +205,7 @@ for {set i 0} {$i < [llength $times]} {incr i} {
 close $data
 
 set script [open $work/read.gp w]
-puts $script "set terminal png size 640,360 font ',10'
+puts $script "set terminal png size 640,360 font ',10' noenhanced
 set output 'doc/read_access_ss_hot.png'
 set title 'Slowest read at ss_hot, RCLK to RDATA$bit [format %.3f $access] ns, extracted cell'
 set xlabel 'time (ns)'
