@@ -175,7 +175,7 @@ set xlabel 'time from strike onset (ns)'
 set ylabel 'node voltage (V)'
 set key outside right
 set xrange \[-0.1:1.6\]
-set yrange \[-0.2:[expr {$vdd + 0.3}]\]
+set yrange \[-0.6:[expr {$vdd + 0.6}]\]
 set arrow from [format %.4f $worst_time], graph 0 to [format %.4f $worst_time], graph 1 nohead dt 2
 set arrow from -0.1, [expr {0.1 * $vdd}] to 1.6, [expr {0.1 * $vdd}] nohead dt 3 lc rgb 'gray'
 set arrow from -0.1, [expr {0.9 * $vdd}] to 1.6, [expr {0.9 * $vdd}] nohead dt 3 lc rgb 'gray'
