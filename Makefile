@@ -17,7 +17,7 @@ export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists layout picture generate check-generated sim test signoff race-mismatch \
-        crossings sizing-sweep stack-strikes clean
+        crossings sizing-sweep stack-strikes collision-sweep clean
 
 all: netlists
 
@@ -72,7 +72,8 @@ GENERATED := macro/vescar_array.sp benches/array_critical.sp \
              benches/retention.sp benches/retention_reads.txt \
              benches/strike_read.sp benches/strike_read_reads.txt \
              benches/strike.sp benches/strike_cases.txt \
-             benches/stack_strike.sp benches/stack_strike_cases.txt
+             benches/stack_strike.sp benches/stack_strike_cases.txt \
+             benches/collision.sp benches/collision_reads.txt
 
 generate:
 	tclsh macro/array_gen.tcl
@@ -136,6 +137,17 @@ stack-strikes: netlists
 	    echo "# $$corner" | tee -a runs/stack_strikes.txt; \
 	    cat build/signoff/vescar.sim.stack_strike/spec/stack_strike/$$corner/post.log | tee -a runs/stack_strikes.txt || exit 1; \
 	done
+
+# A write of the word being read, WCLK rise at each offset (ns) from the
+# RCLK rise of the colliding read, at tt and ss_hot; the record is
+# committed, failures too. The steps are finer where the read changes.
+COLLISION_TT     := -4 -3 -2 -1 0 1 2 3 4 5
+COLLISION_SS_HOT := -4 -3 -2 -1 0 1 2 3 4 5
+
+collision-sweep: netlists layout
+	@mkdir -p runs
+	set -o pipefail; tclsh benches/collision_sweep.tcl tt "$(COLLISION_TT)" ss_hot "$(COLLISION_SS_HOT)" \
+	    | tee runs/collision_sweep.txt
 
 signoff: netlists
 	signoff run $(CONFIG)

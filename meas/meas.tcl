@@ -7,7 +7,8 @@ package provide meas 1.0
 
 namespace eval meas {
     namespace export load column value_at crossings recovery access \
-        read_errors race read_table read_words read_labels cell_levels shortname figure
+        read_errors race read_table read_words read_labels cell_levels shortname figure \
+        levels_at word_text word_class equal_pairs collision_window
     # a plain decimal real: no nan, inf, hex, octal or binary forms
     variable realRE {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
@@ -446,4 +447,178 @@ proc meas::cell_levels {stored} {
     set other [expr {!$stored}]
     return [dict create n1 $other n2 $stored n3 $other n4 $stored n5 $other \
                 n6 $stored n7 $other x3 $stored x5 $stored]
+}
+
+#-----------------------------------------------------------------------
+# Collisions of a write with a read of the same word
+#-----------------------------------------------------------------------
+
+# Level of each output at T, first output first: 1 at or above 90% of
+# VDD, 0 at or below 10%, x between.
+proc meas::levels_at {wave outputs t vdd} {
+    Real t vdd
+    if {$vdd <= 0} {Fail ARG "VDD must be positive"}
+    set levels {}
+    foreach out $outputs {
+        set v [value_at $wave $out $t]
+        lappend levels [expr {$v >= 0.9 * $vdd ? 1 : ($v <= 0.1 * $vdd ? 0 : "x")}]
+    }
+    return $levels
+}
+
+proc meas::CheckLevels {levels} {
+    if {![llength $levels] || [llength $levels] > 16} {
+        Fail ARG "levels '$levels' are not a list of 1 to 16 bits"
+    }
+    foreach level $levels {
+        if {$level ni {0 1 x}} {Fail ARG "level '$level' is not 0, 1 or x"}
+    }
+}
+
+# Hex text of levels (bit 0 first), most significant digit first; a
+# digit that holds an x bit is printed X.
+proc meas::word_text {levels} {
+    CheckLevels $levels
+    set text ""
+    for {set low 0} {$low < [llength $levels]} {incr low 4} {
+        set digit 0
+        set unknown 0
+        foreach level [lrange $levels $low [expr {$low + 3}]] weight {1 2 4 8} {
+            if {$level eq "x"} {set unknown 1}
+            if {$level eq "1"} {incr digit $weight}
+        }
+        set text [expr {$unknown ? "X" : [format %X $digit]}]$text
+    }
+    return $text
+}
+
+# Class of levels (bit 0 first) read while a write moved every bit from
+# OLD to NEW: {class C mixed M undefined U}. Class 0 is the old word, 1
+# the new one, 2 a mix of their bits, 3 a bit between 10% and 90% of
+# VDD. Mixed bits are the defined bits that differ from the nearer of
+# the old and the new word, so a clean read has none.
+proc meas::word_class {levels old new} {
+    CheckLevels $levels
+    set nbits [llength $levels]
+    foreach value [list $old $new] {
+        if {![string is entier -strict $value] || $value < 0 || $value >= (1 << $nbits)} {
+            Fail ARG "word '$value' is not a $nbits-bit value"
+        }
+    }
+    if {($old ^ $new) != (1 << $nbits) - 1} {
+        Fail ARG "old word $old and new word $new do not differ in every bit"
+    }
+    set from_old 0
+    set from_new 0
+    set undefined 0
+    set bit 0
+    foreach level $levels {
+        if {$level eq "x"} {
+            incr undefined
+        } elseif {$level == (($old >> $bit) & 1)} {
+            incr from_old
+        } else {
+            incr from_new
+        }
+        incr bit
+    }
+    set mixed [expr {min($from_old, $from_new)}]
+    if {$undefined} {
+        set class 3
+    } elseif {$from_new == 0} {
+        set class 0
+    } elseif {$from_old == 0} {
+        set class 1
+    } else {
+        set class 2
+    }
+    return [dict create class $class mixed $mixed undefined $undefined]
+}
+
+# Consecutive reads (levels, bit 0 first) that are equal, or could be
+# where a bit is x in either: {pairs P wrong W which {{I WORD} ...}}. A
+# pair is wrong when some word that both could be is not in WRITTEN; I
+# numbers its first read from 0 and WORD is the first such word.
+proc meas::equal_pairs {reads written} {
+    if {[llength $reads] < 2} {Fail ARG "the rule needs two reads or more"}
+    set nbits [llength [lindex $reads 0]]
+    foreach levels $reads {
+        CheckLevels $levels
+        if {[llength $levels] != $nbits} {Fail ARG "reads of unequal widths"}
+    }
+    if {![llength $written]} {Fail ARG "no written word"}
+    foreach word $written {
+        if {![string is entier -strict $word] || $word < 0 || $word >= (1 << $nbits)} {
+            Fail ARG "written word '$word' is not a $nbits-bit value"
+        }
+    }
+    set pairs 0
+    set which {}
+    for {set i 0} {$i < [llength $reads] - 1} {incr i} {
+        set fixed 0
+        set free {}
+        set equal 1
+        set bit 0
+        foreach a [lindex $reads $i] b [lindex $reads $i+1] {
+            if {$a eq "x" && $b eq "x"} {
+                lappend free $bit
+            } elseif {$a eq "x" || $b eq "x" || $a == $b} {
+                if {$a eq "1" || $b eq "1"} {set fixed [expr {$fixed | (1 << $bit)}]}
+            } else {
+                set equal 0
+            }
+            incr bit
+        }
+        if {!$equal} continue
+        incr pairs
+        for {set pick 0} {$pick < (1 << [llength $free])} {incr pick} {
+            set word $fixed
+            foreach bit $free index [lsearch -all $free *] {
+                if {($pick >> $index) & 1} {set word [expr {$word | (1 << $bit)}]}
+            }
+            if {$word ni $written} {
+                lappend which [list $i $word]
+                break
+            }
+        }
+    }
+    return [dict create pairs $pairs wrong [llength $which] which $which]
+}
+
+# Window of a sweep from {OFFSET CLASS ...}: the earliest and latest
+# offsets whose class is not a clean read (0 or 1), the clean offsets
+# inside that span, and the nearest clean offsets outside it ({} where
+# none). An offset whose run gave no class is left out by the caller.
+# Returns {} when every read was clean.
+proc meas::collision_window {points} {
+    if {![llength $points] || [llength $points] % 2} {Fail ARG "points are not {offset class ...}"}
+    set sorted {}
+    foreach {offset class} $points {
+        Real offset
+        if {$class ni {0 1 2 3}} {Fail ARG "class '$class' is not 0, 1, 2 or 3"}
+        lappend sorted [list $offset $class]
+    }
+    set sorted [lsort -real -index 0 $sorted]
+    set unclean [lmap point $sorted {
+        expr {[lindex $point 1] >= 2 ? [lindex $point 0] : [continue]}
+    }]
+    if {![llength $unclean]} {return {}}
+    set earliest [lindex $unclean 0]
+    set latest   [lindex $unclean end]
+    set inside 0
+    set below {}
+    set above {}
+    foreach point $sorted {
+        lassign $point offset class
+        if {$class >= 2} continue
+        if {$offset < $earliest} {
+            set below $offset
+        } elseif {$offset > $latest} {
+            if {$above eq ""} {set above $offset}
+        } else {
+            incr inside
+        }
+    }
+    return [dict create earliest $earliest latest $latest unclean [llength $unclean] \
+        clean_inside $inside clean_below $below clean_above $above]
 }

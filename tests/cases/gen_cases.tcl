@@ -193,3 +193,77 @@ put spread_a.log "race_margin_ps = 9\nrecovery_ns = 0.5\nrace_margin_ps = 1\n"
 put spread_b.log "race_margin_ps = 2\n"
 put spread_c.log "race_margin_a0_ps = 7\nrace_margin_ps = 4.0\n"
 put spread_garbled.log "race_margin_ps = 4.0x\n"
+
+# ---- collision_*.txt: six reads of a word with two writes, VDD 1.2.
+# RCLK rises through 0.6 V at 1.05, 7.05, ..., 31.05 ns; each read is
+# sampled 5.9 ns after its source edge (6.9, 12.9, ..., 36.9 ns) and
+# again at its rise + 3.5 ns for late bits.
+#  writes: WCLK at 7.55 and 24.80 ns (0.50 and -0.25 ns from the
+#          colliding rises at 7.05 and 25.05); WWL15 8.05-10.55 ns (1.0
+#          to 3.5) and 25.55-28.05 ns (0.5 to 3.0); RWL15 0.5 to 4.5 ns
+#          after each rise.
+#  A: reads 00, 0F (bit 0 late, after 10.55 ns), FF, FF, X1 (bit 7 at
+#     0.6 V, mixed 1 against FF to 00), 00.
+#  B: reads 00, XE (bit 7 at 0.6 V, mixed 1), FF, FF, F0 (bit 3 late,
+#     mixed 4), 00: the worst class and the worst mix swap episodes.
+proc steps {start changes} {
+    set pts [list 0 $start]
+    set now $start
+    foreach {t level} $changes {
+        lappend pts $t $now [expr {$t + 0.1}] $level
+        set now $level
+    }
+    lappend pts 37.5 $now
+    return $pts
+}
+set rclk {}
+set rwl {0 0}
+foreach rise {1 7 13 19 25 31} {
+    lappend rclk $rise 1.2 [expr {$rise + 4}] 0
+    lappend rwl [expr {$rise + 0.45}] 0 [expr {$rise + 0.65}] 1.2 \
+        [expr {$rise + 4.45}] 1.2 [expr {$rise + 4.65}] 0
+}
+lappend rwl 37.5 0
+set wclk2 {7.5 1.2 10.5 0 24.75 1.2 27.75 0}
+set wwl   [steps 0 {8.0 1.2 10.5 0 25.5 1.2 28.0 0}]
+set hi 1.2
+set bits_a [list \
+    [steps 0 {10.8 1.2 31.5 0}] \
+    [steps 0 {7.5 1.2 25.5 0}] [steps 0 {7.5 1.2 25.5 0}] [steps 0 {7.5 1.2 25.5 0}] \
+    [steps 0 {13.5 1.2 25.5 0}] [steps 0 {13.5 1.2 25.5 0}] [steps 0 {13.5 1.2 25.5 0}] \
+    [steps 0 {13.5 1.2 25.5 0.6 31.5 0}]]
+set bits_b [list \
+    [steps 0 {13.5 1.2 25.5 0}] \
+    [steps 0 {7.5 1.2 25.5 0}] [steps 0 {7.5 1.2 25.5 0}] [steps 0 {7.5 1.2 29.0 0}] \
+    [steps 0 {7.5 1.2 31.5 0}] [steps 0 {7.5 1.2 31.5 0}] [steps 0 {7.5 1.2 31.5 0}] \
+    [steps 0 {7.5 0.6 13.5 1.2 31.5 0}]]
+proc collision_wave {name wclk bits} {
+    set columns [list v(xh.wclk) [steps 0 $wclk] v(xh.xmacro.wwl15) $::wwl \
+        v(xh.xmacro.rwl15) $::rwl v(xh.rclk) [steps 0 $::rclk]]
+    foreach pts $bits index {0 1 2 3 4 5 6 7} {
+        lappend columns v(rdata$index) $pts
+    }
+    wave $name $columns
+}
+collision_wave collision_a.txt $wclk2 $bits_a
+collision_wave collision_b.txt $wclk2 $bits_b
+collision_wave collision_onewrite.txt [lrange $wclk2 0 3] $bits_a
+
+set hdr "# episode role t_start t_sample old new\n"
+proc collision_reads {up down} {
+    lassign $up up_old up_new
+    lassign $down down_old down_new
+    set lines {}
+    foreach {episode role start sample old new} [list \
+        up before 0.9e-9 6.9e-9 $up_old $up_new  up collide 6.9e-9 12.9e-9 $up_old $up_new \
+        up after1 12.9e-9 18.9e-9 $up_old $up_new  down before 18.9e-9 24.9e-9 $down_old $down_new \
+        down collide 24.9e-9 30.9e-9 $down_old $down_new  down after1 30.9e-9 36.9e-9 $down_old $down_new] {
+        lappend lines "$episode $role $start $sample $old $new"
+    }
+    return "[join $lines \n]\n"
+}
+put collision_reads.txt "$hdr[collision_reads {00 FF} {FF 00}]"
+put collision_foreign.txt "$hdr[collision_reads {0F F0} {55 AA}]"
+put collision_garbled.txt "$hdr[collision_reads {00 FF} {FF G0}]"
+put collision_steady.txt "$hdr[collision_reads {00 0F} {FF 00}]"
+put collision_nocollide.txt "$hdr[string map {{down collide} {down middle}} [collision_reads {00 FF} {FF 00}]]"
