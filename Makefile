@@ -141,8 +141,8 @@ stack-strikes: netlists
 # A write of the word being read, WCLK rise at each offset (ns) from the
 # RCLK rise of the colliding read, at tt and ss_hot; the record is
 # committed, failures too. The steps are finer where the read changes.
-COLLISION_TT     := -4 -3 -2 -1 0 1 2 3 4 5
-COLLISION_SS_HOT := -4 -3 -2 -1 0 1 2 3 4 5
+COLLISION_TT     := -4 -3 -2 -1 0 0.25 0.3 0.35 0.4 0.45 0.5 0.75 1 1.25 1.5 1.75 1.8 1.85 1.9 1.95 2 3 4 5
+COLLISION_SS_HOT := -4 -3 -2 -1 0 0.25 0.3 0.4 0.5 0.6 0.7 0.75 0.8 0.9 1 2 3 4 5
 
 collision-sweep: netlists layout
 	@mkdir -p runs

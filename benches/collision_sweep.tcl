@@ -172,7 +172,8 @@ foreach {corner offsets} $argv {
 
 puts "#"
 puts "# Window: earliest and latest offsets (ns, WCLK rise less RCLK rise) whose colliding"
-puts "# read was not a clean old or new word; the nearest clean offsets bound it."
+puts "# read was not a clean old or new word; the nearest clean offsets bound it. Changes:"
+puts "# where the colliding read's class changes from one offset to the next."
 foreach {corner offsets} $argv {
     if {![dict exists $results $corner]} {
         puts "$corner window: no run gave figures"
@@ -188,6 +189,21 @@ foreach {corner offsets} $argv {
                 set class [dict get $values ${episode}_class]
             }
             lappend points $offset $class
+        }
+        if {$episode ne "either"} {
+            set changes {}
+            set previous {}
+            foreach point [lsort -real -index 0 [lmap {offset class} $points {list $offset $class}]] {
+                lassign $point offset class
+                if {$previous ne "" && [lindex $previous 1] != $class} {
+                    lappend changes [format "%s to %s between %.2f and %.2f" \
+                        [lindex $class_names [lindex $previous 1]] [lindex $class_names $class] \
+                        [lindex $previous 0] $offset]
+                }
+                set previous $point
+            }
+            puts [format "%-7s %-6s changes: %s" $corner $episode \
+                [expr {[llength $changes] ? [join $changes {; }] : "none"}]]
         }
         set window [meas::collision_window $points]
         if {![dict size $window]} {
