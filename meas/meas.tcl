@@ -599,9 +599,10 @@ proc meas::collision_window {points} {
         lappend sorted [list $offset $class]
     }
     set sorted [lsort -real -index 0 $sorted]
-    set unclean [lmap point $sorted {
-        expr {[lindex $point 1] >= 2 ? [lindex $point 0] : [continue]}
-    }]
+    set unclean {}
+    foreach point $sorted {
+        if {[lindex $point 1] >= 2} {lappend unclean [lindex $point 0]}
+    }
     if {![llength $unclean]} {return {}}
     set earliest [lindex $unclean 0]
     set latest   [lindex $unclean end]
