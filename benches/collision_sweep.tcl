@@ -98,6 +98,12 @@ proc figures {folder} {
 
 set class_names {old new mix undef}
 
+# An offset with two decimals, or none; expr would drop the trailing zero
+proc offset_text {offset} {
+    if {$offset eq ""} {return none}
+    return [format %.2f $offset]
+}
+
 # ---------------------------------------------------------------- runs
 
 puts "# Record of make collision-sweep (extracted cell, no mismatch samples)"
@@ -217,8 +223,7 @@ foreach {corner offsets} $argv {
         puts [format "%-7s %-6s window: %.2f to %.2f ns (%d unclean, %d clean inside;\
             clean at %s and %s); WWL15 on at %.2f to %.2f ns, RWL15 on %.2f to %.2f ns" \
             $corner $episode $earliest $latest $unclean $clean_inside \
-            [expr {$clean_below eq "" ? "none" : [format %.2f $clean_below]}] \
-            [expr {$clean_above eq "" ? "none" : [format %.2f $clean_above]}] \
+            [offset_text $clean_below] [offset_text $clean_above] \
             [dict get $first ${side}_wwl_on_ns] [dict get $last ${side}_wwl_on_ns] \
             [dict get $first ${side}_rwl_on_ns] [dict get $first ${side}_rwl_off_ns]]
     }
