@@ -65,8 +65,8 @@ proc facing_of {netlist} {
 
 proc generator_table {} {
     global root
-    set text [read_text [file join $root macro array_gen.tcl]]
-    if {![regexp {array set facing \{([^\}]*)\}} $text -> body]} {error "no facing table in array_gen.tcl"}
+    set text [read_text [file join $root macro array_loads.tcl]]
+    if {![regexp {array set facing \{([^\}]*)\}} $text -> body]} {error "no facing table in array_loads.tcl"}
     return $body
 }
 
@@ -124,7 +124,7 @@ test array-4 {a C-element without clock widths fails} -body {
 
 test array-5 {the wire estimates use the drawn cell's pitch} -body {
     lassign [drawn_pitch [read_text [file join $root build layout dsrl_bit.log]]] width height
-    set array [file join $root macro array_gen.tcl]
+    set array [file join $root macro array_loads.tcl]
     set column [file join $root benches strike_read_gen.tcl]
     list [expr {abs([generator_setting $array cell_width] - $width) < 0.01}] \
          [expr {abs([generator_setting $array cell_height] - $height) < 0.01}] \

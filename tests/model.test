@@ -17,8 +17,8 @@ file mkdir $scratch
 set image [file join $scratch vescar_rf16x8_tb.vvp]
 if {[catch {
     exec iverilog -g2012 -Wall -o $image [file join $root model vescar_rf16x8.sv] \
-        [file join $root tests model vescar_rf16x8_tb.sv] 2>&1
-    exec vvp -n $image 2>&1
+        [file join $root tests model vescar_rf16x8_tb.sv] 2>@1
+    exec vvp -n $image 2>@1
 } output]} {
     set output "bench did not run: $output"
 }
