@@ -7,7 +7,8 @@ package provide meas 1.0
 
 namespace eval meas {
     namespace export load column value_at crossings recovery access \
-        read_errors race read_table read_words read_labels cell_levels shortname figure
+        read_errors race read_table read_words read_labels cell_levels shortname figure \
+        logic_wave
     # a plain decimal real: no nan, inf, hex, octal or binary forms
     variable realRE {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
@@ -447,3 +448,81 @@ proc meas::cell_levels {stored} {
     return [dict create n1 $other n2 $stored n3 $other n4 $stored n5 $other \
                 n6 $stored n7 $other x3 $stored x5 $stored]
 }
+
+# Waveform of a logic trace, as meas::load returns one. The trace has a
+# header line "time NAME ..." and rows "SECONDS LEVEL ..." with LEVEL 0,
+# 1, x or z; a row holds from its time until the next. 0 and 1 become 0
+# and VDD with an edge of 0.5 ps centred on the row's time. An unknown
+# level is drawn as the complement of the next known level of its column,
+# so that the column crosses VDD/2 only once it holds that level; an
+# unknown with no known level after it is drawn at VDD/2.
+proc meas::logic_wave {path vdd} {
+    Real vdd
+    if {$vdd <= 0} {Fail ARG "VDD must be positive"}
+    set rows [read_table $path {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}]
+    set header [lindex $rows 0 1]
+    if {[string tolower [lindex $header 0]] ne "time"} {
+        Fail LOAD "$path: first column is '[lindex $header 0]', not 'time'"
+    }
+    set names [lrange $header 1 end]
+    set times {}
+    set levels {}
+    foreach row [lrange $rows 1 end] {
+        lassign $row lineno fields
+        if {[llength $fields] != [llength $header]} {
+            Fail LOAD "$path line $lineno: [llength $fields] fields, expected [llength $header]"
+        }
+        set t [lindex $fields 0]
+        if {[catch {Real t}]} {Fail LOAD "$path line $lineno: time '$t' is not a finite real"}
+        if {[llength $times] && $t - [lindex $times end] < 1e-12 * (1 - 1e-6)} {
+            Fail LOAD "$path line $lineno: time $t is not 1 ps after [lindex $times end]"
+        }
+        set values [string tolower [lrange $fields 1 end]]
+        foreach v $values name $names {
+            if {$v ni {0 1 x z}} {Fail LOAD "$path line $lineno: '$v' is not 0, 1, x or z (column $name)"}
+        }
+        lappend times $t
+        lappend levels [string map {z x} $values]
+    }
+    if {[llength $times] < 2} {Fail LOAD "$path: [llength $times] data row(s), need at least 2"}
+
+    # unknowns take the complement of the next known level, backwards
+    set count [llength $names]
+    set next [lrepeat $count x]
+    for {set i [expr {[llength $levels] - 1}]} {$i >= 0} {incr i -1} {
+        set row [lindex $levels $i]
+        for {set c 0} {$c < $count} {incr c} {
+            set v [lindex $row $c]
+            if {$v eq "x"} {
+                lset levels $i $c [expr {[lindex $next $c] eq "x" ? "h" : ![lindex $next $c]}]
+            } else {
+                lset next $c $v
+            }
+        }
+    }
+    set volts [lmap row $levels {
+        lmap v $row {expr {$v eq "h" ? $vdd / 2.0 : $v * $vdd}}
+    }]
+
+    # two points around each row's time, the first row's before it alone
+    set half_edge 0.25e-12
+    set tl {}
+    set columns [lrepeat $count {}]
+    foreach t $times row $volts index [lsearch -all $times *] {
+        set before [expr {$index ? [lindex $volts $index-1] : $row}]
+        lappend tl [expr {$t - $half_edge}] [expr {$t + $half_edge}]
+        for {set c 0} {$c < $count} {incr c} {
+            lset columns $c [list {*}[lindex $columns $c] [lindex $before $c] [lindex $row $c]]
+        }
+    }
+    set short {time}
+    set data [dict create time $tl]
+    foreach name $names column $columns {
+        set s [shortname $name]
+        if {$s in $short} {Fail LOAD "$path: two columns with short name '$s'"}
+        lappend short $s
+        dict set data $s $column
+    }
+    return [dict create file $path names $header short $short time $tl data $data]
+}
+

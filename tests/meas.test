@@ -452,4 +452,72 @@ test figure-2 {a figure that is not a number or not there fails} -body {
         [catch {meas::figure $path hold_na} second] $second
 } -match glob -result {1 {*read_errors = 'nan0' is not a number} 1 {*no line 'hold_na = number'}}
 
+# ---- logic_wave ------------------------------------------------------------
+
+# Two reads of bits d0 and d1: RCLK rises at 1 and 11 ns; in the first read
+# d0 leaves X at 3.5 ns and d1 at 3.6 ns, in the second d0 at 13.7 ns and
+# d1 at 13.4 ns.
+set logic_two_reads {time rclk d0 d1
+0        0 x x
+1e-9     1 x x
+3.5e-9   1 0 x
+3.6e-9   1 0 1
+5e-9     0 0 1
+11e-9    1 x x
+13.4e-9  1 x 0
+13.7e-9  1 1 0
+15e-9    0 1 0
+}
+set logic_reads {{0.9e-9 9e-9 2} {10.9e-9 14.9e-9 1}}
+
+test logic-1 {X is drawn as the complement of the next level, no crossing where that keeps it} -body {
+    set w [meas::logic_wave [makeFile $logic_two_reads logic_a.txt] 1.2]
+    list [meas::crossings $w d0 0.6] [meas::value_at $w d1 2e-9] [meas::value_at $w d1 4e-9]
+} -match near -result {{{3.5e-9 fall} {13.7e-9 rise}} 0.0 1.2}
+
+test logic-2 {access: worst bit in the second read, 2.7 ns} -body {
+    set w [meas::logic_wave [makeFile $logic_two_reads logic_b.txt] 1.2]
+    set a [meas::access $w rclk {d0 d1} $logic_reads 1.2]
+    list [dict get $a time] [dict get $a read] [dict get $a bit]
+} -match near -result {2.7e-9 1 0}
+
+test logic-3 {access: the reads' order and the bits' order swapped} -body {
+    set text "time rclk d1 d0
+0        0 x x
+1e-9     1 x x
+3.4e-9   1 0 x
+3.7e-9   1 0 1
+5e-9     0 0 1
+11e-9    1 x x
+13.5e-9  1 x 0
+13.6e-9  1 1 0
+15e-9    0 1 0
+"
+    set w [meas::logic_wave [makeFile $text logic_c.txt] 1.2]
+    set a [meas::access $w rclk {d1 d0} {{0.9e-9 9e-9 2} {10.9e-9 14.9e-9 1}} 1.2]
+    list [dict get $a time] [dict get $a read] [dict get $a bit]
+} -match near -result {2.7e-9 0 1}
+
+test logic-4 {an X left at the end reads wrong} -body {
+    set w [meas::logic_wave [makeFile "time rclk d0\n0 0 1\n1e-9 1 x\n3e-9 1 x\n" logic_d.txt] 1.2]
+    list [meas::value_at $w d0 2e-9] [code {meas::access $w rclk {d0} {{0.9e-9 3e-9 1 1}} 1.2}]
+} -result {0.6 {MEAS WRONGREAD 0 0}}
+
+foreach {n text pattern} {
+    5  "time rclk d0\n0 0 1\n1e-9 1 2\n"        {*'2' is not 0, 1, x or z (column d0)*}
+    6  "time rclk d0\n0 0 1\n0.5e-12 1 0\n"     {*is not 1 ps after*}
+    7  "clock rclk d0\n0 0 1\n1e-9 1 0\n"       {*not 'time'*}
+    8  "time rclk d0\n0 0 1\n1e-9 1\n"          {*2 fields, expected 3*}
+    9  "time rclk d0\n0 0 1\n"                   {*1 data row(s)*}
+    10 "time rclk d0\n0 0 1\n1e-9q 1 0\n"       {*'1e-9q' is not a finite real*}
+} {
+    test logic-$n "a garbled trace fails: $pattern" -body {
+        meas::logic_wave [makeFile [subst -nocommands -novariables $text] logic_bad_$n.txt] 1.2
+    } -returnCodes error -match glob -result $pattern
+}
+
+test logic-11 {a missing trace fails} -body {
+    code {meas::logic_wave [file join $scratch no_trace.txt] 1.2}
+} -result {MEAS LOAD}
+
 cleanupTests
