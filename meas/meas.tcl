@@ -8,7 +8,7 @@ package provide meas 1.0
 namespace eval meas {
     namespace export load column value_at crossings recovery access \
         read_errors race read_table read_words read_labels cell_levels shortname figure \
-        logic_wave
+        logic_wave delay
     # a plain decimal real: no nan, inf, hex, octal or binary forms
     variable realRE {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
@@ -526,3 +526,31 @@ proc meas::logic_wave {path vdd} {
     return [dict create file $path names $header short $short time $tl data $data]
 }
 
+# Delay from the first EDGE1 (rise|fall) of column FROM through VDD/2 in
+# [T0,T1] to the first EDGE2 of column TO through VDD/2 after it, up to
+# T1: {time S start S end S}.
+proc meas::delay {wave from edge1 to edge2 t0 t1 vdd} {
+    Real t0 t1 vdd
+    if {$t1 <= $t0} {Fail ARG "delay window \[$t0,$t1\] is empty"}
+    if {$vdd <= 0} {Fail ARG "VDD must be positive"}
+    foreach edge [list $edge1 $edge2] {
+        if {$edge ni {rise fall}} {Fail ARG "edge must be rise or fall, not '$edge'"}
+    }
+    InRange $wave $t0 $t1
+    set half [expr {$vdd / 2.0}]
+    set start {}
+    foreach x [crossings $wave $from $half $t0 $t1] {
+        if {[lindex $x 1] eq $edge1} {
+            set start [lindex $x 0]
+            break
+        }
+    }
+    if {$start eq ""} {Fail NOCROSS "$from does not $edge1 through VDD/2 in \[$t0,$t1\]"}
+    foreach x [crossings $wave $to $half $start $t1] {
+        if {[lindex $x 1] eq $edge2 && [lindex $x 0] >= $start} {
+            set end [lindex $x 0]
+            return [dict create time [expr {$end - $start}] start $start end $end]
+        }
+    }
+    Fail NOCROSS "$to does not $edge2 through VDD/2 in \[$start,$t1\] after $from"
+}

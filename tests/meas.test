@@ -520,4 +520,48 @@ test logic-11 {a missing trace fails} -body {
     code {meas::logic_wave [file join $scratch no_trace.txt] 1.2}
 } -result {MEAS LOAD}
 
+# ---- delay -----------------------------------------------------------------
+
+# a rises through 0.6 V at 0.75, falls at 3.5 and rises at 5.5 ns; b
+# falls at 1.5, rises at 4.2 and falls at 6.2 ns.
+set delay_wave {time a b
+0      0.0 1.2
+0.5e-9 0.0 1.2
+1.0e-9 1.2 1.2
+2.0e-9 1.2 0.0
+3.0e-9 1.2 0.0
+4.0e-9 0.0 0.0
+4.4e-9 0.0 1.2
+5.0e-9 0.0 1.2
+6.0e-9 1.2 1.2
+6.4e-9 1.2 0.0
+7.0e-9 1.2 0.0
+}
+
+test delay-1 {rise to fall, and fall to rise: the first of each after the start} -body {
+    set w [meas::load [makeFile $delay_wave delay_a.txt]]
+    list [dict get [meas::delay $w a rise b fall 0 7e-9 1.2] time] \
+         [dict get [meas::delay $w a fall b rise 0 7e-9 1.2] time]
+} -match near -result {0.75e-9 0.7e-9}
+
+test delay-2 {the window picks the later edges; the columns swapped} -body {
+    set w [meas::load [makeFile $delay_wave delay_b.txt]]
+    list [dict get [meas::delay $w a rise b fall 5e-9 7e-9 1.2] time] \
+         [dict get [meas::delay $w b rise a rise 0 7e-9 1.2] time]
+} -match near -result {0.7e-9 1.3e-9}
+
+test delay-3 {no edge of the target after the start fails} -body {
+    set w [meas::load [makeFile $delay_wave delay_c.txt]]
+    code {meas::delay $w a rise b fall 5e-9 6e-9 1.2}
+} -result {MEAS NOCROSS}
+
+test delay-4 {no start edge, a bad edge name, an empty or outside window fail} -body {
+    set w [meas::load [makeFile $delay_wave delay_d.txt]]
+    list [code {meas::delay $w a fall b fall 0 3e-9 1.2}] \
+         [code {meas::delay $w a up b fall 0 7e-9 1.2}] \
+         [code {meas::delay $w a rise b fall 2e-9 1e-9 1.2}] \
+         [code {meas::delay $w a rise b fall 0 8e-9 1.2}] \
+         [code {meas::delay $w a rise c fall 0 7e-9 1.2}]
+} -result {{MEAS NOCROSS} {MEAS ARG} {MEAS ARG} {MEAS RANGE} {MEAS COLUMN}}
+
 cleanupTests
