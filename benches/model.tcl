@@ -84,10 +84,12 @@ proc write_text {name text} {
     close $file
 }
 
-# Deck head: corner header, kit cells, the blocks from signoff.
+# Deck head: corner header, kit cells, the blocks from signoff. The
+# block runs time digital edges as the macro benches do, with their
+# reltol.
 proc deck_head {name title} {
     global rule header stdcells netlist
-    return "$rule\n* $name.sp : $title\n$rule\n* Written by benches/model.tcl.\n\n.include $header\n.include $stdcells\n.include $netlist\n"
+    return "$rule\n* $name.sp : $title\n$rule\n* Written by benches/model.tcl.\n\n.include $header\n.include $stdcells\n.include $netlist\n\n.options reltol=1e-3\n"
 }
 
 # Runs a deck; fails on a non-zero exit, an error in its log, or a
@@ -268,7 +270,7 @@ xread_sense7 rbl7 pre_n so7 vdd 0 read_sense
 [source_line wdata [dict get $changes wdata]]
 
 .control
-[transient 5p $stop_control $vectors model_control.dat]
+[transient 20p $stop_control $vectors model_control.dat]
 .endc
 
 .end
@@ -360,7 +362,7 @@ xload    rdata 0 cparasitic c=10f
 vwdata_in wdata_in 0 0
 
 .control
-[transient 5p $stop_column {v(rclk) v(rwl15) v(so) v(rdata)} model_column.dat]
+[transient 20p $stop_column {v(rclk) v(rwl15) v(so) v(rdata)} model_column.dat]
 .endc
 
 .end
