@@ -53,11 +53,11 @@ set rclk_high   4.0
 set wclk_rise   1.5
 set wclk_high   3.0
 set write_setup 2.5
-set read_setup  1.5
 
-# The column run drives the read decoder's enable and PRE_N as rf_ctrl
-# does: PRE_N rises with RCLK and falls 0.4 ns after RCLK falls, and the
-# enable rises 0.5 ns after RCLK, once the address has settled.
+# The column run drives PRE_N and the read decoder's enable at the port
+# timing of architecture section 4: PRE_N rises with RCLK and falls after
+# it (0.4 ns, as in benches/strike_read_gen.tcl), and the enable rises
+# 0.5 ns after RCLK, once the address has settled, and falls with it.
 set enable_delay    0.5
 set precharge_delay 0.4
 
@@ -98,9 +98,8 @@ proc run_deck {name outputs} {
     global dir
     foreach output $outputs {file delete -force [file join $dir $output]}
     set log [file join $dir $name.log]
-    set status [catch {exec ngspice -b -o $log [file join $dir $name.sp] 2>@1} message options]
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
-        fail "$name.sp failed ([dict get $options -errorcode]): see $log"
+    if {[catch {exec ngspice -b -o $log [file join $dir $name.sp] 2>@1} message]} {
+        fail "$name.sp failed ($message): see $log"
     }
     set file [open $log]
     set text [read $file]
@@ -142,8 +141,8 @@ proc in_ns {seconds} {
     return [expr {$seconds * 1e9}]
 }
 
-# The four per-cell widths of a row line pair and its port, lumped for
-# COUNT cells, with their wire.
+# Line-facing devices of COUNT cells on WWL, WWLB and RWL of a row,
+# lumped as in benches/array_critical.sp, with their wire.
 proc row_load {row count} {
     global facing cell_width ground_row
     set lines {}
@@ -312,7 +311,7 @@ foreach write $writes {
 # through the write driver at the start, with every WWL high.
 set write_end 2.0
 set first_read 4.0
-set changes [dict create wwl {{0 1}} rclk {} pre {} enable {} raddr {{0 1}} wdata {}]
+set changes [dict create wwl {{0 1}} rclk {} pre {} enable {} raddr {{0 1}}]
 dict lappend changes wwl [list $write_end 0]
 set reads {}
 foreach read {0 1} {
@@ -384,8 +383,9 @@ foreach read $reads {
 # 3. Recovery: one drawn cell, every strike
 #-----------------------------------------------------------------------
 
-# The strike bench's own deck, from its generator, with its models and
-# cells taken from signoff; meas/strike_report.tcl gives the worst case.
+# A deck of benches/ run here: its .lib lines and its own vdd give way
+# to signoff's header, its cell netlists to signoff's netlist, and its
+# other includes are named by full path.
 proc localise {text} {
     global header stdcells netlist root
     set lines {}
@@ -394,7 +394,7 @@ proc localise {text} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         set path  [lindex $words 1]
-        if {$first eq ".lib" || ($first eq ".param" && [regexp {^vdd\s*=?} [string trim [lindex [split $line] 1]]])} {
+        if {$first eq ".lib" || [regexp -nocase {^\.param\s+vdd\s*=} $line]} {
             continue
         }
         if {$first eq ".include"} {
@@ -416,6 +416,8 @@ proc localise {text} {
     return [join $lines \n]
 }
 
+# The strike bench's own deck, from its generator; meas/strike_report.tcl
+# gives the worst case.
 set generated [file join $dir generated]
 file delete -force $generated
 if {[catch {exec tclsh [file join $root benches strike_gen.tcl] $generated 2>@1} message]} {
