@@ -5,17 +5,20 @@
 `timescale 1ns/1ps
 
 module vescar_rf16x8 #(
+    // Defaults: the ss_hot figures of benches/model.tcl
+    // (signoff sim signoff/vescar.toml model --corner ss_hot).
+
     // read path stages (architecture section 5), ns
-    parameter real t_rclk_rwl         = 1.000,  // RCLK input, register, predecode, read enable, NAND2, RWL driver
-    parameter real t_rwl_so           = 1.450,  // RBL discharge through 16 ports and the keeper, struck-read filter, SO
-    parameter real t_so_rdata         = 0.500,  // output latch to RDATA with its load
+    parameter real t_rclk_rwl         = 1.386,  // RCLK input, register, predecode, read enable, NAND2, RWL driver
+    parameter real t_rwl_so           = 1.219,  // RBL discharge through 16 ports and the keeper, struck-read filter, SO
+    parameter real t_so_rdata         = 0.259,  // output latch to RDATA with its load
 
     // write path, ns
-    parameter real t_wclk_wwl         = 0.600,  // WCLK input, register, predecode, write enable, WWL driver
-    parameter real t_write_settle     = 0.970,  // WWL rise to all nine nodes in band
+    parameter real t_wclk_wwl         = 1.587,  // WCLK input, register, predecode, write enable, WWL driver
+    parameter real t_write_settle     = 0.850,  // WWL rise to all nine nodes in band
 
     // upset, ns
-    parameter real t_recovery         = 1.274,  // strike onset to every node back in band
+    parameter real t_recovery         = 1.274,  // strike onset to every node back in band, worst strike
 
     // collision window around RCLK rise, ns; the whole read evaluation
     // until a transistor sweep of a same-word write sets them
