@@ -16,8 +16,8 @@ export PDK := ihp-sg13g2
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout picture generate check-generated sim test signoff race-mismatch \
-        crossings sizing-sweep stack-strikes clean
+.PHONY: all netlists layout picture plots generate check-generated sim test signoff race-mismatch \
+        crossings sizing-sweep stack-strikes bist bist-flow clean
 
 all: netlists
 
@@ -62,6 +62,10 @@ doc/dsrl_bit_layout.png: layout/dsrl_bit_png.py $(LAYOUT)/dsrl_bit.gds
 	klayout -zz -r layout/dsrl_bit_png.py -rd gds=$(LAYOUT)/dsrl_bit.gds -rd png=$@
 	@test -s $@
 
+# Datasheet plots: strike at five corners and read at ss_hot, then gnuplot
+plots: netlists layout picture
+	tclsh doc/plots.tcl
+
 #-----------------------------------------------------------------------
 # Generated files
 #-----------------------------------------------------------------------
@@ -101,6 +105,14 @@ test:
 
 sim: netlists
 	signoff sim $(CONFIG) function --corner tt
+
+# March C- controller against the model in Icarus
+bist:
+	tclsh tests/bist/bist_run.tcl
+
+# Controller through the stock OpenROAD flow into build/bist_flow, two cores
+bist-flow:
+	tclsh flow/bist_flow.tcl
 
 #-----------------------------------------------------------------------
 # Recorded sweeps (too long for CI)
