@@ -14,11 +14,11 @@ module vescar_rf16x8 #(
     parameter real t_so_rdata         = 0.259,  // output latch to RDATA with its load
 
     // write path, ns
-    parameter real t_wclk_wwl         = 1.587,  // WCLK input, register, predecode, write enable, WWL driver
+    parameter real t_wclk_wwl         = 1.595,  // WCLK input, register, predecode, write enable, WWL driver
     parameter real t_write_settle     = 0.850,  // WWL rise to all nine nodes in band
 
     // upset, ns
-    parameter real t_recovery         = 1.274,  // strike onset to every node back in band, worst strike
+    parameter real t_recovery         = 1.284,  // strike onset to every node back in band, worst strike
 
     // collision window around RCLK rise, ns; the whole read evaluation
     // until a transistor sweep of a same-word write sets them
