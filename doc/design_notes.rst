@@ -333,9 +333,9 @@ the first cut foresaw for wired nodes. N1 carries 3.4 fF of extracted
 wire and stays wrong longer than the 0.65 ns filter of read_sense. The
 bench now also carries the own output latch in place of a kit latch and
 the column wire of fifteen lumped cells at the drawn height (113.7 um).
-No fix was tried; the row is open. The levers are a shorter N1 and CE1
-in the compact redraw, or a longer filter, which the read access margin
-at ss_hot (3.078 ns against 3.5 ns) can pay for only in part.
+The levers were a shorter N1 and CE1 in a compact redraw, a longer
+filter, which the read access margin at ss_hot (3.078 ns against 3.5 ns)
+can pay for only in part, or a stronger CE1; section 1.18 gives the fix.
 
 1.16 Corner crossings
 ---------------------
@@ -387,6 +387,64 @@ the worst recovery rose from 1.274 to 1.284 ns at ss_hot and from 1.003
 to 1.011 ns at fs_hot; the race margin was unchanged (72.6 ps at
 sf_cold). ``signoff run signoff/dsrl_bit.toml`` still gives zero DRC
 errors and an LVS match at the same 26.84 by 7.58 um.
+
+1.19 Timed model and its bench
+------------------------------
+
+- The first fault planted for model_access took PRE_N from the delayed
+  read clock. It gave no overlap: PRE_N still crossed VDD/2 at 0.71 ns,
+  before RWL at 0.83 ns, because every node of the clock chain rises no
+  later than the read enable, and the macro read 1.769 ns against
+  1.782 ns. A longer or narrower precharge pull-up moved the read by 1%.
+  An inverted PRE_N gave wrong reads, which end the bench before any
+  figure. The planted slip is the PRE_N pull-up drawn at the delay
+  stage's size (0.15/0.25 um): PRE_N then crosses VDD/2 at 1.30 ns, about
+  0.5 ns after RWL, and the macro reads in 1.939 ns at tt (13.17% against
+  the model).
+- The model reads faster than the macro by 5.5% at tt and 7.0% at
+  ss_hot. Its RWL to SO run drives a column of sixteen drawn cells, as
+  bit 7 of the macro has; bits 0 to 6 of the critical macro are one drawn
+  cell and fifteen lumped ports with wire estimates, and they read
+  1.7815 ns at tt against 1.7002 ns on bit 7.
+- Icarus 13 takes only plain signals in $fstrobe, compares a string in a
+  case statement wrongly, and refuses ``bit`` and ``before`` as names,
+  which are SystemVerilog keywords. The model and its benches use wires,
+  a lookup in a string array, and other names.
+- Tcl's ``exec ... 2>&1`` writes a file named ``&1``; the tests use
+  ``2>@1``.
+- The block runs at a 5 ps step and reltol 1e-4 took 2 minutes 21 s for
+  the control run; at the macro benches' reltol of 1e-3 and a 20 ps step
+  they take 59 s.
+
+1.20 Self-test controller
+-------------------------
+
+- At a 2.0 ns system clock the routed controller had -0.10 ns of setup
+  slack at the slow corner: the read compare fed the next-address logic,
+  and ``start`` went straight into the sequencer. The clock is now 2.5 ns
+  and ``start`` passes two flip-flops.
+- The first coupling fault at word 15 was caught by the checkerboard
+  background in an earlier element at the same address and bit, so the
+  planted skip of the last address left no failing case. The case now
+  couples word 14 bit 7 to word 15 bit 0, which have the same polarity in
+  both backgrounds, so that only the final up r0 sees it.
+- A test of the flow driver changed FLOW_HOME for the tests after it,
+  because ``array unset env`` and ``array set env`` left the process
+  environment out of step. The test now restores only the variables that
+  it changed.
+
+1.21 Read and write collision
+-----------------------------
+
+- Every mixed read of the collision sweep was 7F: bit 7 is the critical
+  column, with sixteen drawn cells, and it resolves on the other side of
+  bits 0 to 6, whose columns are lumped loads. The mixed bands measure the
+  difference between the drawn and the lumped columns.
+- Some colliding reads changed after RCLK rise plus 3.5 ns, and at ss_hot
+  RDATA moved up to about 0.4 ns after RCLK fell at the pin, because the
+  output latch's clock follows RCLK through the input buffer and the
+  clock chain. Every read taken just before the next RCLK rise was
+  settled, and two consecutive equal reads always held a written word.
 
 2. Bench run times
 ==================

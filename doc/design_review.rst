@@ -130,9 +130,16 @@ The findings and their coverage are given in the following table.
        the new one while the same word is written.
      - moderate
      - Reader rule in the datasheet: a value is used only after two
-       consecutive equal reads.
-     - Pending: a same-word write swept across the read window is not
-       built yet.
+       consecutive equal reads. The timed model returns X for the bits
+       that change when a write of the word being read has its wordline
+       high in the read's window.
+     - ``make collision-sweep`` (runs/collision_sweep.txt): a write of
+       word 15 swept from -4 to +5 ns across its read at tt and ss_hot on
+       the extracted cell; mixed reads (7F) only in bands of 50 to 100 ps,
+       and two consecutive equal reads held a written word at all 43
+       offsets. tests/collision_model.test runs the model at every
+       recorded offset: every unclean or late transistor read is X in the
+       model, and no clean model read differs.
 
 3. Findings on the first cut
 ============================
@@ -183,8 +190,8 @@ following table.
      - ``strike_read`` at ss_hot is a column of the sizing sweep; N1, N2,
        N4 and CE1 are kept short and fast.
      - ``strike_read`` bench on the extracted cell (upset_read_errors).
-       Open: one wrong read at ss_hot, N1 with N4 at mid-evaluation
-       (signoff/pending).
+       The one wrong read at ss_hot (N1 with N4 at mid-evaluation) was
+       mended by a wider CE1 pull-up (design notes section 1.18).
    * - RV-4
      - Word energy of 3.59 pJ at tt against 2.0 pJ; the floors with kit
        sequential cells are already over 2.0 pJ.
