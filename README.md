@@ -46,6 +46,8 @@ The macro is built from the blocks below.
 | output_latch | xschem/output_latch.sch | inverting latch, open while RCLK is high |
 | rf_ctrl | xschem/rf_ctrl.sch | input registers, enables with a delayed rise, PRE_N with a delayed fall, output latches, all own transistors |
 | vescar_rf16x8 | macro/vescar_rf16x8.sp, macro/vescar_array.sp | top level and the full array |
+| timed model | model/vescar_rf16x8.sv | behavioural SystemVerilog model with the macro's ports, its stage times set by block runs |
+| vescar_bist | rtl/vescar_bist.sv, flow/ | March C- self-test controller, synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow |
 
 ## 2. Ports and timing
 
@@ -172,6 +174,15 @@ committed in runs/, failures too.
 | make stack-strikes | runs/stack_strikes.txt | strikes on the inner stack nodes of CE2, CE3, CE5 and CE7 |
 | make race-mismatch | runs/race_mismatch.txt | 30 samples of the race at fs_hot and sf_cold |
 | make crossings | runs/crossings.txt | strike, write and read at the corner crossings (benches/crossings.toml) |
+| make collision-sweep | runs/collision_sweep.txt | a write of word 15 swept across its read at tt and ss_hot |
+| make plots | runs/plots.txt, doc/*.png | strike at the five corners and read at ss_hot, with the datasheet plots |
 
-The tools used are xschem, ngspice, Magic, KLayout, Tcl 8.6 with
-tcltest, GNU make and the IHP SG13G2 kit under PDK_ROOT.
+`make bist` runs the controller's self-checking bench and reset test in
+Icarus, and `make bist-flow` runs flow/bist_flow.tcl, which takes the
+controller through the kit's stock OpenROAD flow under FLOW_HOME and
+prints its slack at the slow and fast corners and its route violations.
+
+The tools used are xschem, ngspice, Magic, KLayout, Icarus Verilog,
+OpenROAD with its stock flow for the ihp-sg13g2 platform, Tcl 8.6 with
+tcltest, GNU make, gnuplot (Debian's gnuplot-nox, installed by `make
+plots` when missing) and the IHP SG13G2 kit under PDK_ROOT.
