@@ -446,6 +446,61 @@ errors and an LVS match at the same 26.84 by 7.58 um.
   clock chain. Every read taken just before the next RCLK rise was
   settled, and two consecutive equal reads always held a written word.
 
+1.22 Compact redraw of the cell, a fourth attempt
+-------------------------------------------------
+
+A fourth layout kept every size and redrew the cell with a 1.06 um gap
+between the rows holding only the gate pads, WWL and WWLB on metal 3 over
+the pads, RWL on metal 4 by the VDD rail, each node on one track over a
+row (metal 2 and metal 4 in turn, two pitches from the bitline lines),
+and the element order chosen by a wire and coupling estimate over a fixed
+series of 3000 orders. It passed DRC and LVS, with both planted faults
+rewritten and caught on copies. Its node wire fell to 1.16 to 4.14 fF
+(n1 2.02, n3 2.57, n5 2.55, n7 4.14 fF), and ``signoff run
+signoff/dsrl_bit.toml`` gave the figures below on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Recovery (ns)
+     - Race margin (ps)
+   * - tt
+     - 0.741
+     - 62.8
+   * - ss_hot
+     - 1.213
+     - 109.7
+   * - ff_cold
+     - 0.459
+     - 69.0
+   * - sf_cold
+     - 0.932
+     - 45.0
+   * - fs_hot
+     - 0.955
+     - 72.6
+
+The cell grew to 27.83 by 8.68 um, and its bitlines and write wordlines
+carry more metal (WBL 6.82 fF, WBLB 10.84 fF, WWL 11.32 fF, against 3.48,
+7.24 and 8.82 fF), so the write settle at ss_hot rose from 0.969 to
+1.212 ns and the word energy at tt from 3.577 to 3.984 pJ. RBL sits next
+to WBLB rather than between the write bitlines. Orders with shorter N7,
+X3 and X5 wire recovered in 1.120 ns but left 33.2 ps of race margin at
+sf_cold. With a single row every node still spans 5 to 19 um, and the
+extraction gives about 0.14 fF a micron of trunk and 0.35 to 0.4 fF a
+pin, so the 0.4 fF a node that 1.0 ns needs takes a two-dimensional
+placement. The redraw was not adopted: it gains 71 ps on a row that it
+still misses, while it takes the race margin at sf_cold from 72.6 to
+45.0 ps (the margin at fs, 1.08 V, -40 C was already 19.7 ps with the
+drawn cell), undoes the bitline order that keeps the write swings off RBL,
+and adds 0.41 pJ to a word energy already over its limit. Its struck
+reads and mismatch were not run. The failures met while drawing it were
+node-to-node coupling of up to 4.0 fF between neighbouring metal-2
+tracks, 3.07 fF from a node track to WBL, a WBL tap stack shorted to RWL,
+and 6.4 fF between WBL and WBLB one pitch apart (write settle 2.06 ns),
+each mended as described before the figures above were taken.
+
 2. Bench run times
 ==================
 
