@@ -501,6 +501,26 @@ tracks, 3.07 fF from a node track to WBL, a WBL tap stack shorted to RWL,
 and 6.4 fF between WBL and WBLB one pitch apart (write settle 2.06 ns),
 each mended as described before the figures above were taken.
 
+1.23 Macro benches stalled at ss, 1.08 V, -40 C
+-----------------------------------------------
+
+The read and write benches at ss, 1.08 V, -40 C stopped in the operating
+point at "Starting dynamic gmin stepping" and ran into signoff's time
+limit. The sparse solver refuses a pivot below pivtol, 1e-13 by default,
+and at that corner the nodes held only by off devices have less
+conductance than that once gmin steps down, so the matrix was taken as
+singular and reordered again and again; a profile showed almost all the
+time in the solver and 0.4% in the device model. Skipping gmin stepping,
+a .nodeset or an .ic on the 33 register and latch nodes did not help
+within minutes. The generator now sets ``.options pivtol=1e-18`` in every
+macro deck (at 1e-25 the write bench went to NaN there). The read access
+at tt moved by 0.006% and the write settle by 0.017%, and the read access
+at ss_hot did not move. At ss, 1.08 V, -40 C the read access is then
+2.966 ns, the write settle 0.877 ns, and the function bench reads no bit
+wrong (``signoff sim benches/crossings.toml read write function
+--corner ss_cold``). The struck-read deck and the model bench's own decks
+do not carry the option and were not run at that crossing.
+
 2. Bench run times
 ==================
 
