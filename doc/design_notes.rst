@@ -341,18 +341,19 @@ can pay for only in part, or a stronger CE1; section 1.18 gives the fix.
 ---------------------
 
 ``make crossings`` ran strike, write and read once at the crossings of
-benches/crossings.toml with the extracted cell (runs/crossings.txt).
-Two cases miss. At fs, 1.08 V and -40 C the race margin is 19.7 ps
-against the 40 ps of row race_margin, because the cold fast NMOS speeds
-the X3, X5 and CE7 chain more than the slow PMOS restore of N3 and N5
-gains; the five corners of the configuration put fs at 125 C only. At
-ss, 1.08 V and -40 C the worst recovery is 1.364 ns, above the 1.274 ns
-of ss_hot. The read and write benches at ss, 1.08 V and -40 C did not
-finish within signoff's 30-minute limit, so those rows are not measured
-there. At the other crossings read access is at most 2.554 ns (sf,
-1.08 V, 125 C), write settle at most 0.739 ns, and no neighbour row or
-read is wrong. None of the misses is mended yet; they stand on the
-pending list.
+benches/crossings.toml with the extracted cell (runs/crossings.txt, last
+run after the changes of sections 1.18 and 1.23). Two cases miss. At fs,
+1.08 V and -40 C the race margin is 19.5 ps against the 40 ps of row
+race_margin, because the cold fast NMOS speeds the X3, X5 and CE7 chain
+more than the slow PMOS restore of N3 and N5 gains; the five corners of
+the configuration put fs at 125 C only. At ss, 1.08 V and -40 C the
+worst recovery is 1.370 ns, above the 1.284 ns of ss_hot. In the first
+run the read and write benches at ss, 1.08 V and -40 C did not finish
+within signoff's 30-minute limit (section 1.23); they now give a read
+access of 2.966 ns and a write settle of 0.877 ns there. At the other
+crossings read access is at most 2.554 ns (sf, 1.08 V, 125 C), write
+settle at most 0.739 ns, and no neighbour row or read is wrong. The two
+misses are not mended; they stand on the pending list.
 
 1.17 Tool traps
 ---------------
