@@ -571,9 +571,10 @@ fault), and .ci/run about 27 minutes with signoff/dsrl_bit.toml.
 The drawn cell is 26.84 um wide and 7.58 um tall between rail centres
 (203.5 um2 of pitch; signoff's dsrl_bit.area_um2 of 222.9 um2 is the
 bounding box with the shared rail halves). Its extracted capacitance for
-each net, from ``signoff extract signoff/dsrl_bit.toml dsrl_bit``, is
-given in the following table. The total includes the coupling to every
-other net; the junctions are in the devices and not here.
+each net with CE1 widened (section 1.18), from ``signoff extract
+signoff/dsrl_bit.toml dsrl_bit``, is given in the following table. The
+total includes the coupling to every other net; the junctions are in the
+devices and not here.
 
 .. list-table::
    :header-rows: 1
@@ -582,11 +583,11 @@ other net; the junctions are in the devices and not here.
      - Total (fF)
      - To VDD and VSS (fF)
    * - n1
-     - 3.37
+     - 3.41
      - 0.86
    * - n2
-     - 3.77
-     - 0.85
+     - 3.78
+     - 0.84
    * - n3
      - 4.37
      - 1.34
@@ -609,11 +610,11 @@ other net; the junctions are in the devices and not here.
      - 1.71
      - 0.75
    * - WWL
-     - 8.82
-     - 2.73
+     - 8.84
+     - 2.74
    * - WWLB
      - 9.17
-     - 3.02
+     - 3.01
    * - RWL
      - 3.02
      - 1.29
@@ -621,8 +622,8 @@ other net; the junctions are in the devices and not here.
      - 3.48
      - 0.52
    * - WBLB
-     - 7.24
-     - 4.79
+     - 7.26
+     - 4.78
    * - RBL
      - 1.00
-     - 0.33
+     - 0.32
