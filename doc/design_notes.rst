@@ -564,6 +564,19 @@ fault), and .ci/run about 27 minutes with signoff/dsrl_bit.toml.
    * - function
      - critical macro, 33 cycles (766 s at ff_cold)
      - 723 s
+   * - model
+     - block runs, model in Icarus, macro read
+     - 348 s
+   * - bist
+     - controller against the model in Icarus
+     - 1 s
+   * - bist_flow
+     - stock OpenROAD flow of the controller
+     - 89 s
+
+The CI run on a clean clone of commit 5b058b3 took about 40 minutes
+(200 processor minutes) with the model bench, the controller's benches
+and the three planted faults of signoff/vescar.toml.
 
 3. Extracted cell
 =================

@@ -1,0 +1,592 @@
+.. ---------------------------------------------------------------------
+.. datasheet.rst : VESCAR register file datasheet
+.. ---------------------------------------------------------------------
+
+=====================================================
+VESCAR 16 x 8 two-port upset-tolerant register file
+=====================================================
+
+1. Description
+==============
+
+VESCAR is a 16-word by 8-bit two-port register file for the configuration
+registers of a low-orbit satellite radio transceiver. It is built from IHP
+SG13G2 sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 125 C. A
+serial bus writes it on WCLK while the synthesizer reads it on RCLK; the
+two clocks are asynchronous.
+
+Each bit is a double-node-upset self-recoverable latch (DSRL) after "A Low
+Overhead and Double-Node-Upset Self-Recoverable Latch", Section III.A:
+seven two-input C-elements, each with its own clock pair on the write
+wordline, and two inverters. The stored value sits on N2, N4, N6, X3 and
+X5 and its complement on N1, N3, N5 and N7. A particle that flips one or
+two of the nine nodes in hold is undone by the cell itself. Seven
+transmission gates write the whole cell while the C-elements float, so no
+write fights a driver. The read port is two stacked NMOS on a precharged
+read bitline, gated by N1, the node that such strikes disturb least, and
+a pulse filter in the read sense holds back a struck read until N1 has
+returned.
+
+The blocks of the macro are shown below.
+
+.. code-block:: text
+
+                 ┌──────────┐ WA, WE  ┌────────────┐ WWL/WWLB[15:0]
+    WCLK, WEN ──►│          ├────────►│ wl_decoder ├──────────────┐
+    WADDR[3:0] ─►│          │         └────────────┘              ▼
+    WDATA[7:0] ─►│          │ WD      ┌──────────────┐    ┌────────────────┐
+                 │ rf_ctrl  ├────────►│ write_driver ├───►│                │
+    RCLK ───────►│          │         └──────────────┘    │ 16 x 8         │
+    RADDR[3:0] ─►│          │ RA, RE  ┌──────────────┐RWL │ dsrl_bit array │
+                 │          ├────────►│ read_decoder ├───►│                │
+    RDATA[7:0] ◄─┤          │ SO      ┌────────────┐ RBL  │                │
+                 │          │◄────────┤ read_sense │◄─────┤                │
+                 └──────────┘ PRE_N ─►└────────────┘      └────────────────┘
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - dsrl_bit
+     - seven clock-gated C-elements, two inverters, seven write gates and
+       a two-transistor read port on N1; drawn and extracted
+   * - wl_decoder
+     - two 2-to-4 predecoders, NAND2 rows and WWL and WWLB drivers
+   * - read_decoder
+     - the same decoder with RWL outputs only
+   * - write_driver
+     - WBL and WBLB driven full swing from the data register
+   * - read_sense
+     - RBL precharge, high-skewed inverter, pulse filter against struck
+       reads, keeper held on until SO has held
+   * - rf_ctrl
+     - rising-edge input registers, enables with a delayed rise, PRE_N
+       with a delayed fall, inverting output latches, all own transistors
+
+2. Ports and timing
+===================
+
+The macro's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - WCLK
+     - in
+     - write clock; the selected word is written while WCLK is high
+   * - WEN
+     - in
+     - write enable, taken at WCLK rise
+   * - WADDR[3:0], WDATA[7:0]
+     - in
+     - write address and data, taken at WCLK rise
+   * - RCLK
+     - in
+     - read clock; a read starts at RCLK rise
+   * - RADDR[3:0]
+     - in
+     - read address, taken at RCLK rise
+   * - RDATA[7:0]
+     - out
+     - read data, valid 3.5 ns after RCLK rise until the next RCLK rise
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+The clocks must keep the times below. The benches run at these minimums.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 50
+
+   * - Parameter
+     - Minimum
+     - Reason
+   * - WCLK high
+     - 3.0 ns
+     - enable delay plus the write
+   * - WCLK low
+     - 2.0 ns
+     - wordline off before new data reaches the bitlines
+   * - RCLK high
+     - 4.0 ns
+     - the slowest read, a struck one included, before the output
+       latch closes
+   * - RCLK low
+     - 2.0 ns
+     - PRE_N delay and the bitline precharge
+   * - input hold after clock rise
+     - 0.4 ns
+     - register hold plus the clock buffer
+
+A read of the word that is being written in the same window returns an
+undefined value for the bits that change (section 9 gives the measured
+window). A reader on its own clock must use a value only after two
+consecutive equal reads of it. Contents are undefined after power-up
+until written.
+
+3. Electrical characteristics
+=============================
+
+Every row of the specification is given below with its limit and its
+figure at each corner. The corners are tt (1.2 V, 27 C), ss_hot (ss,
+1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C), sf_cold (sf, 1.08 V, -40 C)
+and fs_hot (fs, 1.08 V, 125 C). Unless the Source column says otherwise,
+the figures come from ``signoff run signoff/vescar.toml`` as CI runs it,
+on transistors with the bit cell extracted from its layout and the
+periphery as schematics with junction areas and estimated wire.
+
+.. include:: electrical.rst
+
+The upset rows, upset_recovery_mismatch and word_energy are not met and
+stand on the list of open items (section 10). A dash marks a corner
+where the row is not run; the rows of the controller run once, in
+Icarus and in the flow. The stretch row retention_0v9 holds at 0.9 V.
+
+4. Upset tolerance
+==================
+
+4.1 Strike model
+----------------
+
+A strike is a double-exponential current (0.1 ps rise, 3.0 ps fall)
+between the node and the rail that flips it, present in the benches only.
+Its charge of 17.8 fC is three times the critical charge of a plain
+cross-coupled pair built from the cell's C-element data transistors
+(5.91 fC at tt, 1.2 V, 27 C), and every corner uses it. Recovery is timed
+from strike onset until all nine nodes are within 10% of their rails. The
+strike bench strikes every node and every pair of nodes in both stored
+values, 90 cases in one transient, with the write bitlines at the data
+opposite to the stored value.
+
+4.2 Recovery by case and corner
+-------------------------------
+
+Every single and double strike recovers at every corner, but not
+within the specification's 1.0 ns at ss_hot (and, within 11 ps, at
+fs_hot): upset_recovery is an open row. The worst cases all hold N7,
+which CE7 restores last. The four slowest cases at each corner are given
+in the following table, from ``make plots`` (runs/plots.txt, extracted
+cell); a0 and a1 name the stored value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - Worst
+     - Second
+     - Third
+     - Fourth
+   * - tt
+     - 0.784 ns, N4 with N7, a0
+     - 0.776 ns, N6 with N7, a0
+     - 0.773 ns, N2 with N7, a0
+     - 0.764 ns, N3 with N7, a1
+   * - ss_hot
+     - 1.284 ns, N4 with N7, a0
+     - 1.272 ns, N6 with N7, a0
+     - 1.266 ns, N2 with N7, a0
+     - 1.261 ns, N3 with N7, a1
+   * - ff_cold
+     - 0.493 ns, N3 with N7, a1
+     - 0.482 ns, N4 with N7, a0
+     - 0.476 ns, N2 with N7, a0
+     - 0.475 ns, N6 with N7, a0
+   * - sf_cold
+     - 0.991 ns, N4 with N7, a0
+     - 0.980 ns, N6 with N7, a0
+     - 0.978 ns, N3 with N7, a0
+     - 0.973 ns, N3 with N7, a1
+   * - fs_hot
+     - 1.011 ns, N4 with N7, a0
+     - 1.002 ns, N6 with N7, a0
+     - 0.996 ns, N2 with N7, a0
+     - 0.993 ns, N3 with N7, a1
+
+Of the 90 cases, 18 exceed 1.0 ns at ss_hot, 2 at fs_hot and none at
+the other corners. With no wire on its nodes the cell recovers in
+0.909 ns at ss_hot; the drawn cell's nodes carry 1.7 to 4.7 fF, and the
+recovery grows by about 0.25 ns for each femtofarad on every node.
+
+.. figure:: worst_upset_ss_hot.png
+
+   Worst upset at ss_hot, extracted cell (``make plots``).
+
+.. figure:: recovery_by_corner.png
+
+   Worst recovery and race margin at each corner, extracted cell
+   (``make plots``, runs/plots.txt).
+
+4.3 Race margin and mismatch
+----------------------------
+
+N3 with N5 is the one pair that the cell can lose as a race: CE3 and
+CE5 must restore N3 and N5 before X3 or X5, CE7 and CE2 or CE4 invert
+the cell. The strike bench prints the margin of that race (N7's
+crossing less the N3 and N5 return) for both stored values. The margin
+at each corner is given below, from ``make plots`` (runs/plots.txt),
+against the project's own row of at least 40 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - Race margin (ps)
+     - 73.4
+     - 126.4
+     - 76.1
+     - 72.6
+     - 81.5
+
+Over 30 fixed-seed mismatch samples at fs_hot and at sf_cold (``make
+race-mismatch``, runs/race_mismatch.txt, extracted cell before CE1 was
+widened) the least margin was 59.3 ps, at sf_cold for a stored 1, with
+a sigma of at most 10.4 ps. At the crossing fs, 1.08 V, -40 C (``make
+crossings``, runs/crossings.txt) it falls to 19.7 ps, which is below the
+row and open. The 30-sample strike run at ss_hot gives a worst recovery of 1.337 ns (sample 30), against 1.0 ns.
+
+4.4 Struck reads
+----------------
+
+The struck-read bench reads one cell continuously on a precharged RBL
+with its sense, filter, output latch and column load, and strikes every
+case at RWL rise, at mid-evaluation, and before and after the read: 270
+reads. A read counts as wrong if RDATA is wrong at any time from 3.5 ns
+after RCLK rise to the next rise. No read was wrong at any corner
+(``signoff run``, strike_read bench). Read from that bench's waveform at
+VDD/2 in an earlier run of the same cell, the slowest struck read (N1
+with N4 at mid-evaluation, stored 0) settled 3.484 ns after RCLK rise at
+ss_hot, 16 ps inside the window, against 2.48 ns for a read with no
+strike.
+
+5. Energy and leakage
+=====================
+
+One write plus one read of a word with every bit toggling takes
+3.574 pJ at tt on the macro with the extracted cell (``signoff run``,
+energy bench), against the specification's 2.0 pJ; the row is open. The
+bench feeds each block from its own supply and splits the energy as in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Energy (pJ)
+   * - control (registers, enables, output latches)
+     - 0.405
+   * - write decoder and wordline drivers
+     - 0.622
+   * - read decoder
+     - 0.107
+   * - write drivers and bitlines
+     - 1.220
+   * - read sense, precharge and filter
+     - 1.259
+   * - array
+     - -0.039
+   * - total
+     - 3.574
+
+The array returns charge that the drivers put on its lines, so its share
+is negative. The read sense spends about 60 fJ a column while the keeper
+fights the read port through the filter and hold-off time. The hold
+leakage of the macro is 1.41 nA a bit at tt (leakage bench, clocks
+stopped), against 5 nA.
+
+6. Bit cell layout
+==================
+
+The bit cell is drawn by layout/dsrl_bit.tcl (Magic, the kit's device
+generators, every W and L read from the schematic netlist) as one NMOS
+row on VSS and one PMOS row on VDD, with a routing channel between them
+that holds WWL and WWLB and the gate pins. WBLB, RBL and WBL run down on
+metal 3 with RBL between the write bitlines, RWL runs across on metal 5,
+and mirrored neighbours share the rails. CE3 and CE5, and X3 and X5, are
+drawn alike and in the same orientation. The cell is 26.84 um wide and
+7.58 um tall (203.5 um2 of pitch; signoff's bounding box with the rail
+halves is 222.9 um2), and a bit holds 62 transistors. Its 2 by 2 tile
+and the cell pass DRC with no error and match their schematics in LVS
+(``signoff run signoff/dsrl_bit.toml``). Its nine logic nodes carry 1.7
+to 4.7 fF of extracted wire, against about 0.6 fF that a 1.0 ns recovery
+allows; a fourth, more compact drawing reached 1.213 ns at ss_hot but cost
+race margin and energy and was not adopted (design notes, section
+1.22).
+
+.. figure:: dsrl_bit_layout.png
+
+   The drawn bit cell (``make picture``).
+
+7. Self-test controller
+=======================
+
+The self-test controller vescar_bist (rtl/vescar_bist.sv) runs March C-
+on the macro from one system clock and drives both of its ports. Its
+ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Port
+     - Direction
+     - Function
+   * - clock
+     - in
+     - system clock, 2.5 ns
+   * - reset_n
+     - in
+     - asynchronous reset, low active, released synchronously
+   * - start
+     - in
+     - a rising edge starts a run; taken through two flip-flops
+   * - done
+     - out
+     - the run has ended, held until the next start
+   * - fail
+     - out
+     - a read returned a wrong or unknown bit
+   * - fail_address[3:0], fail_bit[2:0]
+     - out
+     - the first failing word and its lowest wrong bit
+   * - wclk, wen, waddr[3:0], wdata[7:0]
+     - out
+     - the macro's write port
+   * - rclk, raddr[3:0]
+     - out
+     - the macro's read port
+   * - rdata[7:0]
+     - in
+     - the macro's read data
+
+The sequence is up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0, up r0
+over the 16 words, once with a solid background (00 for a 0) and once
+with a checkerboard (55 on even and AA on odd words for a 0). Each macro
+operation takes six system clocks. Address and data change at the end of
+the first, the port clock is high for three clocks (7.5 ns) and low for
+three, and RDATA is taken as RCLK falls, 7.5 ns after it rose, so every
+minimum of section 2 is kept with margin. The first failing read sets
+done, fail, the address and the bit, which hold until the next start; a
+run takes 320 operations, 4.8 us.
+
+The controller's results are given in the following table, from
+``signoff run signoff/vescar.toml`` (benches bist and bist_flow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Check
+     - Result
+     - Run
+   * - fault-free model, and models with a stuck-at bit (0 and 1), a bit
+       that cannot rise or fall, a coupling that sets or flips a bit of
+       another word, a bridge inside a word, and faults at word 15
+     - 0 failures, 11 of 11 cases as expected
+     - tests/bist/bist_tb.sv in Icarus against model/vescar_rf16x8.sv
+   * - outputs unknown after a reset with every input X before and during
+       it
+     - 0 of 28 output bits
+     - the same bench
+   * - worst setup slack, slow and fast Liberty corners, 5% derate
+     - +0.292 ns (slow corner)
+     - flow/bist_flow.tcl, stock OpenROAD flow, routed
+   * - worst hold slack, slow and fast Liberty corners, 5% derate
+     - +0.125 ns (fast corner)
+     - flow/bist_flow.tcl
+   * - detailed-route violations
+     - 0
+     - flow/bist_flow.tcl
+
+The routed controller holds 327 standard cells (44 flip-flops, 69
+timing-repair buffers and 13 clock-tree cells) in 4850 um2 of cell area,
+on a 12365 um2 core, from a run of flow/bist_flow.tcl with CORNERS = slow
+fast and a hold margin of 0.1 ns.
+
+8. Timed model
+==============
+
+The timed model (model/vescar_rf16x8.sv) has the macro's ports. It
+takes WEN, WADDR and WDATA at WCLK rise and writes the word
+t_wclk_wwl + t_write_settle later; a write whose WCLK falls before that
+leaves the whole word X, never a mixed one. RDATA goes X at RCLK rise,
+because the output latch reopens onto the precharged sense output, and
+takes the addressed word after the access time
+
+    t_access = t_rclk_rwl + t_rwl_so + t_so_rdata,
+
+the stage delays of the read budget: RCLK through the input register,
+predecode, read enable, NAND2 and the RWL driver; RBL through sixteen
+ports against the keeper and the struck-read filter to SO; and SO through
+the output latch to RDATA with its load. Every word is X after power-up
+until written. A write of the word being read whose wordline is high
+within t_collision_before (1.0 ns) before RCLK rise, or rises within
+t_collision_after (4.0 ns) after it, makes the bits that change X in
+that read. A strike task makes one or two of a bit's nine nodes wrong for
+t_recovery and leaves RDATA alone.
+
+The model bench (benches/model.tcl) sets the stage times at each corner
+from block runs on the same netlists (the control block with both
+decoders, one column of sixteen extracted cells with RBL and its sense,
+the output latch into a kit flip-flop and 10 fF, and the strike bench for
+the recovery), runs the model in Icarus under the read bench's stimulus,
+runs the transistor macro read, and prints the difference. Its figures
+are given in the following table, from ``signoff run
+signoff/vescar.toml`` (times in ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_rclk_rwl
+     - t_rwl_so
+     - t_so_rdata
+     - t_wclk_wwl
+     - t_write_settle
+     - t_recovery
+     - Model access
+     - Macro access
+     - Difference
+   * - tt
+     - 0.842
+     - 0.695
+     - 0.147
+     - 0.988
+     - 0.501
+     - 0.784
+     - 1.684
+     - 1.782
+     - 5.48%
+   * - ss_hot
+     - 1.386
+     - 1.219
+     - 0.259
+     - 1.595
+     - 0.850
+     - 1.284
+     - 2.864
+     - 3.078
+     - 6.95%
+   * - ff_cold
+     - 0.565
+     - 0.460
+     - 0.091
+     - 0.665
+     - 0.324
+     - 0.493
+     - 1.116
+     - 1.153
+     - 3.18%
+   * - sf_cold
+     - 1.012
+     - 1.067
+     - 0.194
+     - 1.177
+     - 0.537
+     - 0.991
+     - 2.274
+     - 2.483
+     - 8.41%
+   * - fs_hot
+     - 1.119
+     - 0.906
+     - 0.179
+     - 1.302
+     - 0.700
+     - 1.011
+     - 2.204
+     - 2.330
+     - 5.39%
+
+The model reads faster than the macro because its column run has sixteen
+drawn cells, as bit 7 of the critical macro has, while bits 0 to 6 of the
+critical macro carry fifteen lumped ports with wire estimates, which read
+about 0.08 ns slower at tt. The planted precharge fault (PRE_N's pull-up
+drawn at the delay stage's size) leaves the model alone and slows the
+macro read, and raised the difference to 13.5 to 17.0% at ss_hot,
+ff_cold, sf_cold and fs_hot and 13.2% at tt in runs made on a patched
+copy.
+
+9. Read and write collision
+===========================
+
+A write of word 15 was swept across its own read on the transistor
+macro with the extracted cell (``make collision-sweep``,
+runs/collision_sweep.txt), FF over 00 and 00 over FF, with WCLK rising
+from 4 ns before to 5 ns after RCLK. Each read was taken just before the
+next RCLK rise, where the reader's register takes it. The results are
+given in the following table; the offset is WCLK rise less RCLK rise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Corner
+     - FF written over 00
+     - 00 written over FF
+   * - tt
+     - new word up to +0.35 ns, 7F at +0.40 ns, old word from +0.45 ns
+     - new word up to +1.90 ns (late from +1.25 ns), 7F at +1.95 ns,
+       old word from +2.00 ns
+   * - ss_hot
+     - new word up to +0.60 ns (late at +0.60 ns), 7F at +0.70 to
+       +0.80 ns, old word from +0.90 ns
+     - new word up to +0.30 ns (late from 0 ns), 7F at +0.40 to
+       +0.50 ns, old word from +0.60 ns
+
+A late read settled after RCLK rise plus 3.5 ns, but before the next
+rise. No bit was left between the rails, and two consecutive equal reads
+always returned a word that had been written, at every one of the 43
+offsets. The mixed reads are all on bit 7, the column of sixteen drawn
+cells, against the lumped columns of the other bits. The timed model
+returns X for every mixed or late read of the sweep and never returns a
+clean word that differs from the transistors' (tests/collision_model.test,
+which runs the model at every recorded offset with the model bench's
+stage times at tt and ss_hot); it is conservative, with 98 of 301 reads
+X where the transistors returned a clean word.
+
+10. Open items
+==============
+
+The rows below are not met; each stands on the list of open items
+(signoff/pending) with its best figure, and the attempts made are in the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Row
+     - Best figure
+     - Attempts
+   * - upset_recovery and upset_recovery_mismatch
+     - 1.284 ns at ss_hot, 1.011 ns at fs_hot; 1.337 ns over 30 samples at ss_hot
+     - three layouts and a resizing (design notes 1.13), a wider CE1
+       (1.18), and a compact redraw at 1.213 ns, not adopted (1.22)
+   * - word_energy
+     - 3.574 pJ at tt
+     - three recorded attempts on the control and drivers (design notes
+       1.11); the read scheme sets a floor of about 2.4 pJ
+   * - race margin at fs, 1.08 V, -40 C (a crossing)
+     - 19.5 ps against 40 ps
+     - not mended (design notes 1.16)
+   * - recovery at ss, 1.08 V, -40 C (a crossing)
+     - 1.370 ns against 1.0 ns
+     - as upset_recovery
+
+The planted fault on CE7's clock phase cannot be shown caught while
+upset_recovery fails without it.
