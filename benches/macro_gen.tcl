@@ -573,31 +573,6 @@ foreach {episode role old new} $collision_reads {
 }
 write_file collision_reads.txt "[join $lines \n]\n"
 
-# PWL whose times in ns are shifted by the offset parameter
-proc shifted_pwl {start changes} {
-    global edge
-    set points [list 0 [level $start]]
-    set now $start
-    foreach change $changes {
-        lassign $change time bit
-        if {$bit == $now} continue
-        lappend points "{[format %.6g $time]e-9+offset}" [level $now] \
-            "{[format %.6g [expr {$time + $edge}]]e-9+offset}" [level $bit]
-        set now $bit
-    }
-    set lines {}
-    set line "pwl("
-    foreach {time value} $points {
-        if {[string length $line] > 70} {
-            lappend lines $line
-            set line "+ "
-        }
-        append line "$time $value "
-    }
-    lappend lines "[string trimright $line])"
-    return [join $lines \n]
-}
-
 set wclk_changes {}
 foreach rise $collide_rises {
     lappend wclk_changes [list $rise 1] [list [expr {$rise + $wclk_high}] 0]
@@ -608,7 +583,7 @@ for {set index 0} {$index < $read_count} {incr index} {
     set rise [expr {$index * $period + $rclk_rise}]
     lappend rclk_changes [list $rise 1] [list [expr {$rise + $rclk_high}] 0]
 }
-set sources [list [format "v%-8s %-10s 0 %s" wclk wclk_in [shifted_pwl 0 $wclk_changes]]]
+set sources [list [format "v%-8s %-10s 0 %s" wclk wclk_in [pwl 0 $wclk_changes offset]]]
 lappend sources [format "v%-8s %-10s 0 %s" rclk rclk_in [pwl 0 $rclk_changes]]
 lappend sources [format "v%-8s %-10s 0 %s" wen wen_in [pwl 1 {}]]
 foreach name {waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0} {
@@ -616,7 +591,7 @@ foreach name {waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0} {
 }
 foreach index_bit {7 6 5 4 3 2 1 0} {
     lappend sources [format "v%-8s %-10s 0 %s" wdata$index_bit wdata${index_bit}_in \
-        [shifted_pwl 1 [list [list $data_time 0]]]]
+        [pwl 1 [list [list $data_time 0]] offset]]
 }
 set collision_vectors "v(xh.wclk) v(xh.xmacro.wwl15) v(xh.xmacro.rwl15) $read_vectors"
 set collision_stop [ns [expr {($read_count - 1) * $period + $rclk_rise + $period + 0.5}]]

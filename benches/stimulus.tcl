@@ -18,9 +18,16 @@ proc ns {value} {
     return [format %.6gn $value]
 }
 
+# Time of a PWL corner in ns, or an expression shifted by a parameter
+proc edge_time {time shift} {
+    if {$shift eq ""} {return [ns $time]}
+    return "{[format %.6g $time]e-9+$shift}"
+}
+
 # PWL from a start level and a list of {time level} changes. A change
-# before the first edge sets the start level.
-proc pwl {start changes} {
+# before the first edge sets the start level. With a shift, every edge
+# time is written as an expression plus that deck parameter.
+proc pwl {start changes {shift ""}} {
     global edge
     set changes [lsort -real -index 0 $changes]
     while {[llength $changes] && [lindex $changes 0 0] < $edge} {
@@ -32,7 +39,8 @@ proc pwl {start changes} {
     foreach change $changes {
         lassign $change time bit
         if {$bit == $now} continue
-        lappend points [ns $time] [level $now] [ns [expr {$time + $edge}]] [level $bit]
+        lappend points [edge_time $time $shift] [level $now] \
+            [edge_time [expr {$time + $edge}] $shift] [level $bit]
         set now $bit
     }
     set lines {}
