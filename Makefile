@@ -133,11 +133,12 @@ race-mismatch: netlists
 # Sizing candidates of the bit (benches/sizing_candidates.tcl), all or
 # those named in CANDIDATES; each run appends its section to the record.
 CANDIDATES :=
+WIRE       :=
 sizing-sweep: netlists
 	@mkdir -p runs
 	@test -f runs/sizing_sweep.txt || echo "# Record of make sizing-sweep (schematic variants, cwire 1 fF a node, nominal corners)" > runs/sizing_sweep.txt
-	@set -o pipefail; { echo; echo "# make sizing-sweep$(if $(CANDIDATES), CANDIDATES=\"$(CANDIDATES)\")"; \
-	    tclsh benches/sizing_sweep.tcl $(CANDIDATES); } 2>&1 | tee -a runs/sizing_sweep.txt
+	@set -o pipefail; { echo; echo "# make sizing-sweep$(if $(WIRE), WIRE=$(WIRE))$(if $(CANDIDATES), CANDIDATES=\"$(CANDIDATES)\")"; \
+	    tclsh benches/sizing_sweep.tcl $(if $(WIRE),-wire $(WIRE)) $(CANDIDATES); } 2>&1 | tee -a runs/sizing_sweep.txt
 
 # Strikes on the inner stack nodes of CE2, CE3, CE5 and CE7 with n7 and
 # with n2; the record is committed, failures too.

@@ -206,7 +206,8 @@ proc deck {name title array supplies body control {top ../macro/vescar_rf16x8.sp
     append text "+ wdata7_in wdata6_in wdata5_in wdata4_in wdata3_in wdata2_in wdata1_in wdata0_in\n"
     append text "+ rclk_in raddr3_in raddr2_in raddr1_in raddr0_in\n"
     append text "+ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0\n+ $macro_supplies vddb 0 $harness\n\n"
-    append text "$body\n\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n$control\n.endc\n\n.end\n"
+    # 15 digits, since a step at a breakpoint can be finer than the default print
+    append text "$body\n\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n$control\n.endc\n\n.end\n"
     write_file $name.sp $text
 }
 

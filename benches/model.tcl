@@ -116,6 +116,7 @@ proc run_deck {name outputs} {
 proc transient {step stop vectors data} {
     return "set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save $vectors
 tran $step ${stop}n
 let last = time\[length(time) - 1\]

@@ -16,8 +16,8 @@
 *-----------------------------------------------------------------------
 * Pair sizes
 *-----------------------------------------------------------------------
-.param wp_pair = 0.8u
-.param wn_pair = 0.4u
+.param wp_pair = 1.5u
+.param wn_pair = 0.75u
 .param l_pair  = 0.13u
 
 *-----------------------------------------------------------------------

@@ -1,7 +1,7 @@
 #-----------------------------------------------------------------------
 # sizing_sweep.tcl : strike, race and wordline sweep of bit sizes
 #-----------------------------------------------------------------------
-# usage: tclsh benches/sizing_sweep.tcl ?CANDIDATE ...?
+# usage: tclsh benches/sizing_sweep.tcl ?-wire CAP? ?CANDIDATE ...?
 #
 # For each candidate of benches/sizing_candidates.tcl (all, or those
 # named) a variant of build/netlist/dsrl_bit.spice is written under
@@ -45,7 +45,14 @@ if {[catch {source benches/sizing_candidates.tcl} message]} {
 if {![dict size $base] || ![dict size $candidates]} {
     fail "benches/sizing_candidates.tcl gives no base or no candidate"
 }
-set chosen [expr {$argc ? $argv : [dict keys $candidates]}]
+# Wire on each logic node of the candidates (1 fF unless -wire is given)
+set wire 1f
+if {[lindex $argv 0] eq "-wire"} {
+    set wire [lindex $argv 1]
+    if {![regexp {^[0-9.]+f$} $wire]} {fail "-wire takes a capacitance such as 3f, not '$wire'"}
+    set argv [lrange $argv 2 end]
+}
+set chosen [expr {[llength $argv] ? $argv : [dict keys $candidates]}]
 foreach name $chosen {
     if {![dict exists $candidates $name]} {fail "no candidate '$name'"}
 }
@@ -174,7 +181,7 @@ proc start {job} {
         -D netlist=build/sizing/$name/netlist --out [folder $job]]
     # The candidates are schematics, so the strike decks carry the wire estimate
     if {$bench in {strike strike_read}} {
-        lappend command --at cwire=1f
+        lappend command --at cwire=$wire
     }
     set pipe [open "|$command 2>@1" r]
     fconfigure $pipe -blocking 0
@@ -266,6 +273,7 @@ foreach name $chosen {
     }
 }
 
+puts "# Wire $wire a node; strike charge as committed in benches/strike_charge.sp."
 puts "# Columns: recovery at ss_hot (ns) and its slowest case; race margin at"
 puts "# ff_cold, sf_cold, fs_hot (ps); wrong struck reads at ss_hot; gate width"
 puts "# on WWL and WWLB (um); wordline energy of one cell a write (fJ) and hold"

@@ -305,9 +305,11 @@ proc write_bench {bench about} {
         "let write_1 = 0" \
         {*}$meas \
         "" \
-        "* waveform for meas/strike_report.tcl" \
+        "* waveform for meas/strike_report.tcl, 15 digits because a step at a" \
+        "* breakpoint can be finer than the default print" \
         "set wr_singlescale" \
         "set wr_vecnames" \
+        "set numdgt=15" \
         "wrdata $bench.dat $probes_v" \
         "" \
         "if \$failed = 1" \

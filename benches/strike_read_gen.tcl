@@ -29,7 +29,7 @@ set nodes {n1 n2 n3 n4 n5 n6 n7 x3 x5}
 
 # Column wire of the fifteen lumped cells at the drawn cell's height
 # (make layout; tests/array.test compares them), in fF/um as the array's.
-set cell_height   7.58
+set cell_height   11.58
 set column_length [expr {15 * $cell_height}]
 set ground_rbl    0.10
 set coupling_rbl  0.05
@@ -167,11 +167,13 @@ foreach at [lsort -real -unique $instants] {
     append points [format " %.4fn 0 %.5fn 1 %.4fn 0" $at [expr {$at + 0.0001}] [expr {$at + 0.003}]]
 }
 append text "\n* step control\nvbreak break 0 pwl($points)\nrbreak break 0 1k\n"
+# 15 digits, since a step at a breakpoint can be finer than the default print
 append text "
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(rclk) v(rdata0)
 tran 50p [ns $stop]
 wrdata strike_read.dat v(rclk) v(rdata0)

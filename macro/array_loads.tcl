@@ -17,10 +17,10 @@ array set facing {
     wblb_n   0.6
     wblb_p   0.6
     wwl_n    1.05
-    wwl_p    12.3
-    wwlb_n   7.75
+    wwl_p    22.05
+    wwlb_n   14.55
     wwlb_p   1.05
-    port     0.6
+    port     0.8
 }
 set length 0.13
 
@@ -29,7 +29,7 @@ set length 0.13
 #-----------------------------------------------------------------------
 
 # pitch of the drawn cell (make layout); tests/array.test compares them
-set cell_height   7.58
+set cell_height   11.58
 set cell_width    26.84
 set ground_row    0.15
 set ground_column 0.15

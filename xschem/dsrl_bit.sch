@@ -18,7 +18,7 @@ C {ipin.sym} -600 -620 0 0 {name=p5 lab=RWL}
 C {iopin.sym} -450 -580 0 0 {name=p6 lab=RBL}
 C {iopin.sym} -450 -540 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -450 -500 0 0 {name=p8 lab=VSS}
-C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=0.8u wn=0.2u wpc=2.4u wnc=0.6u lenp=0.13u lenn=0.13u}
+C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=1.2u wn=0.45u wpc=3.6u wnc=1.35u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} -200 -730 0 0 {name=l9 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -200 -710 0 0 {name=l10 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 0 -730 2 0 {name=l11 sig_type=std_logic lab=n1}
@@ -26,7 +26,7 @@ C {lab_pin.sym} -200 -690 0 0 {name=l12 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} -200 -670 0 0 {name=l13 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 0 -710 2 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -690 2 0 {name=l15 sig_type=std_logic lab=VSS}
-C {cgce.sym} 420 -700 0 0 {name=XCE2 wp=0.5u wn=0.3u wpc=1.5u wnc=0.9u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 420 -700 0 0 {name=XCE2 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} 320 -730 0 0 {name=l16 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 320 -710 0 0 {name=l17 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 520 -730 2 0 {name=l18 sig_type=std_logic lab=n2}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 320 -690 0 0 {name=l19 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 320 -670 0 0 {name=l20 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 520 -710 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -690 2 0 {name=l22 sig_type=std_logic lab=VSS}
-C {cgce.sym} 940 -700 0 0 {name=XCE3 wp=0.8u wn=0.4u wpc=2.4u wnc=2.0u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 940 -700 0 0 {name=XCE3 wp=1.5u wn=0.75u wpc=4.5u wnc=3.9u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} 840 -730 0 0 {name=l23 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 840 -710 0 0 {name=l24 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 1040 -730 2 0 {name=l25 sig_type=std_logic lab=n3}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 840 -690 0 0 {name=l26 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 840 -670 0 0 {name=l27 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 1040 -710 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1040 -690 2 0 {name=l29 sig_type=std_logic lab=VSS}
-C {cgce.sym} 1460 -700 0 0 {name=XCE4 wp=0.5u wn=0.3u wpc=1.5u wnc=0.9u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 1460 -700 0 0 {name=XCE4 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} 1360 -730 0 0 {name=l30 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1360 -710 0 0 {name=l31 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 1560 -730 2 0 {name=l32 sig_type=std_logic lab=n4}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1360 -690 0 0 {name=l33 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 1360 -670 0 0 {name=l34 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 1560 -710 2 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1560 -690 2 0 {name=l36 sig_type=std_logic lab=VSS}
-C {cgce.sym} -100 -380 0 0 {name=XCE5 wp=0.8u wn=0.4u wpc=2.4u wnc=2.0u lenp=0.13u lenn=0.13u}
+C {cgce.sym} -100 -380 0 0 {name=XCE5 wp=1.5u wn=0.75u wpc=4.5u wnc=3.9u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} -200 -410 0 0 {name=l37 sig_type=std_logic lab=n4}
 C {lab_pin.sym} -200 -390 0 0 {name=l38 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 0 -410 2 0 {name=l39 sig_type=std_logic lab=n5}
@@ -58,7 +58,7 @@ C {lab_pin.sym} -200 -370 0 0 {name=l40 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} -200 -350 0 0 {name=l41 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 0 -390 2 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -370 2 0 {name=l43 sig_type=std_logic lab=VSS}
-C {cgce.sym} 420 -380 0 0 {name=XCE6 wp=0.4u wn=0.3u wpc=1.2u wnc=0.9u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 420 -380 0 0 {name=XCE6 wp=0.9u wn=0.45u wpc=2.7u wnc=1.35u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} 320 -410 0 0 {name=l44 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 320 -390 0 0 {name=l45 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 520 -410 2 0 {name=l46 sig_type=std_logic lab=n6}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 320 -370 0 0 {name=l47 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 320 -350 0 0 {name=l48 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 520 -390 2 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -370 2 0 {name=l50 sig_type=std_logic lab=VSS}
-C {cgce.sym} 940 -380 0 0 {name=XCE7 wp=0.3u wn=0.15u wpc=0.9u wnc=0.45u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 940 -380 0 0 {name=XCE7 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u}
 C {lab_pin.sym} 840 -410 0 0 {name=l51 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 840 -390 0 0 {name=l52 sig_type=std_logic lab=x5}
 C {lab_pin.sym} 1040 -410 2 0 {name=l53 sig_type=std_logic lab=n7}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 840 -370 0 0 {name=l54 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 840 -350 0 0 {name=l55 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 1040 -390 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1040 -370 2 0 {name=l57 sig_type=std_logic lab=VSS}
-C {lv_pmos.sym} 1460 -260 2 1 {name=MPX3 w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_pmos.sym} 1460 -260 2 1 {name=MPX3 w=0.15u l=0.15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1440 -260 0 0 {name=l58 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1480 -260 2 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 -290 2 0 {name=l60 sig_type=std_logic lab=VDD}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1480 -180 2 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 -210 2 0 {name=l64 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 1480 -150 2 0 {name=l65 sig_type=std_logic lab=VSS}
 N 1480 -230 1480 -210 {lab=x3}
-C {lv_pmos.sym} 1760 -260 2 1 {name=MPX5 w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lv_pmos.sym} 1760 -260 2 1 {name=MPX5 w=0.15u l=0.15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1740 -260 0 0 {name=l66 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1780 -260 2 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 -290 2 0 {name=l68 sig_type=std_logic lab=VDD}
@@ -173,22 +173,22 @@ C {lab_pin.sym} 1510 160 0 0 {name=l131 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1690 140 2 0 {name=l132 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1690 160 2 0 {name=l133 sig_type=std_logic lab=VSS}
 T {read port on n1 (complement of the stored value)} 1490 230 0 0 0.2 0.2 {}
-T {CE1 0.8/0.2, clock 2.4/0.6: n1 gates the read port;} -210 -610 0 0 0.2 0.2 {}
-T {PMOS as wide as CE3's, so qstrike holds; returns n1 within a struck read} -210 -588 0 0 0.2 0.2 {}
-T {(n1 with n2 or n4 at mid-evaluation, stored 0)} -210 -566 0 0 0.2 0.2 {}
-T {CE2 0.5/0.3, clock 1.5/0.9: restores n2 last after} 310 -610 0 0 0.2 0.2 {}
-T {n2 with n7; the data pair stays narrow, as it loads n7} 310 -588 0 0 0.2 0.2 {}
-T {CE3 0.8/0.4, clock 2.4/2.0: restores n3 before the} 830 -610 0 0 0.2 0.2 {}
-T {x3/x5, CE7 chain flips n7 (race); wider data raises} 830 -588 0 0 0.2 0.2 {}
-T {qstrike, so the clock pair is widened instead} 830 -566 0 0 0.2 0.2 {}
-T {CE4 0.5/0.3, clock 1.5/0.9: as CE2, for n4} 1350 -610 0 0 0.2 0.2 {}
-T {CE5 0.8/0.4, clock 2.4/2.0: as CE3, for n5} -210 -290 0 0 0.2 0.2 {}
-T {CE6 0.4/0.3, clock 1.2/0.9: n6 carries the CE3 and} 310 -290 0 0 0.2 0.2 {}
-T {CE5 gates; wider data would load n1 and n7} 310 -268 0 0 0.2 0.2 {}
-T {CE7 0.3/0.15, clock 0.9/0.45, L 0.13: narrow data} 830 -290 0 0 0.2 0.2 {}
-T {keeps the x3/x5 chain to n7 slow (race) and n7 light;} 830 -268 0 0 0.2 0.2 {}
-T {the clock pair restores n7 after its strikes} 830 -246 0 0 0.2 0.2 {}
-T {MPX3 MPX5 0.15/0.2, MNX3 MNX5 0.15/0.25: minimum W; L 0.25 slows} 1350 -120 0 0 0.2 0.2 {}
-T {the x3/x5 fall of the stored-1 race, L 0.2 lets x3/x5 rise back} 1350 -98 0 0 0.2 0.2 {}
+T {CE1 1.2/0.45, clock 3.6/1.35: n1 gates the read port;} -210 -610 0 0 0.2 0.2 {}
+T {the NMOS pulls n1 back after n1 with n4 (stored 1)} -210 -588 0 0 0.2 0.2 {}
+T {and returns it within a struck read} -210 -566 0 0 0.2 0.2 {}
+T {CE2 0.75/0.45, clock 2.25/1.35: restores n2 last after} 310 -610 0 0 0.2 0.2 {}
+T {n2 with n7; wider data would load n7 and n5} 310 -588 0 0 0.2 0.2 {}
+T {CE3 1.5/0.75, clock 4.5/3.9: restores n3 before the} 830 -610 0 0 0.2 0.2 {}
+T {x3/x5, CE7 chain flips n7 (race); the widest data pair,} 830 -588 0 0 0.2 0.2 {}
+T {so it sets the plain pair of qstrike} 830 -566 0 0 0.2 0.2 {}
+T {CE4 0.75/0.45, clock 2.25/1.35: as CE2, for n4} 1350 -610 0 0 0.2 0.2 {}
+T {CE5 1.5/0.75, clock 4.5/3.9: as CE3, for n5} -210 -290 0 0 0.2 0.2 {}
+T {CE6 0.9/0.45, clock 2.7/1.35: n6 carries the CE3 and} 310 -290 0 0 0.2 0.2 {}
+T {CE5 gates, so its PMOS is the wider pair} 310 -268 0 0 0.2 0.2 {}
+T {CE7 0.75/0.45, clock 2.25/1.35: restores n7 after every} 830 -290 0 0 0.2 0.2 {}
+T {strike on it; wider would win the x3/x5 chain of the} 830 -268 0 0 0.2 0.2 {}
+T {race against CE3 and CE5 (stored 1 at sf_cold)} 830 -246 0 0 0.2 0.2 {}
+T {MPX3 MPX5 0.15/0.15, MNX3 MNX5 0.15/0.25: minimum W; L 0.25 slows} 1350 -120 0 0 0.2 0.2 {}
+T {the x3/x5 fall of the stored-1 race, the short PMOS lets x3/x5 rise} 1350 -98 0 0 0.2 0.2 {}
 T {after n3/n5 recover, which n7 waits for (stored 1)} 1350 -76 0 0 0.2 0.2 {}
-T {Clock pairs 3x the data width, NMOS more on CE3/CE5 (runs/sizing_sweep.txt, balanced_light)} -400 -820 0 0 0.25 0.25 {}
+T {Clock pairs 3x the data width; sizes from make sizing-sweep (runs/sizing_sweep.txt, wide_fast)} -400 -820 0 0 0.25 0.25 {}
