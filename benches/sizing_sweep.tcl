@@ -181,7 +181,7 @@ proc start {job} {
         -D netlist=build/sizing/$name/netlist --out [folder $job]]
     # The candidates are schematics, so the strike decks carry the wire estimate
     if {$bench in {strike strike_read}} {
-        lappend command --at cwire=$wire
+        lappend command --at cwire=$::wire
     }
     set pipe [open "|$command 2>@1" r]
     fconfigure $pipe -blocking 0
@@ -232,7 +232,10 @@ proc reason {job} {
 
 proc log_of {job} {
     lassign $job name bench corner
-    set dir [folder $job]/spec/$bench/$corner
+    # signoff names the run folder after the corner and any --at setting
+    set dirs [glob -nocomplain -types d [folder $job]/spec/$bench/$corner [folder $job]/spec/$bench/${corner}_*]
+    if {[llength $dirs] != 1} {error "[llength $dirs] run folders for $bench at $corner in [folder $job]"}
+    set dir [lindex $dirs 0]
     return [expr {$bench eq "cell_leakage" ? "$dir/run.log" : "$dir/post.log"}]
 }
 

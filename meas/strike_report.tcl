@@ -31,6 +31,7 @@ proc report {datafile casefile vdd} {
     set worst {}
     set missed {}
     set race {}
+    set unmeasured {}
     dict for {name c} $cases {
         dict with c {}
         if {$kind eq "race"} {
@@ -41,8 +42,15 @@ proc report {datafile casefile vdd} {
             if {[dict get $p stored] != $stored} {
                 error "race case $name: partner $partner stores another value"
             }
-            if {[catch {meas::race $wave $t0 $t1 $stored [dict get $p t0] [dict get $p t1] $vdd} r]} {
-                error "race case $name (partner $partner): $r"
+            if {[catch {meas::race $wave $t0 $t1 $stored [dict get $p t0] [dict get $p t1] $vdd} r opts]} {
+                # A race that did not run (n7 never flips, or n3 and n5 never
+                # return) leaves race_margin out, so that its row fails while
+                # the recovery figures still print; other errors end the report.
+                if {[lindex [dict get $opts -errorcode] 1] ni {NOPROBE NORESTORE}} {
+                    error "race case $name (partner $partner): $r"
+                }
+                lappend unmeasured "unmeasured race $name (partner $partner): $r"
+                continue
             }
             regsub {^race_} $name {} short
             lappend race $short [expr {[dict get $r margin] * 1e12}]
@@ -62,7 +70,9 @@ proc report {datafile casefile vdd} {
     if {$worst eq ""} {error "$casefile: no strike case"}
     set out [linsert $lines 0 [format "recovery_ns = %.4f" $worst]]
     lappend out "missed = [llength $missed]" {*}$missed
-    if {[llength $race]} {
+    if {[llength $unmeasured]} {
+        lappend out "race_unmeasured = [llength $unmeasured]" {*}$unmeasured
+    } elseif {[llength $race]} {
         set m [lindex [lsort -real [dict values $race]] 0]
         lappend out [format "race_margin_ps = %.2f" $m]
         dict for {short v} $race {lappend out [format "race_margin_%s_ps = %.2f" $short $v]}

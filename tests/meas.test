@@ -279,8 +279,21 @@ case_n2_a0_ns = 0.2800
 missed = 1
 missed case n7_a1_miss (n7 out of band at t1; recovery_ns >= 2.0000 is a lower bound)} {}}
 
+test drv-4 {strike_report, a race that did not run leaves race_margin out} -body {
+    run strike_report.tcl $c/strike.txt $c/strike_noprobe.cases 1.2
+} -match glob -result {0 {recovery_ns = 0.6800
+case_n3_n5_a1_ns = 0.6800
+missed = 0
+race_unmeasured = 1
+unmeasured race race_a1 (partner n3_n5_a1): n7 never crosses VDD/2 toward 1 in *race probe did not work} {}}
+
+test drv-4b {strike_report, one race of two unmeasured: no race_margin at all} -body {
+    set result [run strike_report.tcl $c/strike.txt $c/strike_noprobe_one.cases 1.2]
+    list [lindex $result 0] [regexp {race_margin} [lindex $result 1]] \
+        [regexp -line {^race_unmeasured = 1$} [lindex $result 1]]
+} -result {0 0 1}
+
 foreach {n argv pattern} {
-    4 {strike.txt strike_noprobe.cases 1.2}     {*race probe did not work*}
     5 {strike.txt strike_badpartner.cases 1.2}  {*partner 'n3_n5_a2' is not a strike case*}
     6 {strike.txt strike_garbled.cases 1.2}     {*line 3: bad window*}
     7 {nosuch.txt strike_worst_first.cases 1.2} {*no such file*}
