@@ -300,9 +300,9 @@ out the wordlines saved 13%. With no wire the cell recovers in 0.909 ns
 at ss_hot and the slope is about 0.25 ns a femtofarad, so 1.0 ns needs
 about 0.4 fF a node, which only a redraw as compact local groups (each
 C-element's PMOS stack over its NMOS stack, nodes on metal 1 and 2
-between neighbours) can give. That redraw is on the pending list. The
-wider clock devices of section 1.9 also made the rows 7.58 um tall, since
-the script draws every device as one finger.
+between neighbours) can give. Section 1.24 meets the row by sizing
+instead. The wider clock devices of section 1.9 also made the rows
+7.58 um tall, since the script draws every device as one finger.
 
 1.14 Layout tool traps
 ----------------------
@@ -522,6 +522,102 @@ wrong (``signoff sim benches/crossings.toml read write function
 --corner ss_cold``). The struck-read deck and the model bench's own decks
 do not carry the option and were not run at that crossing.
 
+1.24 Recovery met by a wider cell
+---------------------------------
+
+The drawn cell of section 1.18 recovered in 1.284 ns at ss_hot. Every
+worst case holds N7, and a single strike on N7 alone took 0.937 ns,
+because CE7 was kept narrow to win the N3/N5 race. Scratch schematic
+runs with each node loaded by a grounded capacitor equal to its
+extracted total (1.454 ns at ss_hot against the extracted 1.284 ns,
+so pessimistic) showed where the time went, and the sizes were then
+set on the extracted cell:
+
+- The strike charge hardly moves the recovery: 26.7 fC in place of
+  17.8 fC changed the worst case by 1 ps. Wider data devices on CE3
+  and CE5, which set the plain pair, are therefore cheap.
+- CE7's PMOS restores N7 after every strike on a stored 0 and flips it
+  in the stored-1 race at sf_cold. Widening it alone to 0.45 um (clock
+  1.35 um) left 24.7 ps of race margin. CE3 and CE5 at 1.0/0.5 um
+  (clock 3.0/2.6 um) won the margin back but loaded N6, so CE6's PMOS
+  went to 0.6 um (clock 1.8 um), and CE7's NMOS to 0.3 um (clock
+  0.9 um) for the stored-1 cases.
+- Scaling those sizes by 1.5 on every C-element, with CE1's NMOS at
+  0.45 um for N1 with N4 (stored 1), took the wire's share down; CE7's
+  PMOS at 0.75 um (clock 2.25 um) and the X3 and X5 PMOS at L 0.15 um
+  took the last stored-1 cases with N7 and N3.
+
+With these sizes (candidate wide_fast of ``make sizing-sweep``) the
+cell is drawn 26.84 by 11.58 um, since the script draws every device as
+one finger and CE3's clock PMOS is 4.5 um wide. The strike charge is
+33.2 fC (critical charge 11.06 fC of the 1.5/0.75 um pair at tt).
+``signoff sim signoff/vescar.toml strike`` on the extracted cell gave
+0.851 ns at ss_hot, 0.698 ns at sf_cold, 0.706 ns at fs_hot, 0.544 ns
+at tt and 0.364 ns at ff_cold, with a race margin of at least 71.3 ps,
+and 0.886 ns over the 30 samples at ss_hot. At the crossings of
+section 1.16 it gave 0.931 ns at ss, 1.08 V, -40 C and a race margin
+of 58.4 ps at fs, 1.08 V, -40 C.
+
+Two rows moved with the taller cell. The read bitline grew by half, and
+a struck read of a stored 0 (N1 with N2 and N1 with N4 at
+mid-evaluation) returned the wrong value twice at ss_hot, because the
+read ended after the 3.5 ns point; the read port went from 0.6 to
+0.8 um, which gave no wrong struck read at ss_hot, tt, ff_cold,
+sf_cold or fs_hot and a read access of 2.958 ns at ss_hot. The write
+wordlines carry 23 and 15.6 um of gate a cell against 13.4 and 8.8 um,
+and in the model bench's control run the cell was not within its band
+when WCLK fell at ss_hot; the wordline drivers went to 8/4 um (WL) and
+6/4 um (WLB), with the pre-inverter and the matching gate doubled. The
+word energy at tt rose from 3.574 to 4.314 pJ, most of it in the write
+decoder and the write drivers.
+
+The struck-read bench at fs_hot also stopped in its measurement: two
+time points of strike_read.dat printed equal at ten digits, since a step
+at a breakpoint can be finer than the default print. Every deck now
+prints 15 digits (``set numdgt=15``).
+
+``make sizing-sweep WIRE=3f`` records the way there on the schematic
+with 3 fF on every node and the strike charge of the new pair
+(runs/sizing_sweep.txt): 1.348 ns at ss_hot for the drawn sizes,
+1.364 ns and 39.3 ps of race margin at sf_cold with the faster CE7 PMOS
+alone, 1.180 ns with wider CE3 and CE5, and 0.968 ns for wide_fast. With
+3 fF on every node wide_fast gave one wrong struck read at ss_hot, which
+the extracted cell, with less wire on N1, does not give.
+
+With the row met, the planted fault on CE7's clock phase was run on a
+copy and the strike report stopped at the race probe, since a CE7 that
+is off in hold never flips N7, so no recovery figure was printed. The
+report now prints the recovery figures and leaves race_margin out when a
+race does not run, which fails that row; the fault then gives a
+recovery of at least 2.4 ns at tt.
+
+1.25 Two-tier redraw of the cell, not adopted
+---------------------------------------------
+
+Before the sizes of section 1.24 were set, a layout with two tiers was
+drawn with the sizes of section 1.18 (branch wip-layout2): each tier an
+NMOS row, a node channel and a PMOS row, the tiers sharing a VSS rail in
+the middle, CE5, CE1, CE3 and CE4 in the lower tier and the read port,
+CE6, CE2, X5, CE7 and X3 in the upper, the nodes on metal 2 with one
+metal-3 climb between the tiers, the wordlines on metal 4 and the
+bitlines on metal 5. It passed DRC and LVS and its planted faults were
+caught, but it took the node wire down by about 15% only (n1 2.89, n2
+3.32, n3 2.96, n4 3.70, n5 4.09, n6 3.94, n7 3.65, x3 1.13, x5 1.41 fF),
+because the coupling between neighbouring node tracks (1.0 to 2.6 fF a
+node) replaced the pin wire. ``signoff run signoff/dsrl_bit.toml`` gave
+1.144 ns at ss_hot and 0.902 ns at fs_hot with a least race margin of
+47.7 ps (sf_cold). The cell was 14.16 by 14.20 um, so the bitlines
+carried about twice the wire (RBL 2.14 fF, WBL 4.60 fF a cell) and the
+read access at ss_hot rose to 3.408 ns. Without folded devices a second
+tier doubles the height that the widest device sets, and the sizes of
+section 1.24 would have made it taller still, so the one-row layout was
+kept. The failures met while drawing it were a channel with too few
+node levels, metal-2 minimum-area errors on lone via stacks, about 1 fF
+a node from wordlines on metal 2 beside the node tracks, a WWLB pad on a
+WWL poly bar, 8.7 fF between WWL and WWLB lines 0.5 um apart, and
+2.2 fF between RBL and WBLB columns 0.55 um apart; each was mended before
+the figures above were taken.
+
 2. Bench run times
 ==================
 
@@ -581,13 +677,12 @@ and the three planted faults of signoff/vescar.toml.
 3. Extracted cell
 =================
 
-The drawn cell is 26.84 um wide and 7.58 um tall between rail centres
-(203.5 um2 of pitch; signoff's dsrl_bit.area_um2 of 222.9 um2 is the
-bounding box with the shared rail halves). Its extracted capacitance for
-each net with CE1 widened (section 1.18), from ``signoff extract
-signoff/dsrl_bit.toml dsrl_bit``, is given in the following table. The
-total includes the coupling to every other net; the junctions are in the
-devices and not here.
+The drawn cell is 26.84 um wide and 11.58 um tall between rail centres
+(310.8 um2 of pitch), with the sizes of section 1.24. Its extracted
+capacitance for each net, from ``signoff extract signoff/dsrl_bit.toml
+dsrl_bit``, is given in the following table. The total includes the
+coupling to every other net; the junctions are in the devices and not
+here.
 
 .. list-table::
    :header-rows: 1
@@ -596,47 +691,47 @@ devices and not here.
      - Total (fF)
      - To VDD and VSS (fF)
    * - n1
-     - 3.41
-     - 0.86
+     - 3.50
+     - 0.88
    * - n2
-     - 3.78
-     - 0.84
+     - 3.88
+     - 0.85
    * - n3
-     - 4.37
+     - 4.52
      - 1.34
    * - n4
-     - 4.33
-     - 1.27
-   * - n5
-     - 3.80
-     - 0.77
-   * - n6
-     - 3.97
-     - 1.08
-   * - n7
-     - 4.71
+     - 4.42
      - 1.28
+   * - n5
+     - 3.97
+     - 0.79
+   * - n6
+     - 4.11
+     - 1.09
+   * - n7
+     - 4.86
+     - 1.29
    * - x3
      - 1.92
-     - 0.58
+     - 0.57
    * - x5
      - 1.71
      - 0.75
    * - WWL
-     - 8.84
-     - 2.74
+     - 9.06
+     - 2.92
    * - WWLB
-     - 9.17
-     - 3.01
+     - 9.34
+     - 3.16
    * - RWL
-     - 3.02
-     - 1.29
+     - 3.03
+     - 1.27
    * - WBL
-     - 3.48
-     - 0.52
+     - 3.77
+     - 0.75
    * - WBLB
-     - 7.26
-     - 4.78
+     - 8.62
+     - 6.16
    * - RBL
-     - 1.00
-     - 0.32
+     - 1.30
+     - 0.49

@@ -171,9 +171,10 @@ following table.
        sweep.
      - ``make sizing-sweep`` (runs/sizing_sweep.txt); ``strike`` bench
        on the extracted cell (upset_recovery, upset_recovery_mismatch,
-       race_margin). Open: the drawn cell's nodes carry 1.7 to 4.7 fF
-       and it recovers in 1.274 ns at ss_hot (signoff/pending);
-       ``make race-mismatch`` on the extracted cell (runs/race_mismatch.txt): least margin 59.3 ps.
+       race_margin). The drawn cell's nodes carry 1.7 to 4.9 fF, so the
+       whole cell was widened instead (design notes section 1.24);
+       ``make race-mismatch`` on the extracted cell
+       (runs/race_mismatch.txt): least margin 58.7 ps.
    * - RV-2
      - N6 feeds both CE3 and CE5; with the N3 and N5 drains at opposite
        ends of the cell it would span about 18 um (2.7 fF) and recover in
@@ -190,8 +191,9 @@ following table.
      - ``strike_read`` at ss_hot is a column of the sizing sweep; N1, N2,
        N4 and CE1 are kept short and fast.
      - ``strike_read`` bench on the extracted cell (upset_read_errors).
-       The one wrong read at ss_hot (N1 with N4 at mid-evaluation) was
-       mended by a wider CE1 pull-up (design notes section 1.18).
+       The wrong reads at ss_hot (N1 with N4 at mid-evaluation) were
+       mended by a wider CE1 pull-up and, on the taller cell, a wider
+       read port (design notes sections 1.18 and 1.24).
    * - RV-4
      - Word energy of 3.59 pJ at tt against 2.0 pJ; the floors with kit
        sequential cells are already over 2.0 pJ.
@@ -227,5 +229,4 @@ following table.
      - Built: a patch puts the clock gates of CE7 on the wrong wordline
        phase.
      - ``[[fault]]`` ce7_clock_phase on upset_recovery in
-       signoff/vescar.toml. Open: it can be shown caught only once the
-       row passes without it (signoff/pending).
+       signoff/vescar.toml.
