@@ -148,7 +148,7 @@ stack-strikes: netlists
 	set -o pipefail; signoff sim $(CONFIG) stack_strike --corner ss_hot,sf_cold --samples 0 -j 2 --schematic --at cwire=1f 2>&1 | tee -a runs/stack_strikes.txt
 	@for corner in ss_hot sf_cold; do \
 	    echo "# $$corner" | tee -a runs/stack_strikes.txt; \
-	    cat build/signoff/vescar.sim.stack_strike/spec/stack_strike/$$corner/post.log | tee -a runs/stack_strikes.txt || exit 1; \
+	    cat build/signoff/vescar.sim.stack_strike/spec/stack_strike/$${corner}_cwire_1f/post.log | tee -a runs/stack_strikes.txt || exit 1; \
 	done
 
 # A write of the word being read, WCLK rise at each offset (ns) from the
