@@ -352,8 +352,13 @@ run the read and write benches at ss, 1.08 V and -40 C did not finish
 within signoff's 30-minute limit (section 1.23); they now give a read
 access of 2.966 ns and a write settle of 0.877 ns there. At the other
 crossings read access is at most 2.554 ns (sf, 1.08 V, 125 C), write
-settle at most 0.739 ns, and no neighbour row or read is wrong. The two
-misses are not mended; they stand on the pending list.
+settle at most 0.739 ns, and no neighbour row or read is wrong.
+
+The last run, with the sizes of section 1.24 and pivtol at 1e-16, meets
+every row at every crossing: the worst recovery is 0.932 ns at ss,
+1.08 V, -40 C, the least race margin 58.4 ps at fs, 1.08 V, -40 C, the
+slowest read 2.793 ns and the slowest write 1.095 ns, both at ss,
+1.08 V, -40 C, and no neighbour row or read is wrong.
 
 1.17 Tool traps
 ---------------
@@ -520,7 +525,9 @@ at ss_hot did not move. At ss, 1.08 V, -40 C the read access is then
 2.966 ns, the write settle 0.877 ns, and the function bench reads no bit
 wrong (``signoff sim benches/crossings.toml read write function
 --corner ss_cold``). The struck-read deck and the model bench's own decks
-do not carry the option and were not run at that crossing.
+do not carry the option and were not run at that crossing. With the
+wider cell of section 1.24 the write bench went to NaN there at 1e-18,
+and the option is now 1e-16 (1e-15 gave the same write settle).
 
 1.24 Recovery met by a wider cell
 ---------------------------------
