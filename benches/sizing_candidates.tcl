@@ -3,8 +3,9 @@
 #-----------------------------------------------------------------------
 # Read by benches/sizing_sweep.tcl. 'base' holds the first-cut sizes of
 # every swept instance of dsrl_bit; each candidate lays its changes over
-# them. Clock devices (wpc, wnc) are widened on the slow chains only:
-# CE7, CE2 and CE4 restore n7, n2 and n4, CE3 and CE5 win the n3/n5 race.
+# them, or over the sizes of the candidate that its 'from' key names.
+# Clock devices (wpc, wnc) are widened on the slow chains only: CE7, CE2
+# and CE4 restore n7, n2 and n4, CE3 and CE5 win the n3/n5 race.
 
 base {
     XCE1  {wp 0.4u wn 0.2u  wpc 0.4u wnc 0.2u  lenp 0.13u lenn 0.13u}
@@ -223,37 +224,27 @@ candidate drawn "balanced_light with CE1 PMOS 0.8 (clock 2.4), the drawn cell be
 }
 
 candidate drawn_ce7p "drawn with CE7 PMOS 0.45 (clock 1.35)" {
-    XCE1  {wp 0.8u wpc 2.4u wnc 0.6u}
-    XCE2  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
-    XCE3  {wpc 2.4u wnc 2.0u}
-    XCE4  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
-    XCE5  {wpc 2.4u wnc 2.0u}
-    XCE6  {wpc 1.2u wnc 0.9u}
-    XCE7  {wp 0.45u wpc 1.35u wnc 0.45u lenp 0.13u lenn 0.13u}
-    XMPX3 {l 0.2u}
-    XMPX5 {l 0.2u}
+    from  drawn
+    XCE7  {wp 0.45u wpc 1.35u}
 }
 
 candidate wide_ce35 "drawn_ce7p with CE3, CE5 1.0/0.5 (clock 3.0/2.6), CE6 PMOS 0.6 (clock 1.8), CE7 NMOS 0.3 (clock 0.9)" {
-    XCE1  {wp 0.8u wpc 2.4u wnc 0.6u}
-    XCE2  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
+    from  drawn_ce7p
     XCE3  {wp 1.0u wn 0.5u wpc 3.0u wnc 2.6u}
-    XCE4  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
     XCE5  {wp 1.0u wn 0.5u wpc 3.0u wnc 2.6u}
-    XCE6  {wp 0.6u wpc 1.8u wnc 0.9u}
-    XCE7  {wp 0.45u wn 0.3u wpc 1.35u wnc 0.9u lenp 0.13u lenn 0.13u}
-    XMPX3 {l 0.2u}
-    XMPX5 {l 0.2u}
+    XCE6  {wp 0.6u wpc 1.8u}
+    XCE7  {wn 0.3u wnc 0.9u}
 }
 
 candidate wide_fast "wide_ce35 with CE1 NMOS 0.3 (clock 0.9), all seven at 1.5 times, CE7 PMOS 0.75 (clock 2.25), X3, X5 PMOS at L 0.15" {
+    from  wide_ce35
     XCE1  {wp 1.2u  wn 0.45u wpc 3.6u  wnc 1.35u}
     XCE2  {wp 0.75u wn 0.45u wpc 2.25u wnc 1.35u}
     XCE3  {wp 1.5u  wn 0.75u wpc 4.5u  wnc 3.9u}
     XCE4  {wp 0.75u wn 0.45u wpc 2.25u wnc 1.35u}
     XCE5  {wp 1.5u  wn 0.75u wpc 4.5u  wnc 3.9u}
     XCE6  {wp 0.9u  wn 0.45u wpc 2.7u  wnc 1.35u}
-    XCE7  {wp 0.75u wn 0.45u wpc 2.25u wnc 1.35u lenp 0.13u lenn 0.13u}
+    XCE7  {wp 0.75u wn 0.45u wpc 2.25u wnc 1.35u}
     XMPX3 {l 0.15u}
     XMPX5 {l 0.15u}
 }

@@ -57,10 +57,19 @@ foreach name $chosen {
     if {![dict exists $candidates $name]} {fail "no candidate '$name'"}
 }
 
-# Sizes of a candidate: the base with its changes laid over.
-proc sizes {name} {
+# Sizes of a candidate: the base, or the candidate named by its 'from'
+# key, with its changes laid over.
+proc sizes {name {seen {}}} {
+    if {$name in $seen} {error "candidates [join $seen {, }] name each other in 'from'"}
+    set changes [dict get $::candidates $name changes]
     set sizes $::base
-    dict for {instance params} [dict get $::candidates $name changes] {
+    if {[dict exists $changes from]} {
+        set parent [dict get $changes from]
+        if {![dict exists $::candidates $parent]} {error "$name: no candidate '$parent' to start from"}
+        set sizes [sizes $parent [linsert $seen end $name]]
+        dict unset changes from
+    }
+    dict for {instance params} $changes {
         if {![dict exists $sizes $instance]} {error "$name: no base sizes for $instance"}
         dict for {param value} $params {
             if {![dict exists $sizes $instance $param]} {error "$name: $instance has no base $param"}

@@ -159,9 +159,10 @@ Icarus and in the flow. The stretch row retention_0v9 holds at 0.9 V.
 
 A strike is a double-exponential current (0.1 ps rise, 3.0 ps fall)
 between the node and the rail that flips it, present in the benches only.
-Its charge of 17.8 fC is three times the critical charge of a plain
-cross-coupled pair built from the cell's C-element data transistors
-(5.91 fC at tt, 1.2 V, 27 C), and every corner uses it. Recovery is timed
+Its charge of 33.2 fC is three times the critical charge of a plain
+cross-coupled pair built from the cell's widest C-element data
+transistors, 1.5/0.75 um (11.06 fC at tt, 1.2 V, 27 C), and every corner
+uses it. Recovery is timed
 from strike onset until all nine nodes are within 10% of their rails. The
 strike bench strikes every node and every pair of nodes in both stored
 values, 90 cases in one transient, with the write bitlines at the data
@@ -170,12 +171,12 @@ opposite to the stored value.
 4.2 Recovery by case and corner
 -------------------------------
 
-Every single and double strike recovers at every corner, but not
-within the specification's 1.0 ns at ss_hot (and, within 11 ps, at
-fs_hot): upset_recovery is an open row. The worst cases all hold N7,
-which CE7 restores last. The four slowest cases at each corner are given
-in the following table, from ``make plots`` (runs/plots.txt, extracted
-cell); a0 and a1 name the stored value.
+Every single and double strike recovers within the specification's
+1.0 ns at every corner. The worst cases mostly hold N7, which CE7
+restores, and one of N2, N3, N4 or N6, which waits for it. The four
+slowest cases at each corner are given in the following table, from
+``make plots`` (runs/plots.txt, extracted cell); a0 and a1 name the
+stored value.
 
 .. list-table::
    :header-rows: 1
@@ -187,35 +188,34 @@ cell); a0 and a1 name the stored value.
      - Third
      - Fourth
    * - tt
-     - 0.784 ns, N4 with N7, a0
-     - 0.776 ns, N6 with N7, a0
-     - 0.773 ns, N2 with N7, a0
-     - 0.764 ns, N3 with N7, a1
+     - 0.544 ns, N3 with N7, a1
+     - 0.539 ns, N6 with N7, a0
+     - 0.528 ns, N2 with N7, a1
+     - 0.527 ns, N4 with N7, a0
    * - ss_hot
-     - 1.284 ns, N4 with N7, a0
-     - 1.272 ns, N6 with N7, a0
-     - 1.266 ns, N2 with N7, a0
-     - 1.261 ns, N3 with N7, a1
+     - 0.851 ns, N6 with N7, a0
+     - 0.844 ns, N3 with N7, a1
+     - 0.830 ns, N2 with N7, a1
+     - 0.829 ns, N4 with N7, a0
    * - ff_cold
-     - 0.493 ns, N3 with N7, a1
-     - 0.482 ns, N4 with N7, a0
-     - 0.476 ns, N2 with N7, a0
-     - 0.475 ns, N6 with N7, a0
+     - 0.364 ns, N3 with N7, a1
+     - 0.353 ns, N6 with N7, a0
+     - 0.347 ns, N2 with N7, a1
+     - 0.346 ns, N4 with N7, a0
    * - sf_cold
-     - 0.991 ns, N4 with N7, a0
-     - 0.980 ns, N6 with N7, a0
-     - 0.978 ns, N3 with N7, a0
-     - 0.973 ns, N3 with N7, a1
+     - 0.698 ns, N3 with N7, a1
+     - 0.689 ns, N6 with N7, a0
+     - 0.672 ns, N4 with N7, a0
+     - 0.667 ns, N2 with N7, a1
    * - fs_hot
-     - 1.011 ns, N4 with N7, a0
-     - 1.002 ns, N6 with N7, a0
-     - 0.996 ns, N2 with N7, a0
-     - 0.993 ns, N3 with N7, a1
+     - 0.706 ns, N3 with N7, a1
+     - 0.686 ns, N6 with N7, a0
+     - 0.677 ns, N2 with N6, a1
+     - 0.675 ns, N2 with N3, a1
 
-Of the 90 cases, 18 exceed 1.0 ns at ss_hot, 2 at fs_hot and none at
-the other corners. With no wire on its nodes the cell recovers in
-0.909 ns at ss_hot; the drawn cell's nodes carry 1.7 to 4.7 fF, and the
-recovery grows by about 0.25 ns for each femtofarad on every node.
+The slowest case is 0.851 ns at ss_hot. At the crossing ss, 1.08 V,
+-40 C (``make crossings``, runs/crossings.txt) it is 0.932 ns. The
+stretch row of 0.5 ns is met at ff_cold only.
 
 .. figure:: worst_upset_ss_hot.png
 
@@ -246,18 +246,18 @@ against the project's own row of at least 40 ps.
      - sf_cold
      - fs_hot
    * - Race margin (ps)
-     - 73.4
-     - 126.4
-     - 76.1
-     - 72.6
-     - 81.5
+     - 90.0
+     - 126.5
+     - 95.1
+     - 71.3
+     - 98.9
 
 Over 30 fixed-seed mismatch samples at fs_hot and at sf_cold (``make
-race-mismatch``, runs/race_mismatch.txt, extracted cell before CE1 was
-widened) the least margin was 59.3 ps, at sf_cold for a stored 1, with
-a sigma of at most 10.4 ps. At the crossing fs, 1.08 V, -40 C (``make
-crossings``, runs/crossings.txt) it falls to 19.7 ps, which is below the
-row and open. The 30-sample strike run at ss_hot gives a worst recovery of 1.337 ns (sample 30), against 1.0 ns.
+race-mismatch``, runs/race_mismatch.txt, extracted cell) the least
+margin was 58.7 ps, at sf_cold for a stored 1, with a sigma of at most
+6.4 ps. At the crossing fs, 1.08 V, -40 C (``make crossings``,
+runs/crossings.txt) it is 58.4 ps. The 30-sample strike run at ss_hot
+gives a worst recovery of 0.886 ns (sample 19), against 1.0 ns.
 
 4.4 Struck reads
 ----------------
@@ -267,17 +267,15 @@ with its sense, filter, output latch and column load, and strikes every
 case at RWL rise, at mid-evaluation, and before and after the read: 270
 reads. A read counts as wrong if RDATA is wrong at any time from 3.5 ns
 after RCLK rise to the next rise. No read was wrong at any corner
-(``signoff run``, strike_read bench). Read from that bench's waveform at
-VDD/2 in an earlier run of the same cell, the slowest struck read (N1
-with N4 at mid-evaluation, stored 0) settled 3.484 ns after RCLK rise at
-ss_hot, 16 ps inside the window, against 2.48 ns for a read with no
-strike.
+(``signoff run``, strike_read bench). The read port is 0.8 um wide so
+that a struck read of a stored 0 at ss_hot still settles within the
+window on the cell's 11.58 um pitch.
 
 5. Energy and leakage
 =====================
 
 One write plus one read of a word with every bit toggling takes
-3.574 pJ at tt on the macro with the extracted cell (``signoff run``,
+4.314 pJ at tt on the macro with the extracted cell (``signoff run``,
 energy bench), against the specification's 2.0 pJ; the row is open. The
 bench feeds each block from its own supply and splits the energy as in
 the following table.
@@ -290,22 +288,22 @@ the following table.
    * - control (registers, enables, output latches)
      - 0.405
    * - write decoder and wordline drivers
-     - 0.622
+     - 0.901
    * - read decoder
-     - 0.107
+     - 0.111
    * - write drivers and bitlines
-     - 1.220
+     - 1.551
    * - read sense, precharge and filter
-     - 1.259
+     - 1.396
    * - array
-     - -0.039
+     - -0.049
    * - total
-     - 3.574
+     - 4.314
 
 The array returns charge that the drivers put on its lines, so its share
 is negative. The read sense spends about 60 fJ a column while the keeper
 fights the read port through the filter and hold-off time. The hold
-leakage of the macro is 1.41 nA a bit at tt (leakage bench, clocks
+leakage of the macro is 2.15 nA a bit at tt (leakage bench, clocks
 stopped), against 5 nA.
 
 6. Bit cell layout
@@ -318,14 +316,15 @@ that holds WWL and WWLB and the gate pins. WBLB, RBL and WBL run down on
 metal 3 with RBL between the write bitlines, RWL runs across on metal 5,
 and mirrored neighbours share the rails. CE3 and CE5, and X3 and X5, are
 drawn alike and in the same orientation. The cell is 26.84 um wide and
-7.58 um tall (203.5 um2 of pitch; signoff's bounding box with the rail
-halves is 222.9 um2), and a bit holds 62 transistors. Its 2 by 2 tile
-and the cell pass DRC with no error and match their schematics in LVS
-(``signoff run signoff/dsrl_bit.toml``). Its nine logic nodes carry 1.7
-to 4.7 fF of extracted wire, against about 0.6 fF that a 1.0 ns recovery
-allows; a fourth, more compact drawing reached 1.213 ns at ss_hot but cost
-race margin and energy and was not adopted (design notes, section
-1.22).
+11.58 um tall (310.8 um2 of pitch), since every device is drawn as one
+finger and the widest, CE3's and CE5's clock PMOS, is 4.5 um wide; a bit
+holds 62 transistors. Its 2 by 2 tile and the cell pass DRC with no
+error and match their schematics in LVS (``signoff run
+signoff/dsrl_bit.toml``). Its nine logic nodes carry 1.7 to 4.9 fF of
+extracted wire, so the devices were made wide enough to drive it
+(design notes, section 1.24); two more compact drawings, one row and
+two tiers, cut the wire by 15% at most and were not adopted (sections
+1.22 and 1.25).
 
 .. figure:: dsrl_bit_layout.png
 
@@ -462,57 +461,58 @@ signoff/vescar.toml`` (times in ns).
      - Macro access
      - Difference
    * - tt
-     - 0.842
-     - 0.695
+     - 0.844
+     - 0.633
      - 0.147
-     - 0.988
-     - 0.501
-     - 0.784
-     - 1.684
-     - 1.782
-     - 5.48%
+     - 0.986
+     - 0.662
+     - 0.544
+     - 1.624
+     - 1.719
+     - 5.50%
    * - ss_hot
-     - 1.386
-     - 1.219
+     - 1.389
+     - 1.093
      - 0.259
-     - 1.595
-     - 0.850
-     - 1.284
-     - 2.864
-     - 3.078
-     - 6.95%
+     - 1.590
+     - 1.115
+     - 0.851
+     - 2.741
+     - 2.958
+     - 7.34%
    * - ff_cold
-     - 0.565
-     - 0.460
+     - 0.567
+     - 0.417
      - 0.091
-     - 0.665
-     - 0.324
-     - 0.493
-     - 1.116
-     - 1.153
-     - 3.18%
+     - 0.668
+     - 0.426
+     - 0.364
+     - 1.074
+     - 1.125
+     - 4.49%
    * - sf_cold
-     - 1.012
-     - 1.067
+     - 1.014
+     - 0.849
      - 0.194
-     - 1.177
-     - 0.537
-     - 0.991
-     - 2.274
-     - 2.483
-     - 8.41%
+     - 1.185
+     - 0.671
+     - 0.698
+     - 2.057
+     - 2.298
+     - 10.47%
    * - fs_hot
-     - 1.119
-     - 0.906
+     - 1.122
+     - 0.840
      - 0.179
-     - 1.302
-     - 0.700
-     - 1.011
-     - 2.204
-     - 2.330
-     - 5.39%
+     - 1.299
+     - 0.935
+     - 0.706
+     - 2.140
+     - 2.267
+     - 5.59%
 
-The model reads faster than the macro because its column run has sixteen
+At sf_cold the difference is 10.47%, over the 10% of row model_access;
+the row is open (signoff/pending). The model reads faster than the macro because its column run has sixteen
 drawn cells, as bit 7 of the critical macro has, while bits 0 to 6 of the
 critical macro carry fifteen lumped ports with wire estimates, which read
 about 0.08 ns slower at tt. The planted precharge fault (PRE_N's pull-up
@@ -548,8 +548,9 @@ given in the following table; the offset is WCLK rise less RCLK rise.
      - new word up to +0.30 ns (late from 0 ns), 7F at +0.40 to
        +0.50 ns, old word from +0.60 ns
 
-A late read settled after RCLK rise plus 3.5 ns, but before the next
-rise. No bit was left between the rails, and two consecutive equal reads
+The sweep was run on the cell before the sizes of design notes section
+1.24 and has not been run again on the wider cell. A late read settled
+after RCLK rise plus 3.5 ns, but before the next rise. No bit was left between the rails, and two consecutive equal reads
 always returned a word that had been written, at every one of the 43
 offsets. The mixed reads are all on bit 7, the column of sixteen drawn
 cells, against the lumped columns of the other bits. The timed model
@@ -573,20 +574,13 @@ design notes.
    * - Row
      - Best figure
      - Attempts
-   * - upset_recovery and upset_recovery_mismatch
-     - 1.284 ns at ss_hot, 1.011 ns at fs_hot; 1.337 ns over 30 samples at ss_hot
-     - three layouts and a resizing (design notes 1.13), a wider CE1
-       (1.18), and a compact redraw at 1.213 ns, not adopted (1.22)
    * - word_energy
-     - 3.574 pJ at tt
+     - 4.314 pJ at tt with the drawn cell; 2.642 pJ on the
+       schematic of the first-cut cell
      - three recorded attempts on the control and drivers (design notes
-       1.11); the read scheme sets a floor of about 2.4 pJ
-   * - race margin at fs, 1.08 V, -40 C (a crossing)
-     - 19.5 ps against 40 ps
-     - not mended (design notes 1.16)
-   * - recovery at ss, 1.08 V, -40 C (a crossing)
-     - 1.370 ns against 1.0 ns
-     - as upset_recovery
-
-The planted fault on CE7's clock phase cannot be shown caught while
-upset_recovery fails without it.
+       1.11); the read scheme sets a floor of about 2.4 pJ, and the
+       wider cell of section 1.24 added about 0.7 pJ
+   * - model_access at sf_cold
+     - 10.47% against 10%
+     - none yet (design notes 1.26); the planted precharge fault cannot
+       be shown caught while the row fails

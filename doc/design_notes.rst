@@ -625,6 +625,19 @@ WWL poly bar, 8.7 fF between WWL and WWLB lines 0.5 um apart, and
 2.2 fF between RBL and WBLB columns 0.55 um apart; each was mended before
 the figures above were taken.
 
+1.26 Model access at sf_cold on the wider cell
+----------------------------------------------
+
+The CI run on a clean clone of commit 3131a04 gave a model_access of
+10.47% at sf_cold (model 2.057 ns, macro 2.298 ns), against 10%, and
+4.49 to 7.34% at the other corners; before the sizes of section 1.24 it
+was 8.41% there. The model's RWL to SO run drives a column of sixteen
+drawn cells, as bit 7 of the macro has, while bits 0 to 6 of the
+critical macro are one drawn cell and fifteen lumped ports with wire
+estimates, and the wider read port and the taller column widened that
+gap. With the row missed, the planted precharge fault cannot be shown
+caught. Both stand on the pending list; no fix was tried in this run.
+
 2. Bench run times
 ==================
 
@@ -679,7 +692,10 @@ fault), and .ci/run about 27 minutes with signoff/dsrl_bit.toml.
 
 The CI run on a clean clone of commit 5b058b3 took about 40 minutes
 (200 processor minutes) with the model bench, the controller's benches
-and the three planted faults of signoff/vescar.toml.
+and the three planted faults of signoff/vescar.toml. The run on commit
+3131a04, with the wider cell of section 1.24, took 47.6 minutes (240
+processor minutes); the wall times in the table are from the earlier
+run.
 
 3. Extracted cell
 =================

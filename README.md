@@ -92,56 +92,58 @@ configuration: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff,
 
 | Row | Limit | tt | Worst corner | Cell | Run |
 |---|---|---|---|---|---|
-| upset_recovery, strike onset to every node within 10% | at most 1.0 ns | 0.784 ns | 1.284 ns, ss_hot (missed) | extracted | signoff run, both configurations |
-| upset_recovery_mismatch, 30 samples at ss_hot | at most 1.0 ns | | 1.337 ns, sample 30 (missed) | extracted | signoff run |
-| race_margin, N3/N5 race (own row) | at least 40 ps | 73.4 ps | 72.6 ps, sf_cold | extracted | signoff run |
+| upset_recovery, strike onset to every node within 10% | at most 1.0 ns | 0.544 ns | 0.851 ns, ss_hot | extracted | signoff run, both configurations |
+| upset_recovery_mismatch, 30 samples at ss_hot | at most 1.0 ns | | 0.886 ns, sample 19 | extracted | signoff run |
+| race_margin, N3/N5 race (own row) | at least 40 ps | 90.0 ps | 71.3 ps, sf_cold | extracted | signoff run |
 | upset_read_errors, struck reads wrong after 3.5 ns | 0 | 0 | 0 of 270 at every corner | extracted | signoff run |
 | plain_pair_flips at the strike charge | 1 | 1 | 1 | plain pair | signoff run |
-| strike_charge, charge over critical charge | 2.97 to 3.03 | 3.012 (17.8 fC over 5.91 fC) | tt only | plain pair | signoff run |
-| read_access, RCLK to RDATA | at most 3.5 ns | 1.782 ns | 3.078 ns, ss_hot | extracted | signoff run |
-| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.588 ns | 0.969 ns, ss_hot | extracted | signoff run |
+| strike_charge, charge over critical charge | 2.97 to 3.03 | 3.003 (33.2 fC over 11.06 fC) | tt only | plain pair | signoff run |
+| read_access, RCLK to RDATA | at most 3.5 ns | 1.719 ns | 2.958 ns, ss_hot | extracted | signoff run |
+| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.766 ns | 1.243 ns, ss_hot | extracted | signoff run |
 | write_hold_neighbour, inputs moved at hold time (own row) | 0 | 0 | 0 | extracted | signoff run |
 | function_typical and function, bits read wrong | 0 of 46 | 0 | 0 | extracted | signoff run |
-| word_energy, one write and one read | at most 2.0 pJ | 3.574 pJ (missed) | tt only | extracted | signoff run |
-| hold_leakage, per bit | at most 5 nA | 1.41 nA | tt only | extracted | signoff run |
-| model_access, model against macro read access | at most 10% | 5.48% | 8.41%, sf_cold | model and extracted macro | signoff run (model bench) |
+| word_energy, one write and one read | at most 2.0 pJ | 4.314 pJ (missed) | tt only | extracted | signoff run |
+| hold_leakage, per bit | at most 5 nA | 2.15 nA | tt only | extracted | signoff run |
+| model_access, model against macro read access | at most 10% | 5.50% | 10.47%, sf_cold (missed) | model and extracted macro | signoff run (model bench) |
 | bist_failures and bist_reset, controller against the model | 0 | 0 failures, 0 unknown outputs | one run | model (Icarus) | signoff run (bist bench) |
 | bist_setup_slack and bist_hold_slack, slow and fast, 5% derate | at least 0 ns | +0.292 ns setup, +0.125 ns hold | one run | routed controller | signoff run (bist_flow bench) |
 | bist_route, detailed-route violations | 0 | 0 | one run | routed controller | signoff run (bist_flow bench) |
 | retention_0v9 (stretch), bits wrong after 0.9 V hold | 0 | 0 | tt only | extracted | signoff run |
-| upset_recovery_fast (stretch) | at most 0.5 ns | 0.784 ns | 1.284 ns, ss_hot | extracted | signoff run |
+| upset_recovery_fast (stretch) | at most 0.5 ns | 0.544 ns | 0.851 ns, ss_hot | extracted | signoff run |
 
-The race margin at each corner, from the same run, is 73.4 ps at tt,
-126.4 ps at ss_hot, 76.1 ps at ff_cold, 72.6 ps at sf_cold and 81.5 ps
+The race margin at each corner, from the same run, is 90.0 ps at tt,
+126.5 ps at ss_hot, 95.1 ps at ff_cold, 71.3 ps at sf_cold and 98.9 ps
 at fs_hot. Over 30 fixed-seed samples at fs_hot and at sf_cold (`make
-race-mismatch`, runs/race_mismatch.txt, extracted cell before CE1 was
-widened) the least race margin is 59.3 ps (sf_cold, stored 1) with a
-sigma of at most 10.4 ps. The energy bench splits the word energy at tt
-by block supply as follows: control 0.405 pJ, write decoder 0.622 pJ,
-read decoder 0.107 pJ, write drivers 1.220 pJ, read sense 1.259 pJ and
-array -0.039 pJ (the array returns charge that the drivers put on its
-lines). The model's difference from the macro read is 5.48% at tt,
-6.95% at ss_hot, 3.18% at ff_cold, 8.41% at sf_cold and 5.39% at fs_hot.
+race-mismatch`, runs/race_mismatch.txt, extracted cell) the least race
+margin is 58.7 ps (sf_cold, stored 1) with a sigma of at most 6.4 ps.
+The energy bench splits the word energy at tt by block supply as
+follows: control 0.405 pJ, write decoder 0.901 pJ, read decoder
+0.111 pJ, write drivers 1.551 pJ, read sense 1.396 pJ and array
+-0.049 pJ (the array returns charge that the drivers put on its lines).
+The model's difference from the macro read is 5.50% at tt, 7.34% at
+ss_hot, 4.49% at ff_cold, 10.47% at sf_cold (missed, listed in
+signoff/pending) and 5.59% at fs_hot.
 
 At the corner crossings run by `make crossings` (runs/crossings.txt,
-extracted cell) the race margin falls to 19.5 ps at fs, 1.08 V, -40 C,
-and the worst recovery rises to 1.370 ns at ss, 1.08 V, -40 C; both are
-listed in signoff/pending. Read access (at most 2.966 ns), write settle
-(at most 0.877 ns) and the neighbour check are met at every crossing.
-The collision sweep (`make collision-sweep`, runs/collision_sweep.txt)
-found mixed reads only in bands of 50 to 100 ps of write offset, and two
-consecutive equal reads always returned a written word.
+extracted cell) every row is met: the worst recovery is 0.932 ns and
+the slowest read 2.793 ns, both at ss, 1.08 V, -40 C, and the least race
+margin 58.4 ps at fs, 1.08 V, -40 C. The collision sweep (`make
+collision-sweep`, runs/collision_sweep.txt, run on the cell before its
+last resizing and not run again) found mixed reads only in bands of 50
+to 100 ps of write offset, and two consecutive equal reads always
+returned a written word.
 
-The drawn cell is 26.84 um wide and 7.58 um tall (203.5 um2 of pitch),
-and its nine nodes carry 1.7 to 4.7 fF of extracted wire against the
-0.6 fF that the plan allowed, which is why upset_recovery misses. A
-compact redraw reached 1.213 ns at ss_hot but was not adopted. The
-recorded attempts at the cell's recovery and at the word energy, the
-per-node capacitance and the sizing sweep are in doc/design_notes.rst,
-and the datasheet, with the plots, is doc/datasheet.rst. The rows still
-open, with their reasons, are in signoff/pending; the planted fault on
-the clock of CE7 cannot be shown caught while upset_recovery fails
-without it.
+The drawn cell is 26.84 um wide and 11.58 um tall (310.8 um2 of pitch).
+Its nine nodes carry 1.7 to 4.9 fF of extracted wire against the 0.6 fF
+that the plan allowed, so its C-elements were made 1.5 times wider, with
+a faster CE7 and wider CE3 and CE5, until the recovery met 1.0 ns on the
+extracted cell at every corner; two more compact drawings cut the wire
+by 15% at most and were not adopted. The recorded attempts at the cell's
+recovery and at the word energy, the per-node capacitance and the
+sizing sweep are in doc/design_notes.rst, and the datasheet, with the
+plots, is doc/datasheet.rst. The rows still open, word_energy and
+model_access at sf_cold, with the precharge fault that the latter hides,
+are in signoff/pending with their reasons.
 
 ![Bit cell layout](doc/dsrl_bit_layout.png)
 
