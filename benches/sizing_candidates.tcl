@@ -212,15 +212,8 @@ candidate ce7_wide_light "ce7_wide with CE2, CE4 PMOS 0.5 (clock 1.5)" {
 }
 
 candidate drawn "balanced_light with CE1 PMOS 0.8 (clock 2.4), the drawn cell before wide_fast" {
-    XCE1  {wp 0.8u wpc 2.4u wnc 0.6u}
-    XCE2  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
-    XCE3  {wpc 2.4u wnc 2.0u}
-    XCE4  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
-    XCE5  {wpc 2.4u wnc 2.0u}
-    XCE6  {wpc 1.2u wnc 0.9u}
-    XCE7  {wpc 0.9u wnc 0.45u lenp 0.13u lenn 0.13u}
-    XMPX3 {l 0.2u}
-    XMPX5 {l 0.2u}
+    from  balanced_light
+    XCE1  {wp 0.8u wpc 2.4u}
 }
 
 candidate drawn_ce7p "drawn with CE7 PMOS 0.45 (clock 1.35)" {
