@@ -16,7 +16,7 @@ export PDK := ihp-sg13g2
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout picture plots generate check-generated sim test signoff race-mismatch \
+.PHONY: all netlists layout extract picture plots generate check-generated sim test signoff race-mismatch \
         crossings sizing-sweep stack-strikes collision-sweep bist bist-flow clean
 
 all: netlists
@@ -55,6 +55,13 @@ $(LAYOUT)/dsrl_bit.gds: layout/dsrl_bit.tcl $(NETLISTS)/dsrl_bit.spice
 	    || { tail -20 $(LAYOUT)/dsrl_bit.log; rm -f $(LAYOUT)/dsrl_bit.gds; exit 1; }
 	@grep '^dsrl_bit:' $(LAYOUT)/dsrl_bit.log
 
+# Flat C extraction of the cell, the source of the lumped cells' line wire
+extract: $(BUILD)/extracted/dsrl_bit.spice
+
+$(BUILD)/extracted/dsrl_bit.spice: $(LAYOUT)/dsrl_bit.gds $(NETLISTS)/dsrl_bit.spice
+	signoff extract signoff/dsrl_bit.toml dsrl_bit
+	@grep -q '^\.subckt dsrl_bit ' $@
+
 # Picture of the cell for the documents (committed, made on request)
 picture: doc/dsrl_bit_layout.png
 
@@ -70,7 +77,7 @@ plots: netlists layout picture
 # Generated files
 #-----------------------------------------------------------------------
 
-GENERATED := macro/vescar_array.sp benches/array_critical.sp \
+GENERATED := macro/line_loads.tcl macro/vescar_array.sp benches/array_critical.sp \
              benches/function.sp benches/function_reads.txt benches/read.sp benches/read_reads.txt \
              benches/write.sp benches/write_cases.txt benches/energy.sp benches/energy_macro.sp benches/leakage.sp \
              benches/retention.sp benches/retention_reads.txt \
@@ -79,15 +86,17 @@ GENERATED := macro/vescar_array.sp benches/array_critical.sp \
              benches/stack_strike.sp benches/stack_strike_cases.txt \
              benches/collision.sp benches/collision_reads.txt
 
-generate:
+generate: extract
+	tclsh macro/line_loads_gen.tcl
 	tclsh macro/array_gen.tcl
 	tclsh benches/macro_gen.tcl
 	tclsh benches/strike_read_gen.tcl
 	tclsh benches/strike_gen.tcl
 
 # The committed files must equal what their generators write now
-check-generated:
+check-generated: extract
 	@rm -rf $(BUILD)/generated
+	@tclsh macro/line_loads_gen.tcl $(BUILD)/generated
 	@tclsh macro/array_gen.tcl $(BUILD)/generated
 	@tclsh benches/macro_gen.tcl $(BUILD)/generated
 	@tclsh benches/strike_read_gen.tcl $(BUILD)/generated

@@ -143,42 +143,39 @@ proc in_ns {seconds} {
 }
 
 # Line-facing devices of COUNT cells on WWL, WWLB and RWL of a row,
-# lumped as in benches/array_critical.sp, with their wire.
+# lumped as in benches/array_critical.sp.
 proc row_load {row count} {
-    global facing cell_width ground_row
+    global facing
     set lines {}
     lappend lines [lumped xlwn$row  nmos 0 wwl$row  0   0   $count $facing(wwl_n)]
     lappend lines [lumped xlwp$row  pmos vdd wwl$row vdd vdd $count $facing(wwl_p)]
     lappend lines [lumped xlwbn$row nmos 0 wwlb$row 0   0   $count $facing(wwlb_n)]
     lappend lines [lumped xlwbp$row pmos vdd wwlb$row vdd vdd $count $facing(wwlb_p)]
     lappend lines [lumped xlrw$row  nmos 0 rwl$row  0   0   $count $facing(port)]
-    set wire [format %.2ff [expr {$ground_row * $count * $cell_width}]]
-    foreach line {wwl wwlb rwl} {
-        lappend lines [format "xwire_%-6s %-7s 0 cparasitic c=%s" $line$row $line$row $wire]
-    }
     return [join $lines \n]
 }
 
-# Bitline pair and read bitline of a column, lumped for COUNT cells,
-# with their wire and the coupling of RBL to WBL and WBLB.
+# Bitline pair and read bitline of a column, lumped for COUNT cells.
 proc column_load {column count} {
-    global facing cell_height ground_column ground_rbl coupling_rbl
+    global facing
     set lines {}
     lappend lines [lumped xlbn$column  nmos wbl$column  0   0 0   $count $facing(wbl_n)]
     lappend lines [lumped xlbp$column  pmos wbl$column  vdd 0 vdd $count $facing(wbl_p)]
     lappend lines [lumped xlbbn$column nmos wblb$column 0   0 0   $count $facing(wblb_n)]
     lappend lines [lumped xlbbp$column pmos wblb$column vdd 0 vdd $count $facing(wblb_p)]
     lappend lines [lumped xlr$column   nmos rbl$column  0   0 0   $count $facing(port)]
-    set length [expr {$count * $cell_height}]
-    foreach {line ground} [list wbl $ground_column wblb $ground_column rbl $ground_rbl] {
-        lappend lines [format "xwire_%-6s %-7s 0 cparasitic c=%.2ff" $line$column $line$column \
-            [expr {$ground * $length}]]
-    }
-    foreach line {wbl wblb} {
-        lappend lines [format "xcouple_%-6s %-7s rbl%d cparasitic c=%.2ff" $line$column $line$column \
-            $column [expr {$coupling_rbl * $length}]]
-    }
     return [join $lines \n]
+}
+
+# Extracted line wire of every cell of the array but the drawn one at
+# row 15, column 7.
+proc array_wire {} {
+    for {set row 0} {$row < 16} {incr row} {
+        for {set column 0} {$column < 8} {incr column} {
+            if {$row != 15 || $column != 7} {wire_add [cell_nets $row $column] 1}
+        }
+    }
+    return [wire_cards 0]
 }
 
 proc bus {name from to} {
@@ -257,6 +254,9 @@ xread_sense7 rbl7 pre_n so7 vdd 0 read_sense
 * columns: fifteen lumped cells on column 7, sixteen on the others
 [column_load 7 15]
 [join [lmap column {6 5 4 3 2 1 0} {column_load $column 16}] \n]
+
+* extracted line wire of the lumped cells
+[array_wire]
 
 * RDATA into kit flip-flops and 10 fF, as benches/harness.sp
 [join [lmap bit {7 6 5 4 3 2 1 0} {format "xcapture%d capture%d rclk rdata%d vdd vdd 0 sg13g2_dfrbpq_1\nxload%d rdata%d 0 cparasitic c=10f" $bit $bit $bit $bit $bit}] \n]
@@ -341,7 +341,7 @@ xdrive_enable re     enable_in vdd 0 sg13g2_buf_2
 * read decoder and row 15: seven lumped cells besides the drawn one
 xread_decoder [bus ra 3 0] re [bus rwl 15 0] vdd 0 read_decoder
 [lumped xlrw15 nmos 0 rwl15 0 0 7 $facing(port)]
-[format "xwire_rwl15 rwl15 0 cparasitic c=%.2ff" [expr {$ground_row * 7 * $cell_width}]]
+[wire_add {RWL rwl15} 7; wire_cards 0]
 
 * column of sixteen drawn cells and its periphery
 xwrite_driver wd wbl wblb vdd 0 write_driver

@@ -3,6 +3,7 @@
 #-----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] stimulus.tcl]
+source [file join $root macro array_loads.tcl]
 
 #-----------------------------------------------------------------------
 # Timing (ns)
@@ -26,13 +27,6 @@ set slots {
 set cycle_slots {{before_read before_fall} {rwl_rise} {evaluation}}
 
 set nodes {n1 n2 n3 n4 n5 n6 n7 x3 x5}
-
-# Column wire of the fifteen lumped cells at the drawn cell's height
-# (make layout; tests/array.test compares them), in fF/um as the array's.
-set cell_height   11.58
-set column_length [expr {15 * $cell_height}]
-set ground_rbl    0.10
-set coupling_rbl  0.05
 
 # ---------------------------------------------------------------- helpers
 
@@ -138,13 +132,16 @@ xsense rbl pre_n so vdd 0 read_sense
 .param cwire=0
 [join [lmap node $nodes {format "xwire_%-3s xdut.%-3s 0 cparasitic c={cwire}" $node $node}] \n]
 
-* fifteen unselected ports that store 0 and leak against the keeper
-xleak rbl 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+* fifteen lumped cells of the column, as in benches/array_critical.sp;
+* their unselected ports store 0 and leak against the keeper
+[lumped xlbn  nmos wbl  0   0 0   15 $facing(wbl_n)]
+[lumped xlbp  pmos wbl  vdd 0 vdd 15 $facing(wbl_p)]
+[lumped xlbbn nmos wblb 0   0 0   15 $facing(wblb_n)]
+[lumped xlbbp pmos wblb vdd 0 vdd 15 $facing(wblb_p)]
+[lumped xleak nmos rbl  0   0 0   15 $facing(port)]
 
-* column wire estimate of the fifteen lumped cells, [format %.1f $column_length] um
-xwire_rbl    rbl  0   cparasitic c=[format %.2f [expr {$ground_rbl * $column_length}]]f
-xcouple_wbl  wbl  rbl cparasitic c=[format %.2f [expr {$coupling_rbl * $column_length}]]f
-xcouple_wblb wblb rbl cparasitic c=[format %.2f [expr {$coupling_rbl * $column_length}]]f
+* their extracted line wire
+[wire_add {WBL wbl WBLB wblb RBL rbl} 15; wire_cards 0]
 
 * inverting output latch, open while RCLK is high, and its load
 xlatch   so rclk rdata0 vdd 0 output_latch

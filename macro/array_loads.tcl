@@ -1,9 +1,9 @@
 #-----------------------------------------------------------------------
-# array_loads.tcl : line-facing loads and wire estimates of the array
+# array_loads.tcl : line-facing devices and wire of lumped cells
 #-----------------------------------------------------------------------
 
-# Sourced by macro/array_gen.tcl and by benches/model.tcl, so that the
-# arrays and the model's block runs load the lines alike.
+# Sourced by macro/array_gen.tcl and by the bench generators, so that
+# the arrays and the benches' own columns load the lines alike.
 
 #-----------------------------------------------------------------------
 # Line-facing devices of one dsrl_bit (widths in um, summed per cell)
@@ -25,16 +25,71 @@ array set facing {
 set length 0.13
 
 #-----------------------------------------------------------------------
-# Wire estimates (fF/um) over the drawn cell's pitch
+# Line wire of lumped cells, from the drawn cell's extraction
 #-----------------------------------------------------------------------
 
-# pitch of the drawn cell (make layout); tests/array.test compares them
-set cell_height   11.58
-set cell_width    26.84
-set ground_row    0.15
-set ground_column 0.15
-set ground_rbl    0.10
-set coupling_rbl  0.05
+# line_ground and line_coupling in fF a cell (make extract; make
+# check-generated compares the table with the current extraction)
+source [file join [file dirname [info script]] line_loads.tcl]
+
+set wire_ground   [dict create]
+set wire_coupling [dict create]
+
+# Adds COUNT lumped cells whose lines sit on NETS, a dict from line
+# (WBL WBLB RBL WWL WWLB RWL) to net. A line left out is static, so its
+# coupling to the others counts as their ground; two lines on one net
+# lose their coupling.
+proc wire_add {nets count} {
+    global line_ground line_coupling wire_ground wire_coupling
+    dict for {line net} $nets {
+        wire_sum wire_ground $net [expr {$count * $line_ground($line)}]
+    }
+    foreach pair [lsort [array names line_coupling]] {
+        lassign [split $pair ,] first second
+        set value [expr {$count * $line_coupling($pair)}]
+        set on_first  [dict exists $nets $first]
+        set on_second [dict exists $nets $second]
+        if {$on_first && $on_second} {
+            set nodes [list [dict get $nets $first] [dict get $nets $second]]
+            if {[lindex $nodes 0] ne [lindex $nodes 1]} {
+                wire_sum wire_coupling $nodes $value
+            }
+        } elseif {$on_first || $on_second} {
+            wire_sum wire_ground [dict get $nets [expr {$on_first ? $first : $second}]] $value
+        }
+    }
+}
+
+proc wire_sum {table key value} {
+    upvar #0 $table sums
+    if {[dict exists $sums $key]} {set value [expr {[dict get $sums $key] + $value}]}
+    dict set sums $key $value
+}
+
+# Capacitor cards of the wire added so far, to GROUND and between lines,
+# then a fresh start.
+proc wire_cards {ground} {
+    global wire_ground wire_coupling
+    set cards {}
+    dict for {net value} $wire_ground {
+        lappend cards [format "xwire_%-12s %-9s %-9s cparasitic c=%.4ff" \
+            [string tolower $net] $net $ground $value]
+    }
+    dict for {nodes value} $wire_coupling {
+        lassign $nodes first second
+        lappend cards [format "xcouple_%-10s %-9s %-9s cparasitic c=%.4ff" \
+            [string tolower ${first}_$second] $first $second $value]
+    }
+    set wire_ground   [dict create]
+    set wire_coupling [dict create]
+    return [join $cards \n]
+}
+
+# Lines of the cell at ROW and COLUMN on the array's nets
+proc cell_nets {row column} {
+    return [dict create WBL WBL$column WBLB WBLB$column RBL RBL$column \
+                        WWL WWL$row WWLB WWLB$row RWL RWL$row]
+}
 
 #-----------------------------------------------------------------------
 # Lumped devices

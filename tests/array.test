@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# array.test : lumped array loads against the built cell netlist
+# array.test : lumped array loads against the built and extracted cell
 #-----------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -70,20 +70,68 @@ proc generator_table {} {
     return $body
 }
 
-# Width and height that make layout logs for the drawn cell.
-proc drawn_pitch {log} {
-    if {![regexp {dsrl_bit: width ([0-9.]+) um, height ([0-9.]+) um} $log -> width height]} {
-        error "no cell size in the layout log"
+# Capacitance in fF of every capacitor card, extracted (C NAME A B F)
+# or lumped (xNAME A B cparasitic c=VALUEf), as {A B value} triples;
+# subcircuit SUBCKT only.
+proc capacitors {text subckt} {
+    set triples {}
+    set inside 0
+    foreach card [split $text \n] {
+        set words [regexp -all -inline {\S+} $card]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {set inside [expr {[lindex $words 1] eq $subckt}]; continue}
+            .ends   {set inside 0; continue}
+        }
+        if {!$inside} continue
+        if {[string match -nocase c* [lindex $words 0]]} {
+            if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
+                error "unparsed capacitor: $card"
+            }
+            lappend triples [list [lindex $words 1] [lindex $words 2] [expr {[lindex $words 3] * 1e15}]]
+        } elseif {[lindex $words 3] eq "cparasitic"} {
+            if {![regexp {^c=([0-9.eE+-]+)f$} [lindex $words 4] -> value]} {
+                error "unparsed capacitor: $card"
+            }
+            lappend triples [list [string toupper [lindex $words 1]] [string toupper [lindex $words 2]] $value]
+        }
     }
-    return [list $width $height]
+    if {$triples eq {}} {error "no capacitor in $subckt"}
+    return $triples
 }
 
-# The value of "set NAME VALUE" in a generator's source.
-proc generator_setting {path name} {
-    if {![regexp -line "^set $name +(\\S+)" [read_text $path] -> value]} {
-        error "[file tail $path] sets no $name"
+# Sum of the capacitors between nets A and B, or on A alone with B *.
+proc between {triples a b} {
+    set sum 0.0
+    foreach triple $triples {
+        lassign $triple first second value
+        if {($first eq $a && ($b eq "*" || $second eq $b)) || ($second eq $a && ($b eq "*" || $first eq $b))} {
+            set sum [expr {$sum + $value}]
+        }
     }
-    return $value
+    return $sum
+}
+
+# Lumped figures that differ from COUNT times the cell's by more than 2%,
+# for every line on its own and every pair of lines: LINES maps a line
+# of the cell to its net in the lumped text.
+proc line_misses {cell lumped lines count} {
+    set misses {}
+    set names [dict keys $lines]
+    foreach line $names {
+        set want [expr {$count * [between $cell $line *]}]
+        set got  [between $lumped [dict get $lines $line] *]
+        if {abs($got - $want) > 0.02 * $want} {lappend misses "$line [format %.3f $got] against [format %.3f $want]"}
+    }
+    foreach first $names {
+        foreach second [lrange $names [expr {[lsearch $names $first] + 1}] end] {
+            set want [expr {$count * [between $cell $first $second]}]
+            set got  [between $lumped [dict get $lines $first] [dict get $lines $second]]
+            if {abs($got - $want) > 0.02 * $want} {
+                lappend misses "$first-$second [format %.3f $got] against [format %.3f $want]"
+            }
+        }
+    }
+    return $misses
 }
 
 # ---------------------------------------------------------------- tests
@@ -122,26 +170,64 @@ test array-4 {a C-element without clock widths fails} -body {
     facing_of ".subckt dsrl_bit\nXCE1 n2 n4 n1 WWL WWLB VDD VSS cgce wp=0.4u wn=0.2u\n.ends"
 } -returnCodes error -result {XCE1 has no clock widths wpc and wnc}
 
-test array-5 {the wire estimates use the drawn cell's pitch} -body {
-    lassign [drawn_pitch [read_text [file join $root build layout dsrl_bit.log]]] width height
-    set array [file join $root macro array_loads.tcl]
-    set column [file join $root benches strike_read_gen.tcl]
-    list [expr {abs([generator_setting $array cell_width] - $width) < 0.01}] \
-         [expr {abs([generator_setting $array cell_height] - $height) < 0.01}] \
-         [expr {abs([generator_setting $column cell_height] - $height) < 0.01}]
-} -result {1 1 1}
+set extraction [file join $root build extracted dsrl_bit.spice]
 
-test array-6 {the layout log parser reads a known line} -body {
-    drawn_pitch "placed\ndsrl_bit: width 26.84 um, height 7.58 um, area 203.45 um2\n"
-} -result {26.84 7.58}
+test array-5 {every lumped line of the critical array carries the extraction's wire} -body {
+    set cell   [capacitors [read_text $extraction] dsrl_bit]
+    set lumped [capacitors [read_text [file join $root benches array_critical.sp]] vescar_array]
+    set misses {}
+    foreach column {0 3 6} row {0 7 14} {
+        set nets [dict create WBL WBL$column WBLB WBLB$column RBL RBL$column]
+        lappend misses {*}[line_misses $cell $lumped $nets 15]
+        set nets [dict create WWL WWL$row WWLB WWLB$row RWL RWL$row]
+        lappend misses {*}[line_misses $cell $lumped $nets 7]
+        foreach first {WBL WBLB RBL} {
+            foreach second {WWL WWLB RWL} {
+                set want [between $cell $first $second]
+                set got  [between $lumped $first$column $second$row]
+                if {abs($got - $want) > 0.02 * $want} {lappend misses "$first$column-$second$row $got against $want"}
+            }
+        }
+    }
+    set misses
+} -result {}
 
-test array-7 {a layout log without the cell size fails} -body {
-    drawn_pitch "dsrl_bit: n3 on L-1 m5\n"
-} -returnCodes error -result {no cell size in the layout log}
+test array-6 {the struck-read column carries fifteen cells' wire and ports} -body {
+    set cell   [capacitors [read_text $extraction] dsrl_bit]
+    set text   [read_text [file join $root benches strike_read.sp]]
+    set cards  [lsearch -all -inline -regexp [split $text \n] {^x\S+\s+(wbl|wblb|rbl)\s+\S+\s+cparasitic}]
+    set lumped [capacitors ".subckt deck\n[join $cards \n]\n.ends" deck]
+    regexp -line {^xleak\s.*\sw=([0-9.]+)u} $text -> width
+    list [line_misses $cell $lumped {WBL WBL WBLB WBLB RBL RBL} 15] [format %.2f $width]
+} -result [list {} [format %.2f [expr {15 * [dict get [generator_table] port]}]]]
 
-test array-8 {a generator without the setting fails} -body {
-    set path [makeFile "set cell_width 20.0\n" pitch_setting.tcl]
-    generator_setting $path cell_height
-} -returnCodes error -result {pitch_setting.tcl sets no cell_height}
+test array-7 {the line check finds a known miss and passes a known match} -body {
+    set cell {{WBL VSS 2.0} {WBL RBL 0.5} {RBL VDD 1.0}}
+    set good {{WBL VSS 20.0} {WBL RBL 5.0} {RBL VSS 10.0}}
+    set bad  {{WBL VSS 20.0} {WBL RBL 5.0} {RBL VSS 10.5}}
+    list [line_misses $cell $good {WBL WBL RBL RBL} 10] [line_misses $cell $bad {WBL WBL RBL RBL} 10]
+} -result {{} {{RBL 15.500 against 15.000}}}
+
+test array-8 {coupling counted as ground is a miss} -body {
+    set cell   {{WBL VSS 2.0} {WBL RBL 0.5}}
+    set lumped {{WBL VSS 25.0} {RBL VSS 5.0}}
+    line_misses $cell $lumped {WBL WBL RBL RBL} 10
+} -result {{WBL-RBL 0.000 against 5.000}}
+
+test array-9 {extracted and lumped capacitor cards are read in fF} -body {
+    capacitors ".subckt dsrl_bit A B\nCw0 A B 1.5e-16\nxwire_a A VSS cparasitic c=2.25f\n.ends" dsrl_bit
+} -result {{A B 0.15} {A VSS 2.25}}
+
+test array-10 {a garbled capacitor card fails} -body {
+    capacitors ".subckt dsrl_bit A B\nCw0 A B one\n.ends" dsrl_bit
+} -returnCodes error -result {unparsed capacitor: Cw0 A B one}
+
+test array-11 {a netlist without the subcircuit's capacitors fails} -body {
+    capacitors ".subckt other A B\nCw0 A B 1e-16\n.ends" dsrl_bit
+} -returnCodes error -result {no capacitor in dsrl_bit}
+
+test array-12 {a missing extraction fails} -body {
+    read_text [file join $root build extracted nokit_cell.spice]
+} -returnCodes error -match glob -result {couldn't open*}
 
 cleanupTests
