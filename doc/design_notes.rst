@@ -638,6 +638,39 @@ estimates, and the wider read port and the taller column widened that
 gap. With the row missed, the planted precharge fault cannot be shown
 caught. Both stand on the pending list; no fix was tried in this run.
 
+1.27 Lumped lines at the drawn cell's wire
+------------------------------------------
+
+The lumped cells of the critical macro carried line wire from a
+per-micron estimate (0.15 fF/um on the bitlines and wordlines, 0.10 fF/um
+on RBL with 0.05 fF/um to each write bitline), which gave 2.32 fF a cell
+on every column line and 4.03 fF on every row line. The drawn cell's
+extraction gives 3.77 fF on WBL, 8.62 fF on WBLB, 1.30 fF on RBL, 9.06 fF
+on WWL, 9.34 fF on WWLB and 3.03 fF on RWL. The macro's read was
+therefore slowest on a lumped column with too much RBL wire, while the
+model's column run carries sixteen drawn cells, and the word energy
+counted a quarter of WBLB's wire.
+
+Every lumped cell now carries the extraction itself: macro/line_loads.tcl
+is written from build/extracted/dsrl_bit.spice by
+macro/line_loads_gen.tcl (``make check-generated`` compares it with the
+current extraction), each line's wire to the rails and the cell's own
+nodes goes to ground, and its coupling to the other lines of the same
+cell is drawn between the two lines, row to column included. The
+struck-read bench and the model's block runs take their column and row
+wire from the same table, and the struck-read bench's fifteen
+unselected ports are 0.8 um each (12 um in all, against 9 um before).
+tests/array.test fails when a lumped line or line pair differs from the
+extraction by more than 2%.
+
+``signoff sim signoff/vescar.toml read --corner sf_cold --samples 0``
+then read in 2.138 ns (bit 3), against 2.298 ns before, and ``signoff
+sim signoff/vescar.toml energy --corner tt --samples 0`` gave 5.117 pJ a
+word, against 4.314 pJ: control 0.405, write decoder 0.908, read decoder
+0.111, write drivers 2.533, read sense 1.205 and array -0.045 pJ. The
+write drivers now charge the drawn WBLB wire, 8.62 fF a cell, in every
+column.
+
 2. Bench run times
 ==================
 
