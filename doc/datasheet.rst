@@ -147,7 +147,7 @@ periphery as schematics with junction areas and estimated wire.
 .. include:: electrical.rst
 
 The upset rows, upset_recovery_mismatch and word_energy are not met and
-stand on the list of open items (section 10). A dash marks a corner
+stand on the list of open items (section 11). A dash marks a corner
 where the row is not run; the rows of the controller run once, in
 Icarus and in the flow. The stretch row retention_0v9 holds at 0.9 V.
 
@@ -560,7 +560,51 @@ which runs the model at every recorded offset with the model bench's
 stage times at tt and ss_hot); it is conservative, with 98 of 301 reads
 X where the transistors returned a clean word.
 
-10. Open items
+10. Planted faults
+==================
+
+Each planted fault is a patch that ``signoff run`` applies to a copy of
+the project, whose first lines say that it is a deliberate test bug.
+The copy is rebuilt and the row named is run again at every corner;
+the fault counts as caught only if that row then fails. The four faults
+are given in the following table, with what the sign-off runs of this
+design showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 30 14 20
+
+   * - Fault
+     - Part
+     - Slip planted
+     - Row it must fail
+     - Sign-off run
+   * - ce7_clock_phase
+     - dsrl_bit schematic and layout script
+     - CE7's clock PMOS on WWLB and clock NMOS on WWL, so CE7 is off in
+       hold and on during a write
+     - upset_recovery
+     - @FAULT_CE7@
+   * - precharge_overlap
+     - rf_ctrl schematic
+     - PRE_N's pull-up drawn at the delay stage's size (0.15/0.25 um),
+       so the precharge stays on after RWL rises
+     - model_access
+     - @FAULT_PRE@
+   * - drop_contact
+     - bit cell layout script
+     - the read-port wordline gate keeps its poly pad but loses its
+       contact, so RWL no longer reaches it
+     - lvs (signoff/dsrl_bit.toml)
+     - @FAULT_DROP@
+   * - march_skip_last
+     - self-test controller RTL
+     - the last March element, up r0, ends at word 14, so word 15 is
+       never read back
+     - bist_failures
+     - @FAULT_MARCH@
+
+11. Open items
 ==============
 
 The rows below are not met; each stands on the list of open items

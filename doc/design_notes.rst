@@ -671,6 +671,44 @@ word, against 4.314 pJ: control 0.405, write decoder 0.908, read decoder
 write drivers now charge the drawn WBLB wire, 8.62 fF a cell, in every
 column.
 
+1.28 Struck reads swept through the evaluation
+----------------------------------------------
+
+The struck-read bench struck each case at four fixed instants (RCLK
+plus 0.7, 1.05, 1.35 and 3.8 ns), and a read struck between them could
+be later than any of them. ``make struck-read-sweep``
+(runs/struck_read_sweep.txt) now sweeps the strike instant every 50 ps
+from just before RWL rise to just before RCLK fall, for N1, N1 with N2
+and N1 with N4 in both stored values, at ss_hot and at ss, 1.08 V,
+-40 C, on the extracted cell with the extracted column wire.
+
+The bench raised RWL 1.0 ns after RCLK, while the macro's RCLK to RWL
+delay is 1.39 ns at ss_hot (model bench), so every read of the bench
+was about 0.4 ns early there. RWL now rises 1.4 ns after RCLK at every
+corner, so that no corner reads earlier than the macro. With it, the
+sweep gave 63 of 348 struck reads wrong at or after 3.5 ns at ss_hot
+and 80 at ss, 1.08 V, -40 C:
+
+- A stored 0 with N1 and N2 or N1 and N4 struck 1.75 to 2.15 ns after
+  RCLK rise settles up to 3.743 ns after it (3.668 ns at -40 C), since
+  the keeper recharges RBL while N1 is wrong and the filter starts
+  again once the port conducts.
+- A stored 1 with N1 and N2 or N1 and N4 struck from 1.75 ns (1.40 ns
+  at -40 C) to 3.0 ns pulls RBL down through the port. At ss_hot the
+  keeper wins, but SO and RDATA are wrong until about 1.5 ns after the
+  strike; struck later than about 2.25 ns, RDATA is still wrong when
+  the output latch closes. At -40 C the hold-off, about 0.2 ns from SO
+  rise to the keeper's release, ends before the keeper has lifted RBL,
+  which then stays low until the precharge.
+
+The sign-off bench now also strikes every case at the sweep's worst
+instants, 2.1 ns (ss_hot) and 1.9 ns (ss, 1.08 V, -40 C), and its
+other instants moved with RWL (1.1, 1.45, 1.75 and 3.8 ns): 450 reads a
+corner. ``signoff sim signoff/vescar.toml strike_read --corner ss_hot
+--samples 0`` gave @SR_SS_HOT@. No mend was tried here: the keeper,
+its hold-off, the filter and N1's wire are sized again with the compact
+cell, and upset_read_errors stands on the pending list.
+
 2. Bench run times
 ==================
 

@@ -146,5 +146,6 @@ turned on by a struck N1 pulls RBL down against it and the keeper brings RBL bac
 the cell restores N1, even when SO has already risen. The keeper must therefore lose
 to the port with no help from SO; above about 0.4 um a read of 0 at sf fails.
 The filter cannot cover the whole strike pulse at tt: the read access at ss bounds it.
-A struck stored 1 can still pulse SO early in the read; the hold-off undoes it before
-the data is due.} -400 400 0 0 0.35 0.35 {}
+A struck stored 1 can still pulse SO in the read. Where a pair holds N1 wrong longer
+than the filter and the hold-off together, the keeper lets go, RBL stays low and the
+wrong value reaches RDATA after it is due (make struck-read-sweep).} -400 400 0 0 0.35 0.35 {}
