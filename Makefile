@@ -17,7 +17,7 @@ export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists layout extract picture plots generate check-generated sim test signoff race-mismatch \
-        crossings sizing-sweep stack-strikes collision-sweep bist bist-flow clean
+        crossings sizing-sweep stack-strikes collision-sweep struck-read-sweep bist bist-flow clean
 
 all: netlists
 
@@ -82,6 +82,7 @@ GENERATED := macro/line_loads.tcl macro/vescar_array.sp benches/array_critical.s
              benches/write.sp benches/write_cases.txt benches/energy.sp benches/energy_macro.sp benches/leakage.sp \
              benches/retention.sp benches/retention_reads.txt \
              benches/strike_read.sp benches/strike_read_reads.txt \
+             benches/strike_read_sweep.sp benches/strike_read_sweep_reads.txt \
              benches/strike.sp benches/strike_cases.txt \
              benches/stack_strike.sp benches/stack_strike_cases.txt \
              benches/collision.sp benches/collision_reads.txt
@@ -170,6 +171,22 @@ collision-sweep: netlists layout
 	@mkdir -p runs
 	set -o pipefail; tclsh benches/collision_sweep.tcl tt "$(COLLISION_TT)" ss_hot "$(COLLISION_SS_HOT)" \
 	    | tee runs/collision_sweep.txt
+
+# Strike instant of N1, N1 with N2 and N1 with N4 swept every 50 ps
+# through the evaluation, both stored values, at ss_hot and at ss,
+# 1.08 V, -40 C (ss_cold of benches/crossings.toml); the record is
+# committed, wrong reads too.
+SWEEP := $(BUILD)/struck_read_sweep
+
+struck-read-sweep: netlists layout
+	@mkdir -p runs
+	echo "# Record of make struck-read-sweep (extracted cell, no mismatch samples)" > runs/struck_read_sweep.txt
+	set -o pipefail; signoff sim benches/crossings.toml strike_read_sweep --corner ss_hot,ss_cold --samples 0 -j 2 \
+	    --out $(SWEEP) 2>&1 | tee -a runs/struck_read_sweep.txt
+	@for corner in ss_hot ss_cold; do \
+	    { echo; echo "# $$corner"; } | tee -a runs/struck_read_sweep.txt; \
+	    cat $(SWEEP)/spec/strike_read_sweep/$$corner/post.log | tee -a runs/struck_read_sweep.txt || exit 1; \
+	done
 
 signoff: netlists
 	signoff run $(CONFIG)

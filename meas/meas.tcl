@@ -8,7 +8,8 @@ package provide meas 1.0
 namespace eval meas {
     namespace export load column value_at crossings recovery access \
         read_errors race read_table read_words read_labels cell_levels shortname figure \
-        levels_at word_text word_class equal_pairs collision_window logic_wave delay
+        levels_at word_text word_class equal_pairs collision_window logic_wave delay \
+        settle worst
     # a plain decimal real: no nan, inf, hex, octal or binary forms
     variable realRE {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
@@ -328,6 +329,64 @@ proc meas::read_errors {wave clock outputs reads vdd valid} {
         incr i
     }
     return [dict create count [llength $errs] errors $errs reads $i bits $nbits]
+}
+
+# Settle time of each read: from the clock edge to the last crossing of
+# VDD/2 by a compared output, where every such output ends its window
+# right. A read gives {settled 1 time S}, with time 0 where no output
+# crosses after the edge, or {settled 0 bits {B ...}}, the bits wrong at
+# t_end. Reads and bits are numbered from 0.
+proc meas::settle {wave clock outputs reads vdd} {
+    Real vdd
+    set half [expr {$vdd / 2.0}]
+    set results {}
+    foreach r $reads {
+        lassign [CheckRead $r [llength $outputs]] ts te word mask
+        InRange $wave $ts $te
+        set tc [ClockEdge $wave $clock $ts $te $vdd]
+        set last $tc
+        set wrong {}
+        set b 0
+        foreach out $outputs {
+            if {($mask >> $b) & 1} {
+                set want [expr {($word >> $b) & 1}]
+                set vend [value_at $wave $out $te]
+                if {$want ? $vend <= $half : $vend >= $half} {
+                    lappend wrong $b
+                } else {
+                    set xs [crossings $wave $out $half $tc $te]
+                    if {[llength $xs]} {set last [expr {max($last, [lindex $xs end 0])}]}
+                }
+            }
+            incr b
+        }
+        if {[llength $wrong]} {
+            lappend results [dict create settled 0 bits $wrong]
+        } else {
+            lappend results [dict create settled 1 time [expr {$last - $tc}]]
+        }
+    }
+    return $results
+}
+
+# Worst of {KEY TIME ...}: the key of the largest time, where a time of
+# {} (never settled) is worse than any number and the first key wins a
+# tie. Returns {key K time T}.
+proc meas::worst {points} {
+    if {![llength $points] || [llength $points] % 2} {Fail ARG "points are not {key time ...}"}
+    set best {}
+    foreach {key time} $points {
+        if {$time ne ""} {Real time}
+        if {$best eq ""} {
+            set better 1
+        } elseif {[dict get $best time] eq ""} {
+            set better 0
+        } else {
+            set better [expr {$time eq "" || $time > [dict get $best time]}]
+        }
+        if {$better} {set best [dict create key $key time $time]}
+    }
+    return $best
 }
 
 # N3/N5 race of the DSRL cell storing STORED (n7 holds not STORED).

@@ -450,7 +450,7 @@ test gen-1 {gen_cases.tcl reproduces tests/cases} -body {
         if {$new ne $old} {lappend diff $f}
     }
     list [llength [glob -directory $d *]] $diff
-} -result {45 {}}
+} -result {57 {}}
 
 file delete -force $scratch
 test figure-1 {the last printed value of a figure, a dot taken literally} -body {

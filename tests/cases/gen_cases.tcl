@@ -267,3 +267,61 @@ put collision_foreign.txt "$hdr[collision_reads {0F F0} {55 AA}]"
 put collision_garbled.txt "$hdr[collision_reads {00 FF} {FF G0}]"
 put collision_steady.txt "$hdr[collision_reads {00 0F} {FF 00}]"
 put collision_nocollide.txt "$hdr[string map {{down collide} {down middle}} [collision_reads {00 FF} {FF 00}]]"
+
+# ---- sweep.txt: six reads of a struck-read sweep, VDD 1.2. RCLK rises
+# through 0.6 V at 1.05, 11.05, ..., 51.05 ns and RWL 1.05 ns after it;
+# KEEP_OFF reaches 1.08 V at 3.45 ns (release 2.40 ns, read 0 only).
+#  unstruck_a0:  RDATA falls through 0.6 at 3.3   -> settle 2.25
+#  unstruck_a1:  rises at 12.2                    -> 1.15
+#  n1_t1000_a0:  down at 23.6                    -> 2.55
+#  n1_t2500_a0:  up at 31.2, down at 34.6         -> 3.55, wrong at 3.5
+#  n1_t1000_a1:  up at 41.2, glitch 43.1 to 44.1  -> 3.05
+#  n1_t2500_a1:  down at 54.7 for good          -> never settles
+set rclk {0 0}
+set rwl  {0 0}
+foreach rise {1 11 21 31 41 51} {
+    lappend rclk $rise 0 [expr {$rise + 0.1}] 1.2 [expr {$rise + 4.0}] 1.2 [expr {$rise + 4.1}] 0
+    lappend rwl [expr {$rise + 1.05}] 0 [expr {$rise + 1.15}] 1.2 [expr {$rise + 4.0}] 1.2 \
+        [expr {$rise + 4.1}] 0
+}
+lappend rclk 61 0
+lappend rwl 61 0
+# sweep_norelease.txt: KEEP_OFF stops at 1.0 V; sweep_nokeeper.txt has none.
+set rdata {0 1.2  3.2 1.2  3.4 0  12.1 0  12.3 1.2  23.5 1.2  23.7 0  31.1 0  31.3 1.2
+           34.5 1.2  34.7 0  41.1 0  41.3 1.2  43.0 1.2  43.2 0  44.0 0  44.2 1.2
+           54.6 1.2  54.8 0  61 0}
+wave sweep.txt [list v(rclk) $rclk v(rdata0) $rdata v(rwl) $rwl \
+    v(xsense.keep_off) {0 0  3.0 0  3.5 1.2  6.0 1.2  6.1 0  61 0}]
+wave sweep_norelease.txt [list v(rclk) $rclk v(rdata0) $rdata v(rwl) $rwl \
+    v(xsense.keep_off) {0 0  3.0 0  3.5 1.0  6.0 1.0  6.1 0  61 0}]
+wave sweep_nokeeper.txt [list v(rclk) $rclk v(rdata0) $rdata v(rwl) $rwl]
+
+set hdr "# t_start t_end expected mask case\n"
+set sweep_reads {
+    {0.95e-9 11e-9 00 01 unstruck_a0}
+    {10.95e-9 21e-9 01 01 unstruck_a1}
+    {20.95e-9 31e-9 00 01 n1_t1000_a0}
+    {30.95e-9 41e-9 00 01 n1_t2500_a0}
+    {40.95e-9 51e-9 01 01 n1_t1000_a1}
+    {50.95e-9 61e-9 01 01 n1_t2500_a1}
+}
+put sweep_reads.txt "$hdr[join $sweep_reads \n]\n"
+put sweep_rev_reads.txt "$hdr[join [lreverse $sweep_reads] \n]\n"
+put sweep_settled_reads.txt "$hdr[join [lrange $sweep_reads 0 4] \n]\n"
+put sweep_settled_rev_reads.txt "$hdr[join [lreverse [lrange $sweep_reads 0 4]] \n]\n"
+put sweep_short_reads.txt "$hdr[join [lmap i {0 1 2 4} {lindex $sweep_reads $i}] \n]\n"
+put sweep_nounstruck_reads.txt "$hdr[join [lrange $sweep_reads 0 0] \n]\n[join [lrange $sweep_reads 2 end] \n]\n"
+put sweep_garbled_reads.txt "$hdr[string map {n1_t2500_a0 n1_x2500_a0} [join $sweep_reads \n]]\n"
+
+# sweep_count_reads.txt, valid time 3.0 ns: instant 1.0 has two late
+# reads that settle (3.55 and 3.05), instant 2.5 one that never does.
+set count_reads {
+    {0.95e-9 11e-9 00 01 unstruck_a0}
+    {10.95e-9 21e-9 01 01 unstruck_a1}
+    {20.95e-9 31e-9 00 01 n1_t2500_a0}
+    {30.95e-9 41e-9 00 01 n1_t1000_a0}
+    {40.95e-9 51e-9 01 01 n1_t1000_a1}
+    {50.95e-9 61e-9 01 01 n1_t2500_a1}
+}
+put sweep_count_reads.txt "$hdr[join $count_reads \n]\n"
+put sweep_count_rev_reads.txt "$hdr[join [lreverse $count_reads] \n]\n"
