@@ -18,13 +18,19 @@ set rwl_delay    1.0
 set precharge    0.4
 set write_length 3.0
 
-# Strike instants from RCLK rise, three cycles a case.
+# Strike instants from RCLK rise, six cycles a case. The last three are
+# worst instants of make struck-read-sweep: of all swept reads at ss_hot
+# and at ss, 1.08 V, -40 C (at both, a struck stored 1 latched wrong), and
+# of the reads of 0 at ss_hot (the latest to settle).
 set slots {
     before_read  0.7   before_fall 3.8
     rwl_rise     1.05
     evaluation   1.35
+    worst_hot    2.25
+    worst_cold   1.1
+    late_zero    1.7
 }
-set cycle_slots {{before_read before_fall} {rwl_rise} {evaluation}}
+set cycle_slots {{before_read before_fall} {rwl_rise} {evaluation} {worst_hot} {worst_cold} {late_zero}}
 
 set nodes {n1 n2 n3 n4 n5 n6 n7 x3 x5}
 
