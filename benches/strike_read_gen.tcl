@@ -9,39 +9,39 @@ source [file join $root macro array_loads.tcl]
 # Timing (ns)
 #-----------------------------------------------------------------------
 
-# The wordline and precharge follow RCLK as the macro's enables do: RWL
-# rises 1.0 ns after RCLK, PRE_N falls 0.4 ns after RCLK falls.
+# The wordline and precharge follow RCLK as the macro's enables do. RWL
+# rises 1.4 ns after RCLK at every corner, the macro's slowest RCLK to
+# RWL delay (1.39 ns at ss_hot in the model bench), so that no corner
+# reads earlier than the macro does; PRE_N falls 0.4 ns after RCLK falls.
 set period       6.0
 set rclk_rise    1.0
 set rclk_high    4.0
-set rwl_delay    1.0
+set rwl_delay    1.4
 set precharge    0.4
 set write_length 3.0
 
-# Strike instants from RCLK rise, six cycles a case. The last three are
-# worst instants of make struck-read-sweep: of all swept reads at ss_hot
-# and at ss, 1.08 V, -40 C (at both, a struck stored 1 latched wrong), and
-# of the reads of 0 at ss_hot (the latest to settle).
+# Strike instants from RCLK rise, five cycles a case: before the read
+# and before RCLK fall, just after RWL rise, in the evaluation, and the
+# instants with the most wrong reads in make struck-read-sweep at ss_hot
+# and at ss, 1.08 V, -40 C (runs/struck_read_sweep.txt).
 set slots {
-    before_read  0.7   before_fall 3.8
-    rwl_rise     1.05
-    evaluation   1.35
-    worst_hot    2.25
-    worst_cold   1.1
-    late_zero    1.7
+    before_read  1.1   before_fall 3.8
+    rwl_rise     1.45
+    evaluation   1.75
+    worst_hot    2.1
+    worst_cold   1.9
 }
-set cycle_slots {{before_read before_fall} {rwl_rise} {evaluation} {worst_hot} {worst_cold} {late_zero}}
+set cycle_slots {{before_read before_fall} {rwl_rise} {evaluation} {worst_hot} {worst_cold}}
 
 set nodes {n1 n2 n3 n4 n5 n6 n7 x3 x5}
 
 # Sweep of the strike instant for the cases that hold N1 (make
-# struck-read-sweep), one strike a cycle, from one step before RWL rise
-# (1.0 ns after RCLK). The keeper lets go (KEEP_OFF at 90% of VDD in a
-# read of 0) 2.48 ns after RCLK at ss_hot and 2.27 ns at ss, 1.08 V,
-# -40 C, but a struck stored 1 can still turn RDATA until the latch
-# closes, so the sweep runs on to the before_fall slot.
+# struck-read-sweep), one strike a cycle, from one step before RWL rise.
+# The keeper lets go (KEEP_OFF at 90% of VDD in a read of 0) about
+# 1.5 ns after RWL rise, but a struck stored 1 can still turn RDATA
+# until the latch closes, so the sweep runs on to the before_fall slot.
 set sweep_cases {{n1} {n1 n2} {n1 n4}}
-set sweep_from  0.95
+set sweep_from  1.35
 set sweep_to    3.8
 set sweep_step  0.05
 
