@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# strike_read_gen.tcl : writes the struck-read bench and its windows
+# strike_read_gen.tcl : writes the struck-read bench and its sweep
 #-----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] stimulus.tcl]
@@ -9,24 +9,41 @@ source [file join $root macro array_loads.tcl]
 # Timing (ns)
 #-----------------------------------------------------------------------
 
-# The wordline and precharge follow RCLK as the macro's enables do: RWL
-# rises 1.0 ns after RCLK, PRE_N falls 0.4 ns after RCLK falls.
+# The wordline and precharge follow RCLK as the macro's enables do. RWL
+# rises 1.4 ns after RCLK at every corner, the macro's slowest RCLK to
+# RWL delay (1.39 ns at ss_hot in the model bench), so that no corner
+# reads earlier than the macro does; PRE_N falls 0.4 ns after RCLK falls.
 set period       6.0
 set rclk_rise    1.0
 set rclk_high    4.0
-set rwl_delay    1.0
+set rwl_delay    1.4
 set precharge    0.4
 set write_length 3.0
 
-# Strike instants from RCLK rise, three cycles a case.
+# Strike instants from RCLK rise, five cycles a case: before the read
+# and before RCLK fall, just after RWL rise, in the evaluation, and the
+# instants with the most wrong reads in make struck-read-sweep at ss_hot
+# and at ss, 1.08 V, -40 C (runs/struck_read_sweep.txt).
 set slots {
-    before_read  0.7   before_fall 3.8
-    rwl_rise     1.05
-    evaluation   1.35
+    before_read  1.1   before_fall 3.8
+    rwl_rise     1.45
+    evaluation   1.75
+    worst_hot    2.1
+    worst_cold   1.9
 }
-set cycle_slots {{before_read before_fall} {rwl_rise} {evaluation}}
+set cycle_slots {{before_read before_fall} {rwl_rise} {evaluation} {worst_hot} {worst_cold}}
 
 set nodes {n1 n2 n3 n4 n5 n6 n7 x3 x5}
+
+# Sweep of the strike instant for the cases that hold N1 (make
+# struck-read-sweep), one strike a cycle, from one step before RWL rise.
+# The keeper lets go (KEEP_OFF at 90% of VDD in a read of 0) about
+# 1.5 ns after RWL rise, but a struck stored 1 can still turn RDATA
+# until the latch closes, so the sweep runs on to the before_fall slot.
+set sweep_cases {{n1} {n1 n2} {n1 n4}}
+set sweep_from  1.35
+set sweep_to    3.8
+set sweep_step  0.05
 
 # ---------------------------------------------------------------- helpers
 
@@ -59,46 +76,55 @@ proc cases {} {
 # Sequence
 #-----------------------------------------------------------------------
 
-set time     0.0
-set sources  {}
-set instants {}
-set windows  {}
-set signals  [dict create wwl {} wbl {} rclk {} rwl {} pre {}]
+# A fresh sequence: no cycle yet
+proc start {} {
+    global time sources instants windows signals
+    set time     0.0
+    set sources  {}
+    set instants {}
+    set windows  {}
+    set signals  [dict create wwl {} wbl {} rclk {} rwl {} pre {}]
+}
 
-foreach stored {0 1} {
-    # write the value, then hold the bitlines at its opposite
+# Write STORED, then hold the bitlines at its opposite
+proc write_cycle {stored} {
+    global time signals write_length
     dict lappend signals wbl [list [expr {$time + 0.2}] $stored]
     dict lappend signals wwl [list [expr {$time + 1.0}] 1] [list [expr {$time + 1.0 + $write_length}] 0]
     dict lappend signals wbl [list [expr {$time + 1.5 + $write_length}] [expr {!$stored}]]
     set time [expr {$time + 2.0 + $write_length}]
+}
 
-    foreach case [cases] {
-        foreach group $cycle_slots {
-            set rise [expr {$time + $rclk_rise}]
-            dict lappend signals rclk [list $rise 1] [list [expr {$rise + $rclk_high}] 0]
-            dict lappend signals pre  [list $rise 1] [list [expr {$rise + $rclk_high + $precharge}] 0]
-            dict lappend signals rwl  [list [expr {$rise + $rwl_delay}] 1] [list [expr {$rise + $rclk_high}] 0]
-            foreach slot $group {
-                set at [expr {$rise + [dict get $slots $slot]}]
-                lappend instants $at
-                foreach node $case {
-                    lappend sources [strike [join $case _]_${slot}_a${stored}_$node $node $stored $at]
-                }
-            }
-            lappend windows [format "%.4e %.4e %02X 01 %s_%s_a%d" [expr {($rise - 0.1) * 1e-9}] \
-                [expr {($rise + $period) * 1e-9}] $stored [join $case _] [join $group +] $stored]
-            set time [expr {$time + $period}]
+# One read of STORED with the nodes of CASE struck at each {slot offset}
+# of STRIKES; LABEL names its window.
+proc read_cycle {stored case strikes label} {
+    global time signals sources instants windows period rclk_rise rclk_high rwl_delay precharge
+    set rise [expr {$time + $rclk_rise}]
+    dict lappend signals rclk [list $rise 1] [list [expr {$rise + $rclk_high}] 0]
+    dict lappend signals pre  [list $rise 1] [list [expr {$rise + $rclk_high + $precharge}] 0]
+    dict lappend signals rwl  [list [expr {$rise + $rwl_delay}] 1] [list [expr {$rise + $rclk_high}] 0]
+    foreach {slot offset} $strikes {
+        set at [expr {$rise + $offset}]
+        lappend instants $at
+        foreach node $case {
+            lappend sources [strike [join $case _]_${slot}_a${stored}_$node $node $stored $at]
         }
     }
+    lappend windows [format "%.4e %.4e %02X 01 %s" [expr {($rise - 0.1) * 1e-9}] \
+        [expr {($rise + $period) * 1e-9}] $stored $label]
+    set time [expr {$time + $period}]
 }
-set stop [expr {$time + $period}]
 
 #-----------------------------------------------------------------------
 # Deck
 #-----------------------------------------------------------------------
 
-set text "*-----------------------------------------------------------------------
-* strike_read.sp : struck cell read continuously through its sense
+# Deck NAME.sp with its TITLE, saving PROBES, and its windows NAME_reads.txt
+proc write_deck {name title probes} {
+    global nodes facing out time period sources instants signals windows
+    set stop [expr {$time + $period}]
+    set text "*-----------------------------------------------------------------------
+* $name.sp : $title
 *-----------------------------------------------------------------------
 * Generated by benches/strike_read_gen.tcl; edit the generator, not this file.
 
@@ -150,40 +176,80 @@ xload    rdata0 0 cparasitic c=10f
 
 * stimulus
 "
-dict for {name changes} $signals {
-    append text [format "v%-6s %-8s 0 %s\n" $name ${name}_in [pwl 0 $changes]]
-}
-append text "\n* strikes\n[join $sources \n]\n"
+    dict for {signal changes} $signals {
+        append text [format "v%-6s %-8s 0 %s\n" $signal ${signal}_in [pwl 0 $changes]]
+    }
+    append text "\n* strikes\n[join $sources \n]\n"
 
-# ngspice sets no breakpoint at an EXP onset, so a long step could skip
-# part of a 3 ps strike; the corners of this dummy PWL force short steps.
-set points "0 0"
-set count 0
-foreach at [lsort -real -unique $instants] {
-    if {[incr count] % 3 == 0} {append points "\n+"}
-    append points [format " %.4fn 0 %.5fn 1 %.4fn 0" $at [expr {$at + 0.0001}] [expr {$at + 0.003}]]
-}
-append text "\n* step control\nvbreak break 0 pwl($points)\nrbreak break 0 1k\n"
-# 15 digits, since a step at a breakpoint can be finer than the default print
-append text "
+    # ngspice sets no breakpoint at an EXP onset, so a long step could skip
+    # part of a 3 ps strike; the corners of this dummy PWL force short steps.
+    set points "0 0"
+    set count 0
+    foreach at [lsort -real -unique $instants] {
+        if {[incr count] % 3 == 0} {append points "\n+"}
+        append points [format " %.4fn 0 %.5fn 1 %.4fn 0" $at [expr {$at + 0.0001}] [expr {$at + 0.003}]]
+    }
+    append text "\n* step control\nvbreak break 0 pwl($points)\nrbreak break 0 1k\n"
+    # 15 digits, since a step at a breakpoint can be finer than the default print
+    append text "
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(rclk) v(rdata0)
+save $probes
 tran 50p [ns $stop]
-wrdata strike_read.dat v(rclk) v(rdata0)
+wrdata $name.dat $probes
 .endc
 
 .end
 "
 
-set file [open [file join $out benches strike_read.sp] w]
-puts -nonewline $file $text
-close $file
+    set file [open [file join $out benches $name.sp] w]
+    puts -nonewline $file $text
+    close $file
 
-set file [open [file join $out benches strike_read_reads.txt] w]
-puts $file "# t_start t_end expected mask case (generated by benches/strike_read_gen.tcl)"
-puts $file [join $windows \n]
-close $file
+    set file [open [file join $out benches ${name}_reads.txt] w]
+    puts $file "# t_start t_end expected mask case (generated by benches/strike_read_gen.tcl)"
+    puts $file [join $windows \n]
+    close $file
+}
+
+#-----------------------------------------------------------------------
+# Sign-off bench
+#-----------------------------------------------------------------------
+
+start
+foreach stored {0 1} {
+    write_cycle $stored
+    foreach case [cases] {
+        foreach group $cycle_slots {
+            set strikes {}
+            foreach slot $group {lappend strikes $slot [dict get $slots $slot]}
+            read_cycle $stored $case $strikes [join $case _]_[join $group +]_a$stored
+        }
+    }
+}
+write_deck strike_read "struck cell read continuously through its sense" "v(rclk) v(rdata0)"
+
+#-----------------------------------------------------------------------
+# Sweep of the strike instant
+#-----------------------------------------------------------------------
+
+# An unstruck read of each value first: its RWL rise and keeper release
+# (KEEP_OFF rise) show that the swept instants span the evaluation.
+set steps [expr {round(($sweep_to - $sweep_from) / $sweep_step)}]
+start
+foreach stored {0 1} {
+    write_cycle $stored
+    read_cycle $stored {} {} unstruck_a$stored
+    foreach case $sweep_cases {
+        for {set step 0} {$step <= $steps} {incr step} {
+            set offset [expr {$sweep_from + $step * $sweep_step}]
+            set slot   [format t%04d [expr {round($offset * 1000)}]]
+            read_cycle $stored $case [list $slot $offset] [join $case _]_${slot}_a$stored
+        }
+    }
+}
+write_deck strike_read_sweep "struck reads swept through the evaluation" \
+    "v(rclk) v(rdata0) v(rwl) v(xsense.keep_off)"
