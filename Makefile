@@ -84,7 +84,8 @@ GENERATED := macro/line_loads.tcl macro/vescar_array.sp benches/array_critical.s
              benches/strike_read.sp benches/strike_read_reads.txt \
              benches/strike.sp benches/strike_cases.txt \
              benches/stack_strike.sp benches/stack_strike_cases.txt \
-             benches/collision.sp benches/collision_reads.txt
+             benches/collision.sp benches/collision_reads.txt \
+             model/vescar_rf16x8.sv
 
 generate: extract
 	tclsh macro/line_loads_gen.tcl
@@ -92,6 +93,7 @@ generate: extract
 	tclsh benches/macro_gen.tcl
 	tclsh benches/strike_read_gen.tcl
 	tclsh benches/strike_gen.tcl
+	tclsh benches/model_times_gen.tcl
 
 # The committed files must equal what their generators write now
 check-generated: extract
@@ -101,6 +103,7 @@ check-generated: extract
 	@tclsh benches/macro_gen.tcl $(BUILD)/generated
 	@tclsh benches/strike_read_gen.tcl $(BUILD)/generated
 	@tclsh benches/strike_gen.tcl $(BUILD)/generated
+	@tclsh benches/model_times_gen.tcl $(BUILD)/generated
 	@for file in $(GENERATED); do \
 	    cmp -s $$file $(BUILD)/generated/$$file || { echo "$$file differs from its generator's output"; exit 1; }; \
 	done

@@ -6,9 +6,11 @@
 # times the blocks in short decks through $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST, writes the stage times into model_times.txt, runs the
 # SystemVerilog model in Icarus under the read bench's stimulus, runs
-# the transistor macro under the same stimulus, and prints the stage
-# times, both access times and their difference. Everything it writes
-# lands in $SIGNOFF_DIR; it exits non-zero on any failure.
+# the transistor macro under the same stimulus and the transistor write
+# bench, and prints the stage times, both access times and their
+# difference, and the write bench's settle time beside the model's.
+# Everything it writes lands in $SIGNOFF_DIR; it exits non-zero on any
+# failure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root meas]
@@ -46,7 +48,7 @@ cd $dir
 
 # The port table's minimums (README section 2), as benches/macro_gen.tcl
 # uses them: RCLK high 4 and low 2, WCLK high 3, inputs set before the
-# clocks, RCLK rising 0.5 ns before WCLK in each cycle.
+# clocks.
 set period      6.0
 set rclk_rise   1.0
 set rclk_high   4.0
@@ -195,21 +197,26 @@ proc source_line {name changes} {
 # rf_ctrl with both decoders, the write drivers and the read sense of
 # column 7, row 15 with one drawn cell in column 7 and seven lumped, and
 # the other lines lumped as in benches/array_critical.sp. Word 15 is
-# written 00 (untimed, from power-up), FF and 00, and read in each cycle.
-set cycles 3
+# written 00 (untimed, from power-up), read, written FF, read and
+# written 00, one operation a cycle, so that no read meets a write of
+# its own word; the read bench never has one.
+set operations {{write 0} read {write 1} read {write 0}}
+set cycles [llength $operations]
 set changes [dict create wclk {} rclk {} wen {{0 1}} waddr {{0 1}} raddr {{0 1}} wdata {}]
 set writes {}
 set reads {}
-foreach cycle {0 1 2} data {0 1 0} {
+for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+    lassign [lindex $operations $cycle] kind data
     set base [expr {$cycle * $period}]
-    set wclk_at [expr {$base + $wclk_rise}]
-    set rclk_at [expr {$base + $rclk_rise}]
-    dict lappend changes wdata [list [expr {$wclk_at - $write_setup}] $data]
-    dict lappend changes wclk [list $wclk_at 1] [list [expr {$wclk_at + $wclk_high}] 0]
-    dict lappend changes rclk [list $rclk_at 1] [list [expr {$rclk_at + $rclk_high}] 0]
-    if {$cycle} {
-        lappend writes [list $wclk_at [expr {$wclk_at + $wclk_high}] $data]
-        lappend reads  [list $rclk_at [expr {$rclk_at + $rclk_high}]]
+    if {$kind eq "write"} {
+        set wclk_at [expr {$base + $wclk_rise}]
+        dict lappend changes wdata [list [expr {$wclk_at - $write_setup}] $data]
+        dict lappend changes wclk [list $wclk_at 1] [list [expr {$wclk_at + $wclk_high}] 0]
+        if {$cycle} {lappend writes [list $wclk_at [expr {$wclk_at + $wclk_high}] $data]}
+    } else {
+        set rclk_at [expr {$base + $rclk_rise}]
+        dict lappend changes rclk [list $rclk_at 1] [list [expr {$rclk_at + $rclk_high}] 0]
+        lappend reads [list $rclk_at [expr {$rclk_at + $rclk_high}]]
     }
 }
 set stop_control [expr {$cycles * $period}]
@@ -293,9 +300,17 @@ foreach write $writes {
         fail "write at $from ns: $delay"
     }
     set t_wclk_wwl [expr {max($t_wclk_wwl, [in_ns [dict get $delay time]])}]
-    set settle [meas::recovery $wave [dict get $delay end] ${to}e-9 [meas::cell_levels $data] $vdd]
+
+    # The model cuts a write at WCLK fall on its pin, which is the
+    # source's edge plus the driver, as t_wclk_wwl starts there too.
+    set falls [meas::crossings $wave wclk [expr {$vdd / 2.0}] ${to}e-9 [expr {$to + $period / 2.0}]e-9]
+    set falls [lsearch -all -inline -index 1 $falls fall]
+    if {![llength $falls]} {fail "write at $from ns: WCLK does not fall"}
+    set fall [lindex $falls 0 0]
+    set settle [meas::recovery $wave [dict get $delay end] $fall [meas::cell_levels $data] $vdd]
     if {![dict get $settle recovered]} {
-        fail "write of $data at $from ns: [dict get $settle nodes] not in band at WCLK fall"
+        fail [format "write of %s at %s ns: %s not in band at WCLK fall (%.3f ns)" \
+            $data $from [dict get $settle nodes] [in_ns $fall]]
     }
     set t_write_settle [expr {max($t_write_settle, [in_ns [dict get $settle time]])}]
 }
@@ -518,6 +533,13 @@ if {[catch {exec vvp -n $image +stimulus=[file join $dir model_stimulus.txt] \
         +trace=[file join $dir model_trace.txt] 2>@1} message] || ![string match "*model_read: done*" $message]} {
     fail "vvp: $message"
 }
+
+# The read bench keeps the port table, so the model must count nothing
+if {![regexp -line {^model_read: (\d+) port timing violations$} $message -> violations]} {
+    fail "vvp gave no count of port timing violations:\n$message"
+}
+if {$violations} {fail "the model counted $violations port timing violations:\n$message"}
+
 set readfile [file join $root benches read_reads.txt]
 set reads [meas::read_words $readfile]
 set outputs {rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7}
@@ -547,6 +569,29 @@ if {![regexp -line {^access_ns = (\S+)$} $report -> macro_access] || [catch {mea
 }
 
 #-----------------------------------------------------------------------
+# 7. The transistor write bench
+#-----------------------------------------------------------------------
+
+# benches/write.sp as it stands; meas/write_report.tcl times the far
+# cell from its wordline's rise, the interval that t_write_settle models.
+set file [open [file join $root benches write.sp]]
+set write_deck [read $file]
+close $file
+write_text model_write.sp "[localise $write_deck]\n"
+run_deck model_write {write.dat neighbour.dat}
+if {[catch {exec tclsh [file join $root meas write_report.tcl] [file join $dir write.dat] \
+        [file join $dir neighbour.dat] [file join $root benches write_cases.txt] $vdd 2>@1} report]} {
+    fail "macro write report: $report"
+}
+if {[regexp -line {^missed case .*$} $report missed]} {
+    fail "macro write report: $missed"
+}
+if {![regexp -line {^settle_ns = (\S+)$} $report -> macro_write_settle] || [catch {meas::Real macro_write_settle}]
+        || $macro_write_settle <= 0} {
+    fail "macro write report gave no settle_ns:\n$report"
+}
+
+#-----------------------------------------------------------------------
 # Figures
 #-----------------------------------------------------------------------
 
@@ -556,3 +601,6 @@ foreach name $times {
 puts [format "model_access_ns = %.4f" $model_access]
 puts [format "macro_access_ns = %.4f" $macro_access]
 puts [format "access_error_pct = %.2f" [expr {100.0 * abs($model_access - $macro_access) / $macro_access}]]
+puts [format "macro_write_settle_ns = %.4f" $macro_write_settle]
+puts [format "write_settle_error_pct = %.2f" \
+    [expr {100.0 * abs($t_write_settle - $macro_write_settle) / $macro_write_settle}]]

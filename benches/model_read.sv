@@ -93,6 +93,7 @@ module model_read #(
                 // a last row at the stop time, written at the end of its step
                 row();
                 #0.001 $fclose(trace);
+                $display("model_read: %0d port timing violations", macro.violation_count);
                 $display("model_read: done at %0.3f ns", $realtime);
                 $finish;
             end

@@ -12,12 +12,17 @@ file mkdir $scratch
 
 # Stage times of the model bench at each corner (signoff sim
 # signoff/vescar.toml model, extracted cell): t_rclk_rwl t_rwl_so
-# t_so_rdata t_wclk_wwl t_write_settle in ns.
-set stages {
-    tt     {0.8424 0.6952 0.1467 0.9877 0.5014}
-    ss_hot {1.3857 1.2191 0.2591 1.5946 0.8499}
-}
+# t_so_rdata t_wclk_wwl t_write_settle in ns; ss_hot from its record,
+# which also sets the model's defaults.
+source [file join $root benches model_times_gen.tcl]
 set names {t_rclk_rwl t_rwl_so t_so_rdata t_wclk_wwl t_write_settle}
+set stages [list tt {0.8424 0.6952 0.1467 0.9877 0.5014}]
+if {[catch {model_times::read_record [file join $root runs model_ss_hot.txt]} record]} {
+    set record "no record: $record"
+    lappend stages ss_hot {}
+} else {
+    lappend stages ss_hot [lmap name $names {dict get $record $name}]
+}
 
 # ---------------------------------------------------------------- helpers
 
@@ -69,15 +74,17 @@ proc compare {model transistor clean late} {
 # ---------------------------------------------------------------- runs
 
 set images {}
+set reasons [dict create ss_hot $record]
 foreach {corner times} $stages {
     set image [file join $scratch $corner.vvp]
+    if {[llength $times] != [llength $names]} continue
     set parameters {}
     foreach name $names value $times {lappend parameters -Pcollision_tb.$name=$value}
     if {[catch {
         exec iverilog -g2012 -o $image {*}$parameters [file join $root tests model collision_tb.sv] \
             [file join $root model vescar_rf16x8.sv] 2>@1
     } message]} {
-        set message "compile failed: $message"
+        dict set reasons $corner "compile failed: $message"
     } else {
         dict set images $corner $image
     }
@@ -90,7 +97,9 @@ if {[catch {
     foreach run [sweep_reads [file join $root runs collision_sweep.txt]] {
         lassign $run corner offset transistor classes
         lassign $classes up_class up_late down_class down_late
-        if {![dict exists $images $corner]} {error "no model image for corner $corner"}
+        if {![dict exists $images $corner]} {
+            error "no model image for corner $corner: [dict get $reasons $corner]"
+        }
         set model [model_reads [dict get $images $corner] $offset]
         foreach index {0 1 2 3 4 5 6} {
             set word [lindex $transistor $index]

@@ -11,11 +11,12 @@
 // next RCLK rise.
 module collision_tb;
 
-    parameter real t_rclk_rwl     = 1.3857;
-    parameter real t_rwl_so       = 1.2191;
-    parameter real t_so_rdata     = 0.2591;
-    parameter real t_wclk_wwl     = 1.5946;
-    parameter real t_write_settle = 0.8499;
+    // Stage times, set by tests/collision_model.test for each corner
+    parameter real t_rclk_rwl     = 1.0;
+    parameter real t_rwl_so       = 1.0;
+    parameter real t_so_rdata     = 1.0;
+    parameter real t_wclk_wwl     = 1.0;
+    parameter real t_write_settle = 1.0;
 
     localparam real period     = 6.0;
     localparam real rclk_rise  = 1.0;

@@ -27,8 +27,7 @@ module vescar_rf16x8_tb;
         .t_wclk_wwl         (t_wclk_wwl),
         .t_write_settle     (t_write_settle),
         .t_recovery         (t_recovery),
-        .t_collision_before (1.0),
-        .t_collision_after  (4.0)
+        .t_collision_before (1.0)
     ) dut (.*);
 
     int passed = 0;
