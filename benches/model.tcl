@@ -46,7 +46,7 @@ cd $dir
 # Timing of the block runs (ns)
 #-----------------------------------------------------------------------
 
-# The port table's minimums (README section 2), as benches/macro_gen.tcl
+# The port table's minimums (VESCAR section 2), as benches/macro_gen.tcl
 # uses them: RCLK high 4 and low 2, WCLK high 3, inputs set before the
 # clocks.
 set period      6.0

@@ -10,18 +10,20 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] collision_model_[pid]]
 file mkdir $scratch
 
-# Stage times of the model bench at each corner (signoff sim
-# signoff/vescar.toml model, extracted cell): t_rclk_rwl t_rwl_so
-# t_so_rdata t_wclk_wwl t_write_settle in ns; ss_hot from its record,
-# which also sets the model's defaults.
+# Stage times of the model bench at each corner of the sweep, from its
+# records (runs/model_tt.txt, runs/model_ss_hot.txt; the latter also sets
+# the model's defaults): t_rclk_rwl t_rwl_so t_so_rdata t_wclk_wwl
+# t_write_settle in ns. A corner without a record gets no model image.
 source [file join $root benches model_times_gen.tcl]
 set names {t_rclk_rwl t_rwl_so t_so_rdata t_wclk_wwl t_write_settle}
-set stages [list tt {0.8424 0.6952 0.1467 0.9877 0.5014}]
-if {[catch {model_times::read_record [file join $root runs model_ss_hot.txt]} record]} {
-    set record "no record: $record"
-    lappend stages ss_hot {}
-} else {
-    lappend stages ss_hot [lmap name $names {dict get $record $name}]
+set stages {}
+set reasons {}
+foreach corner {tt ss_hot} {
+    if {[catch {model_times::read_record [file join $root runs model_$corner.txt]} record]} {
+        dict set reasons $corner "no record: $record"
+    } else {
+        lappend stages $corner [lmap name $names {dict get $record $name}]
+    }
 }
 
 # ---------------------------------------------------------------- helpers
@@ -74,10 +76,8 @@ proc compare {model transistor clean late} {
 # ---------------------------------------------------------------- runs
 
 set images {}
-set reasons [dict create ss_hot $record]
 foreach {corner times} $stages {
     set image [file join $scratch $corner.vvp]
-    if {[llength $times] != [llength $names]} continue
     set parameters {}
     foreach name $names value $times {lappend parameters -Pcollision_tb.$name=$value}
     if {[catch {
@@ -98,7 +98,8 @@ if {[catch {
         lassign $run corner offset transistor classes
         lassign $classes up_class up_late down_class down_late
         if {![dict exists $images $corner]} {
-            error "no model image for corner $corner: [dict get $reasons $corner]"
+            set reason [expr {[dict exists $reasons $corner] ? [dict get $reasons $corner] : "no record"}]
+            error "no model image for corner $corner: $reason"
         }
         set model [model_reads [dict get $images $corner] $offset]
         foreach index {0 1 2 3 4 5 6} {
