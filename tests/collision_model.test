@@ -10,14 +10,21 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] collision_model_[pid]]
 file mkdir $scratch
 
-# Stage times of the model bench at each corner (signoff sim
-# signoff/vescar.toml model, extracted cell): t_rclk_rwl t_rwl_so
-# t_so_rdata t_wclk_wwl t_write_settle in ns.
-set stages {
-    tt     {0.8424 0.6952 0.1467 0.9877 0.5014}
-    ss_hot {1.3857 1.2191 0.2591 1.5946 0.8499}
-}
+# Stage times of the model bench at each corner of the sweep, from its
+# records (runs/model_tt.txt, runs/model_ss_hot.txt; the latter also sets
+# the model's defaults): t_rclk_rwl t_rwl_so t_so_rdata t_wclk_wwl
+# t_write_settle in ns. A corner without a record gets no model image.
+source [file join $root benches model_times_gen.tcl]
 set names {t_rclk_rwl t_rwl_so t_so_rdata t_wclk_wwl t_write_settle}
+set stages {}
+set reasons {}
+foreach corner {tt ss_hot} {
+    if {[catch {model_times::read_record [file join $root runs model_$corner.txt]} record]} {
+        dict set reasons $corner "no record: $record"
+    } else {
+        lappend stages $corner [lmap name $names {dict get $record $name}]
+    }
+}
 
 # ---------------------------------------------------------------- helpers
 
@@ -77,7 +84,7 @@ foreach {corner times} $stages {
         exec iverilog -g2012 -o $image {*}$parameters [file join $root tests model collision_tb.sv] \
             [file join $root model vescar_rf16x8.sv] 2>@1
     } message]} {
-        set message "compile failed: $message"
+        dict set reasons $corner "compile failed: $message"
     } else {
         dict set images $corner $image
     }
@@ -90,7 +97,10 @@ if {[catch {
     foreach run [sweep_reads [file join $root runs collision_sweep.txt]] {
         lassign $run corner offset transistor classes
         lassign $classes up_class up_late down_class down_late
-        if {![dict exists $images $corner]} {error "no model image for corner $corner"}
+        if {![dict exists $images $corner]} {
+            set reason [expr {[dict exists $reasons $corner] ? [dict get $reasons $corner] : "no record"}]
+            error "no model image for corner $corner: $reason"
+        }
         set model [model_reads [dict get $images $corner] $offset]
         foreach index {0 1 2 3 4 5 6} {
             set word [lindex $transistor $index]
