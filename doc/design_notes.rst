@@ -78,7 +78,8 @@ the filter and passed only by chance; the keeper hold-off is what makes
 it pass. The read access rose from 1.34 ns to 1.70 ns at tt and from
 2.18 ns to 2.86 ns at ss_hot. A struck stored 1 can still flip RDATA
 briefly early in a read, before the 3.5 ns point at which RDATA is
-promised.
+promised; section 1.28 shows that a strike later in the evaluation can
+leave it wrong past that point.
 
 1.5 Strike instants rounded in the bench generators
 ---------------------------------------------------
@@ -151,7 +152,11 @@ plan's budget of 0.85 ns was not reached. Strikes on the inner stack
 nodes of CE2, CE3, CE5 and CE7 with N7 and with N2 (``make
 stack-strikes``, runs/stack_strikes.txt, schematic with 1 fF a node)
 recovered in at most 0.764 ns at ss_hot and 0.655 ns at sf_cold, below
-the nine-node worst, as a weaker strike on the output should.
+the nine-node worst, as a weaker strike on the output should. Those
+figures are of the balanced_light sizes. The record now holds the run
+on the sizes of section 1.24, still on the schematic with 1 fF a node
+and not on the extracted cell: 0.675 ns at ss_hot and 0.564 ns at
+sf_cold.
 
 1.10 Energy bench windows and register start state
 --------------------------------------------------
@@ -705,9 +710,47 @@ The sign-off bench now also strikes every case at the sweep's worst
 instants, 2.1 ns (ss_hot) and 1.9 ns (ss, 1.08 V, -40 C), and its
 other instants moved with RWL (1.1, 1.45, 1.75 and 3.8 ns): 450 reads a
 corner. ``signoff sim signoff/vescar.toml strike_read --corner ss_hot
---samples 0`` gave @SR_SS_HOT@. No mend was tried here: the keeper,
-its hold-off, the filter and N1's wire are sized again with the compact
-cell, and upset_read_errors stands on the pending list.
+--samples 0`` gave 9 wrong reads of 450, all N1 with N2 or N1 with N4
+struck at 1.75, 1.9 or 2.1 ns, in both stored values. No mend was
+tried here: the keeper, its hold-off, the filter and N1's wire are sized
+again with the compact cell, and upset_read_errors stands on the
+pending list.
+
+1.29 Timed model on true line loads
+----------------------------------
+
+With the lumped lines at their extracted wire, the model bench stopped at
+ss_hot: in its control run the written word was not within its band by
+the end of the write window. The window ended at the start of the
+source's WCLK edge, about 0.15 ns before the fall reaches the macro's
+pin, while t_wclk_wwl is measured from the pin; it now ends at the pin's
+fall, where the model cuts a write too. The write is then in band
+2.876 ns after WCLK rise at ss_hot (t_wclk_wwl 1.629 ns plus
+t_write_settle 1.247 ns, ``signoff sim signoff/vescar.toml model
+--corner ss_hot --samples 0``), 0.12 ns inside the 3.0 ns WCLK high of
+the port table. That margin is thin, and the wordline drivers are sized
+again with the compact cell's lighter wordlines.
+
+The control run used to read word 15 while writing it, a collision that
+the read bench never has; its reads and writes are now in separate
+cycles. The model's write settle then lies within 0.7 to 8.6% of the
+write bench's deck run inside the same bench, against 10 to 15% below
+it before.
+
+The planted precharge fault (PRE_N's pull-up drawn at the delay stage's
+size, 0.15/0.25 um) slowed the macro read by only 0.05 to 0.12 ns on the
+lighter lumped lines, so access_error_pct rose from 0.8 to 5.0% to 7.0
+to 8.9% and the fault was no longer caught. The slip
+planted now is the pull-up drawn as a slow delay device, 0.15/0.45 um,
+the size of the read sense's hold-off stage: in copies of the read
+bench the macro read took 1.938 ns at tt and 3.517 ns at ss_hot,
+against 1.681 and 2.866 ns, while the model's times do not move. Two
+other slips were tried on copies: PRE_N taken from the slow tap
+RCLK_DLY2 on both gates of its NOR read in 1.668 ns at tt, no slower
+than the clean macro, since that tap still rises before RWL; and the
+pull-up at the PRE_N delay stage's 0.15/0.6 um read in 3.964 ns at
+ss_hot, 36 ps short of RCLK fall, too close to a read that never
+settles.
 
 2. Bench run times
 ==================

@@ -343,7 +343,9 @@ given in the following table.
        and is counted by name.
      - The model's timing bench (tests/model_timing.test in ``make
        test``).
-     - Met: @TIMING_CASES@ (make test).
+     - Met: the 16 cases of the timing bench pass, ten of them
+       violations, each counted by name (make test,
+       tests/model_timing.test).
    * - RV-13
      - The model's collision window was two constants, so a write 4 ns
        into a 7.5 ns RCLK high phase left RDATA clean; its default times
