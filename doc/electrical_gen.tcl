@@ -11,7 +11,7 @@ set rows {
     upset_recovery          {at most 1.0 ns}       ns  %.3f {extracted cell}
     upset_recovery_mismatch {at most 1.0 ns}       ns  %.3f {extracted cell, worst of 30 samples}
     race_margin             {at least 40 ps}       ps  %.1f {extracted cell (own row)}
-    upset_read_errors       {0 wrong of 270}       {}  %.0f {extracted cell}
+    upset_read_errors       {0 wrong of 450}       {}  %.0f {extracted cell}
     plain_pair_flips        {flips (1)}            {}  %.0f {plain pair of the cell's data devices}
     strike_charge           {2.97 to 3.03}         {}  %.3f {plain pair, charge over critical charge}
     read_access             {at most 3.5 ns}       ns  %.3f {macro, extracted cell}
