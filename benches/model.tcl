@@ -88,10 +88,10 @@ proc write_text {name text} {
 
 # Deck head: corner header, kit cells, the blocks from signoff. The
 # block runs time digital edges as the macro benches do, with their
-# reltol.
+# reltol and their KLU solver.
 proc deck_head {name title} {
     global rule header stdcells netlist
-    return "$rule\n* $name.sp : $title\n$rule\n* Written by benches/model.tcl.\n\n.include $header\n.include $stdcells\n.include $netlist\n\n.options reltol=1e-3\n"
+    return "$rule\n* $name.sp : $title\n$rule\n* Written by benches/model.tcl.\n\n.include $header\n.include $stdcells\n.include $netlist\n\n.options reltol=1e-3\n.options klu\n"
 }
 
 # Runs a deck; fails on a non-zero exit, an error in its log, or a
