@@ -88,10 +88,11 @@ proc write_text {name text} {
 
 # Deck head: corner header, kit cells, the blocks from signoff. The
 # block runs time digital edges as the macro benches do, with their
-# reltol and their KLU solver.
+# reltol. They keep the default sparse solver: with KLU the column run's
+# operating point went to NaN at sf_cold.
 proc deck_head {name title} {
     global rule header stdcells netlist
-    return "$rule\n* $name.sp : $title\n$rule\n* Written by benches/model.tcl.\n\n.include $header\n.include $stdcells\n.include $netlist\n\n.options reltol=1e-3\n.options klu\n"
+    return "$rule\n* $name.sp : $title\n$rule\n* Written by benches/model.tcl.\n\n.include $header\n.include $stdcells\n.include $netlist\n\n.options reltol=1e-3\n"
 }
 
 # Runs a deck; fails on a non-zero exit, an error in its log, or a
