@@ -141,14 +141,15 @@ figure at each corner. The corners are tt (1.2 V, 27 C), ss_hot (ss,
 1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C), sf_cold (sf, 1.08 V, -40 C)
 and fs_hot (fs, 1.08 V, 125 C). Unless the Source column says otherwise,
 the figures come from ``signoff run signoff/vescar.toml`` as CI runs it,
-on transistors with the bit cell extracted from its layout and the
-periphery as schematics with junction areas and estimated wire.
+on transistors with the bit cell extracted from its layout, every
+lumped array line at the drawn cell's extracted wire, and the periphery
+as schematics with junction areas and estimated clock wire.
 
 .. include:: electrical.rst
 
-The upset rows, upset_recovery_mismatch and word_energy are not met and
-stand on the list of open items (section 11). A dash marks a corner
-where the row is not run; the rows of the controller run once, in
+The rows upset_read_errors and word_energy are not met and stand on the
+list of open items (section 11). A dash marks a corner where the row
+is not run; the rows of the controller run once, in
 Icarus and in the flow. The stretch row retention_0v9 holds at 0.9 V.
 
 4. Upset tolerance
@@ -257,28 +258,69 @@ race-mismatch``, runs/race_mismatch.txt, extracted cell) the least
 margin was 58.7 ps, at sf_cold for a stored 1, with a sigma of at most
 6.4 ps. At the crossing fs, 1.08 V, -40 C (``make crossings``,
 runs/crossings.txt) it is 58.4 ps. The 30-sample strike run at ss_hot
-gives a worst recovery of 0.886 ns (sample 19), against 1.0 ns.
+of the CI run gives a worst recovery of 0.895 ns (sample 14), against
+1.0 ns.
 
 4.4 Struck reads
 ----------------
 
-The struck-read bench reads one cell continuously on a precharged RBL
-with its sense, filter, output latch and column load, and strikes every
-case at RWL rise, at mid-evaluation, and before and after the read: 270
-reads. A read counts as wrong if RDATA is wrong at any time from 3.5 ns
-after RCLK rise to the next rise. No read was wrong at any corner
-(``signoff run``, strike_read bench). The read port is 0.8 um wide so
-that a struck read of a stored 0 at ss_hot still settles within the
-window on the cell's 11.58 um pitch.
+The struck-read bench reads one extracted cell continuously on a
+precharged RBL with its sense, filter, output latch and the column load
+of fifteen lumped cells at their extracted wire, RWL rising 1.4 ns
+after RCLK as the macro's does at ss_hot. It strikes every case before
+the read and before RCLK fall, just after RWL rise, in the evaluation,
+and at the two instants with the most wrong reads in the swept run
+below: 450 reads. A read counts as wrong if RDATA is wrong at any time
+from 3.5 ns after RCLK rise to the next rise. The sign-off run gave
+9 of 450 struck reads wrong at ss_hot, 3 at tt, 3 at fs_hot, 1 at
+sf_cold and 0 at ff_cold (``signoff run``, strike_read bench); the row
+is open.
+
+The strike instant was swept every 50 ps through the read for N1, N1
+with N2 and N1 with N4 in both stored values (``make
+struck-read-sweep``, runs/struck_read_sweep.txt, extracted cell). The
+results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - ss_hot
+     - ss, 1.08 V, -40 C
+   * - N1, stored 0 or 1
+     - read of 0 settles by 3.104 ns; a 1 is not disturbed
+     - read of 0 settles by 3.052 ns; a 1 is not disturbed
+   * - N1 with N2 or N4, stored 0
+     - wrong at 3.5 ns when struck 1.75 to 2.15 ns after RCLK rise;
+       settles by 3.743 ns
+     - wrong at 3.5 ns when struck 1.85 to 2.10 ns; settles by
+       3.668 ns
+   * - N1 with N2 or N4, stored 1
+     - wrong at 3.5 ns when struck 1.75 to 3.0 ns; from 2.25 ns still
+       wrong at the next RCLK rise
+     - wrong when struck 1.40 to 3.15 ns, mostly until the next RCLK
+       rise
+   * - Wrong reads of the 348 swept
+     - 63
+     - 80
+
+A pair that holds N1 wrong turns the port on while RWL is high. For a
+stored 0 the keeper then recharges RBL and the filter starts again, so
+the read ends late. For a stored 1 the port pulls RBL down against the
+keeper; when the keeper's hold-off runs out first, RBL stays low and
+the output latch takes the wrong value. The keeper, its hold-off and
+the filter are to be sized again with a compact cell.
 
 5. Energy and leakage
 =====================
 
 One write plus one read of a word with every bit toggling takes
-4.314 pJ at tt on the macro with the extracted cell (``signoff run``,
-energy bench), against the specification's 2.0 pJ; the row is open. The
-bench feeds each block from its own supply and splits the energy as in
-the following table.
+5.117 pJ at tt on the macro with the extracted cell and every lumped
+line at the drawn cell's extracted wire (``signoff run``, energy bench),
+against the specification's 2.0 pJ; the row is open. The bench feeds
+each block from its own supply and splits the energy as in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -288,23 +330,24 @@ the following table.
    * - control (registers, enables, output latches)
      - 0.405
    * - write decoder and wordline drivers
-     - 0.901
+     - 0.908
    * - read decoder
      - 0.111
    * - write drivers and bitlines
-     - 1.551
+     - 2.533
    * - read sense, precharge and filter
-     - 1.396
+     - 1.205
    * - array
-     - -0.049
+     - -0.045
    * - total
-     - 4.314
+     - 5.117
 
 The array returns charge that the drivers put on its lines, so its share
-is negative. The read sense spends about 60 fJ a column while the keeper
-fights the read port through the filter and hold-off time. The hold
-leakage of the macro is 2.15 nA a bit at tt (leakage bench, clocks
-stopped), against 5 nA.
+is negative. The write drivers charge WBLB's 8.62 fF of wire a cell in
+every column, and the read sense spends about 60 fJ a column while the
+keeper fights the read port through the filter and hold-off time. The
+hold leakage of the macro is 2.15 nA a bit at tt (leakage bench,
+clocks stopped), against 5 nA.
 
 6. Bit cell layout
 ==================
@@ -433,19 +476,62 @@ predecode, read enable, NAND2 and the RWL driver; RBL through sixteen
 ports against the keeper and the struck-read filter to SO; and SO through
 the output latch to RDATA with its load. Every word is X after power-up
 until written. A write of the word being read whose wordline is high
-within t_collision_before (1.0 ns) before RCLK rise, or rises within
-t_collision_after (4.0 ns) after it, makes the bits that change X in
+within t_collision_before (1.0 ns) before RCLK rise, or rises before
+RCLK falls and the output latch closes, makes the bits that change X in
 that read. A strike task makes one or two of a bit's nine nodes wrong for
 t_recovery and leaves RDATA alone.
 
+The model checks the port table's timing itself. The checks and what a
+violation does are given in the following table; each violation is
+reported by name with its time and counted, and an unknown RCLK or
+RADDR makes that read's RDATA X without a count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Name
+     - Check
+     - Effect
+   * - wclk_high
+     - WCLK high at least 3.0 ns
+     - the word being written is X
+   * - wclk_low
+     - WCLK low at least 2.0 ns
+     - the previous write's word and the new one are X
+   * - rclk_high, rclk_low
+     - RCLK high at least 4.0 ns, low at least 2.0 ns
+     - that read's RDATA is X
+   * - write_hold
+     - WEN, WADDR and WDATA held 0.4 ns after WCLK rise
+     - every word that either address can reach is X
+   * - read_hold
+     - RADDR held 0.4 ns after RCLK rise
+     - that read's RDATA is X
+   * - wclk_unknown, wen_unknown, waddr_unknown
+     - WCLK, WEN or WADDR X or Z during a write
+     - every word that the write can reach is X, all sixteen for an
+       unknown address
+
+The model's own Icarus bench (tests/model_timing.test, run by ``make
+test``) holds one case for each check, with the answer it must give
+written in the case, and six fault-free cases that must read clean data;
+all 16 pass. The default stage times are the ss_hot figures of the model
+bench (runs/model_ss_hot.txt), written into the model by
+benches/model_times_gen.tcl, which ``make check-generated`` runs.
+
 The model bench (benches/model.tcl) sets the stage times at each corner
 from block runs on the same netlists (the control block with both
-decoders, one column of sixteen extracted cells with RBL and its sense,
-the output latch into a kit flip-flop and 10 fF, and the strike bench for
-the recovery), runs the model in Icarus under the read bench's stimulus,
-runs the transistor macro read, and prints the difference. Its figures
-are given in the following table, from ``signoff run
-signoff/vescar.toml`` (times in ns).
+decoders, reading and writing word 15 in separate cycles, one column of
+sixteen extracted cells with RBL and its sense, the output latch into a
+kit flip-flop and 10 fF, and the strike bench for the recovery), runs
+the model in Icarus under the read bench's stimulus, runs the
+transistor macro read and the write bench's deck, and prints the
+differences. Every lumped line of its block runs and of the macro
+carries the drawn cell's extracted wire. Its figures are given in the
+following table, from ``signoff run signoff/vescar.toml`` (times in ns;
+the write settle pair is the model's t_write_settle and the transistor
+write bench's settle time).
 
 .. list-table::
    :header-rows: 1
@@ -456,70 +542,73 @@ signoff/vescar.toml`` (times in ns).
      - t_so_rdata
      - t_wclk_wwl
      - t_write_settle
+     - Write bench settle
      - t_recovery
      - Model access
      - Macro access
      - Difference
    * - tt
-     - 0.844
-     - 0.633
+     - 0.839
+     - 0.628
      - 0.147
-     - 0.986
-     - 0.662
+     - 1.008
+     - 0.730
+     - 0.764
      - 0.544
-     - 1.624
-     - 1.719
-     - 5.50%
+     - 1.614
+     - 1.681
+     - 4.00%
    * - ss_hot
-     - 1.389
-     - 1.093
+     - 1.378
+     - 1.085
      - 0.259
-     - 1.590
-     - 1.115
+     - 1.629
+     - 1.247
+     - 1.238
      - 0.851
-     - 2.741
-     - 2.958
-     - 7.34%
+     - 2.722
+     - 2.866
+     - 5.03%
    * - ff_cold
-     - 0.567
-     - 0.417
+     - 0.564
+     - 0.414
      - 0.091
-     - 0.668
-     - 0.426
+     - 0.681
+     - 0.449
+     - 0.488
      - 0.364
-     - 1.074
-     - 1.125
-     - 4.49%
+     - 1.069
+     - 1.078
+     - 0.82%
    * - sf_cold
-     - 1.014
-     - 0.849
+     - 1.008
+     - 0.843
      - 0.194
-     - 1.185
-     - 0.671
+     - 1.209
+     - 0.773
+     - 0.796
      - 0.698
-     - 2.057
-     - 2.298
-     - 10.47%
+     - 2.045
+     - 2.138
+     - 4.34%
    * - fs_hot
-     - 1.122
-     - 0.840
+     - 1.115
+     - 0.834
      - 0.179
-     - 1.299
-     - 0.935
+     - 1.328
+     - 0.994
+     - 1.087
      - 0.706
-     - 2.140
-     - 2.267
-     - 5.59%
+     - 2.128
+     - 2.206
+     - 3.55%
 
-At sf_cold the difference is 10.47%, over the 10% of row model_access;
-the row is open (signoff/pending). The model reads faster than the macro because its column run has sixteen
-drawn cells, as bit 7 of the critical macro has, while bits 0 to 6 of the
-critical macro carry fifteen lumped ports with wire estimates, which read
-about 0.08 ns slower at tt. The planted precharge fault (PRE_N's pull-up
-drawn at the delay stage's size) leaves the model alone and slows the
-macro read, and raised the difference to 13.5 to 17.0% at ss_hot,
-ff_cold, sf_cold and fs_hot and 13.2% at tt in runs made on a patched
-copy.
+The model's read is within 5.03% of the macro's at every corner,
+against the 10% of row model_access. Both runs see every lumped line at
+the drawn cell's extracted wire; before that, the lumped columns carried
+too much RBL wire and the difference reached 10.47% at sf_cold (design
+notes sections 1.26 and 1.27). The planted precharge fault (section 10)
+leaves the model alone and slows the macro read.
 
 9. Read and write collision
 ===========================
@@ -549,16 +638,19 @@ given in the following table; the offset is WCLK rise less RCLK rise.
        +0.50 ns, old word from +0.60 ns
 
 The sweep was run on the cell before the sizes of design notes section
-1.24 and has not been run again on the wider cell. A late read settled
-after RCLK rise plus 3.5 ns, but before the next rise. No bit was left between the rails, and two consecutive equal reads
-always returned a word that had been written, at every one of the 43
-offsets. The mixed reads are all on bit 7, the column of sixteen drawn
-cells, against the lumped columns of the other bits. The timed model
+1.24, with the lumped lines at the earlier per-micron wire estimate, and
+has not been run again on the present design. A late read settled
+after RCLK rise plus 3.5 ns, but before the next rise. No bit was left
+between the rails, and two consecutive equal reads always returned a
+word that had been written, at every one of the 43 offsets. The mixed
+reads are all on bit 7, the column of sixteen drawn cells, against the
+lumped columns of the other bits. The timed model
 returns X for every mixed or late read of the sweep and never returns a
 clean word that differs from the transistors' (tests/collision_model.test,
 which runs the model at every recorded offset with the model bench's
-stage times at tt and ss_hot); it is conservative, with 98 of 301 reads
-X where the transistors returned a clean word.
+stage times of the present design at tt and ss_hot, runs/model_tt.txt
+and runs/model_ss_hot.txt); it is conservative, with 94 of 301 reads X
+where the transistors returned a clean word.
 
 10. Planted faults
 ==================
@@ -567,8 +659,8 @@ Each planted fault is a patch that ``signoff run`` applies to a copy of
 the project, whose first lines say that it is a deliberate test bug.
 The copy is rebuilt and the row named is run again at every corner;
 the fault counts as caught only if that row then fails. The four faults
-are given in the following table, with what the sign-off runs of this
-design showed.
+are given in the following table, with what the CI run of commit 796ef2a
+showed.
 
 .. list-table::
    :header-rows: 1
@@ -584,25 +676,28 @@ design showed.
      - CE7's clock PMOS on WWLB and clock NMOS on WWL, so CE7 is off in
        hold and on during a write
      - upset_recovery
-     - @FAULT_CE7@
+     - caught: recovery at least 2.4 ns (the end of the strike window,
+       not recovered) at all five corners, against 1.0 ns
    * - precharge_overlap
      - rf_ctrl schematic
-     - PRE_N's pull-up drawn at the delay stage's size (0.15/0.25 um),
-       so the precharge stays on after RWL rises
+     - PRE_N's pull-up drawn as a slow delay device (0.15/0.45 um), so
+       PRE_N rises slowly and the precharge stays on after RWL rises
      - model_access
-     - @FAULT_PRE@
+     - caught: 16.68 to 22.57% at the five corners (22.57% at ss_hot),
+       against 10%
    * - drop_contact
      - bit cell layout script
      - the read-port wordline gate keeps its poly pad but loses its
        contact, so RWL no longer reaches it
      - lvs (signoff/dsrl_bit.toml)
-     - @FAULT_DROP@
+     - caught: LVS finds RWL short of one read-port gate in dsrl_bit
+       and two a row in the 2 by 2 tile
    * - march_skip_last
      - self-test controller RTL
      - the last March element, up r0, ends at word 14, so word 15 is
        never read back
      - bist_failures
-     - @FAULT_MARCH@
+     - caught: 4 failures, against 0
 
 11. Open items
 ==============
@@ -616,15 +711,18 @@ design notes.
    :widths: 26 30 44
 
    * - Row
-     - Best figure
+     - Figure
      - Attempts
    * - word_energy
-     - 4.314 pJ at tt with the drawn cell; 2.642 pJ on the
-       schematic of the first-cut cell
+     - 5.117 pJ at tt with the drawn cell and every lumped line at its
+       extracted wire; 2.642 pJ at best on the schematic of the
+       first-cut cell
      - three recorded attempts on the control and drivers (design notes
-       1.11); the read scheme sets a floor of about 2.4 pJ, and the
-       wider cell of section 1.24 added about 0.7 pJ
-   * - model_access at sf_cold
-     - 10.47% against 10%
-     - none yet (design notes 1.26); the planted precharge fault cannot
-       be shown caught while the row fails
+       1.11); the drawn cell's WBLB and wordline wire and the read sense
+       take most of it (sections 1.24 and 1.27)
+   * - upset_read_errors
+     - 9 of 450 struck reads wrong at ss_hot, 3 at tt, 3 at fs_hot, 1
+       at sf_cold and 0 at ff_cold
+     - none yet; the swept strike instants of design notes section 1.28
+       found N1 with N2 or N4 read wrong after 3.5 ns, in both stored
+       values

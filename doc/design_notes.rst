@@ -566,17 +566,19 @@ one finger and CE3's clock PMOS is 4.5 um wide. The strike charge is
 ``signoff sim signoff/vescar.toml strike`` on the extracted cell gave
 0.851 ns at ss_hot, 0.698 ns at sf_cold, 0.706 ns at fs_hot, 0.544 ns
 at tt and 0.364 ns at ff_cold, with a race margin of at least 71.3 ps,
-and 0.886 ns over the 30 samples at ss_hot. At the crossings of
-section 1.16 it gave 0.931 ns at ss, 1.08 V, -40 C and a race margin
+and 0.886 ns (sample 19) over the 30 samples at ss_hot; the CI's
+``signoff run`` gives 0.895 ns (sample 14) there. At the crossings of
+section 1.16 it gave 0.932 ns at ss, 1.08 V, -40 C and a race margin
 of 58.4 ps at fs, 1.08 V, -40 C.
 
 Two rows moved with the taller cell. The read bitline grew by half, and
 a struck read of a stored 0 (N1 with N2 and N1 with N4 at
 mid-evaluation) returned the wrong value twice at ss_hot, because the
 read ended after the 3.5 ns point; the read port went from 0.6 to
-0.8 um, which gave no wrong struck read at ss_hot, tt, ff_cold,
-sf_cold or fs_hot and a read access of 2.958 ns at ss_hot. The write
-wordlines carry 23 and 15.6 um of gate a cell against 13.4 and 8.8 um,
+0.8 um, which gave no wrong struck read at any corner at the fixed
+strike instants of the time (section 1.28) and a read access of
+2.958 ns at ss_hot on the lumped lines of the time (section 1.27). The
+write wordlines carry 23 and 15.6 um of gate a cell against 13.4 and 8.8 um,
 and in the model bench's control run the cell was not within its band
 when WCLK fell at ss_hot; the wordline drivers went to 8/4 um (WL) and
 6/4 um (WLB), with the pre-inverter and the matching gate doubled. The
@@ -641,7 +643,9 @@ drawn cells, as bit 7 of the macro has, while bits 0 to 6 of the
 critical macro are one drawn cell and fifteen lumped ports with wire
 estimates, and the wider read port and the taller column widened that
 gap. With the row missed, the planted precharge fault cannot be shown
-caught. Both stand on the pending list; no fix was tried in this run.
+caught. Both stood on the pending list until the lumped lines took
+the extracted wire of section 1.27, after which the row is met at
+every corner and the fault of section 1.29 is caught.
 
 1.27 Lumped lines at the drawn cell's wire
 ------------------------------------------
@@ -717,7 +721,7 @@ again with the compact cell, and upset_read_errors stands on the
 pending list.
 
 1.29 Timed model on true line loads
-----------------------------------
+-----------------------------------
 
 With the lumped lines at their extracted wire, the model bench stopped at
 ss_hot: in its control run the written word was not within its band by
@@ -740,9 +744,9 @@ it before.
 The planted precharge fault (PRE_N's pull-up drawn at the delay stage's
 size, 0.15/0.25 um) slowed the macro read by only 0.05 to 0.12 ns on the
 lighter lumped lines, so access_error_pct rose from 0.8 to 5.0% to 7.0
-to 8.9% and the fault was no longer caught. The slip
-planted now is the pull-up drawn as a slow delay device, 0.15/0.45 um,
-the size of the read sense's hold-off stage: in copies of the read
+to 8.9% and the fault was no longer caught. The slip planted now is the
+pull-up drawn as a slow delay device, 0.15/0.45 um, the size of the read
+sense's hold-off stage: in copies of the read
 bench the macro read took 1.938 ns at tt and 3.517 ns at ss_hot,
 against 1.681 and 2.866 ns, while the model's times do not move. Two
 other slips were tried on copies: PRE_N taken from the slow tap
@@ -752,14 +756,30 @@ pull-up at the PRE_N delay stage's 0.15/0.6 um read in 3.964 ns at
 ss_hot, 36 ps short of RCLK fall, too close to a read that never
 settles.
 
+1.30 Bench run time and the sparse solver
+-----------------------------------------
+
+The lumped lines of section 1.27 add 1077 capacitors to the critical
+macro, and the CI run before them was near its time limit. On copies
+of the checkerboard bench cut to its first 40 ns at tt, the macro took
+147 s with every line pair drawn, 135 s with the row-to-column coupling
+moved to ground and 143 s with no line wire at all, so the wire costs
+little. The KLU solver (``.options klu``) took 103 s against 142 s on
+the same copy, with RDATA within 3 pV of the default solver's, and the
+macro benches now use it. The model bench's block runs took it too,
+and in the next CI run the column run's operating point at sf_cold went
+to NaN (timestep too small) and model_access gave no value there. The
+block runs keep the default solver: ``signoff sim signoff/vescar.toml
+model --corner sf_cold --samples 0`` then gave 4.34%, as before.
+
 2. Bench run times
 ==================
 
-The wall time of each bench at tt in the CI run on a clean clone, eight
-cores shared by the benches, is given in the following table, with the
-bit cell extracted. The whole ``signoff run`` of signoff/vescar.toml
-took 21 minutes of simulation (1249 s for the rows and 27 s for the
-fault), and .ci/run about 27 minutes with signoff/dsrl_bit.toml.
+The wall time of each bench at tt in the CI run on a clean clone of
+commit 796ef2a, eight cores shared by the benches and by the run of
+signoff/dsrl_bit.toml beside it, is given in the following table, with
+the bit cell extracted, every lumped line at its extracted wire and the
+macro benches on the KLU solver (section 1.30).
 
 .. list-table::
    :header-rows: 1
@@ -772,44 +792,46 @@ fault), and .ci/run about 27 minutes with signoff/dsrl_bit.toml.
      - 2 s
    * - strike
      - one extracted cell, 90 strikes and 2 race probes
-     - 32 s
+     - 48 s (27 to 37 s for each of the 30 samples at ss_hot)
    * - strike_read
-     - one extracted cell with sense and latch, 270 reads
-     - 258 s
+     - one extracted cell with sense and latch, 450 reads
+     - 352 s (389 s at ff_cold)
    * - read
      - critical macro, 7 cycles
-     - 144 s
+     - 80 s
    * - write
      - critical macro, 5 cycles
-     - 75 s
+     - 54 s
    * - energy
      - critical macro, 5 cycles
-     - 96 s
+     - 61 s
    * - leakage
      - full macro, 20 ns of hold
-     - 101 s
+     - 53 s
    * - retention
      - critical macro, supply ramp and 16 reads
-     - 367 s
+     - 198 s
    * - function
-     - critical macro, 33 cycles (766 s at ff_cold)
-     - 723 s
+     - critical macro, 33 cycles
+     - 474 s (490 s at ff_cold)
    * - model
-     - block runs, model in Icarus, macro read
-     - 348 s
+     - block runs, strike bench, model in Icarus, macro read and write
+     - 237 s (249 s at sf_cold)
    * - bist
      - controller against the model in Icarus
-     - 1 s
+     - under 1 s
    * - bist_flow
      - stock OpenROAD flow of the controller
-     - 89 s
+     - 84 s
 
-The CI run on a clean clone of commit 5b058b3 took about 40 minutes
-(200 processor minutes) with the model bench, the controller's benches
-and the three planted faults of signoff/vescar.toml. The run on commit
-3131a04, with the wider cell of section 1.24, took 47.6 minutes (240
-processor minutes); the wall times in the table are from the earlier
-run.
+That CI run took 27.8 minutes in all (144 processor minutes, from
+``/usr/bin/time`` around .ci/run), inside the specification's aim of
+30 minutes. The rows of
+signoff/vescar.toml took 1007 s and its three planted faults 654 s,
+most of it the precharge fault, which runs the model bench again at the
+five corners. The CI run before it, of commit 4e92f13 with KLU also in
+the model's block runs, took 27.3 minutes and failed at model_access
+for sf_cold (section 1.30).
 
 3. Extracted cell
 =================

@@ -42,8 +42,10 @@ The findings and their coverage are given in the following table.
      - Read port gated by N1, which only a direct strike or N2 with N4
        flips, and whose restoring path does not wait on CE7, X3 or X5.
      - ``strike_read`` bench, row upset_read_errors.
-     - Open: the swept struck reads leave @SR_ERRORS@ (signoff run,
-       strike_read bench); reads of 0 and single strikes are met.
+     - Open: the swept struck reads leave 9 of 450 struck reads wrong
+       at ss_hot, 3 at tt, 3 at fs_hot, 1 at sf_cold and 0 at ff_cold
+       (signoff run, strike_read bench), all N1 with N2 or N1 with N4;
+       single strikes are met.
    * - DR-2
      - Transparent-low input latches stay open after the wordline rises,
        so inputs launched on the same edge write a second row.
@@ -63,7 +65,7 @@ The findings and their coverage are given in the following table.
      - fs_hot at 1.08 V and sf_cold in the corner set; the strike bench
        prints the race margin.
      - ``strike`` bench at fs_hot and sf_cold, race_margin_ps.
-     - Met: race margin at least @RACE_MIN@ at the five corners
+     - Met: race margin at least 71.3 ps at the five corners
        (signoff run) and 58.4 ps at fs, 1.08 V, -40 C (make
        crossings, extracted cell).
    * - DR-4
@@ -81,7 +83,7 @@ The findings and their coverage are given in the following table.
      - Cell about 4 um by 20 um, so columns are 64 um; EN enters one
        predecoder only.
      - ``energy`` bench, row word_energy.
-     - Open: @ENERGY@ a word at tt (signoff run, energy bench,
+     - Open: 5.117 pJ a word at tt (signoff run, energy bench,
        extracted cell and extracted lumped lines).
    * - DR-6
      - The device count and time points of the checkerboard bench were
@@ -90,8 +92,8 @@ The findings and their coverage are given in the following table.
      - Lumped loads merged to one device for each line and device type;
        bench drivers and loads are small kit cells.
      - Measured bench times in the design notes.
-     - Open: .ci/run took @CI_MINUTES@ minutes on 8 cores against an
-       aim of 30 (clean-clone run of this design).
+     - Met: .ci/run took 27.8 minutes on 8 cores against an aim of 30
+       (clean-clone run of commit 796ef2a; design notes section 2).
    * - DR-7
      - The recovery budget left out the four-stage chain CE5, X5, CE7,
        CE2 of the pair N5 with N7.
@@ -99,7 +101,7 @@ The findings and their coverage are given in the following table.
      - Recovery budgeted at 0.7 ns for that chain; the strike report
        gives each case's recovery.
      - ``strike`` bench per-case figures.
-     - Met: worst recovery @REC_SS@ at ss_hot (signoff run, strike
+     - Met: worst recovery 0.851 ns at ss_hot (signoff run, strike
        bench, extracted cell).
    * - DR-8
      - Full-swing WBL and WBLB edges couple into the dynamic RBL of the
@@ -204,7 +206,7 @@ following table.
        whole cell was widened instead (design notes section 1.24);
        ``make race-mismatch`` on the extracted cell
        (runs/race_mismatch.txt): least margin 58.7 ps.
-     - Met: @REC_SS@ at ss_hot and @MISMATCH@ over 30 samples
+     - Met: 0.851 ns at ss_hot and 0.895 ns (sample 14) over 30 samples
        (signoff run, extracted cell).
    * - RV-2
      - N6 feeds both CE3 and CE5; with the N3 and N5 drains at opposite
@@ -215,7 +217,7 @@ following table.
        lie.
      - Extracted per-node capacitance in the design notes; ``strike``
        bench on the extracted cell.
-     - Met: every pair recovers within @REC_SS@ (signoff run, strike
+     - Met: every pair recovers within 0.851 ns (signoff run, strike
        bench, extracted cell).
    * - RV-3
      - With 2 fF a node and wide clock devices, N1 with N2 and N1 with N4
@@ -237,7 +239,7 @@ following table.
        margins; the energy bench prints the split by block.
      - ``energy`` bench (word_energy and its split); ``write`` bench
        hold case with the new registers (write_hold_neighbour).
-     - Open: @ENERGY@ a word at tt (signoff run, energy bench); 1.8
+     - Open: 5.117 pJ a word at tt (signoff run, energy bench); 1.8
        pJ was the plan, not a figure reached.
    * - RV-5
      - The access budget left out the struck-read filter, 0.65 ns at
@@ -246,7 +248,7 @@ following table.
      - Filter and keeper hold-off in the block table and the budget; the
        decoders are not shrunk at the access margin's expense.
      - ``read`` bench on the extracted cell (read_access).
-     - Met: read access @READ_SS@ at ss_hot (signoff run, read bench,
+     - Met: read access 2.866 ns at ss_hot (signoff run, read bench,
        extracted cell).
    * - RV-6
      - The inner nodes of a C-element stack were never struck.
@@ -264,7 +266,7 @@ following table.
      - moderate
      - The plain pair is built from the C-element data transistors only.
      - ``qcrit`` bench (strike_charge, plain_pair_flips).
-     - Met: charge ratio @QRATIO@ at tt (signoff run, qcrit bench).
+     - Met: charge ratio 3.003 at tt (signoff run, qcrit bench).
    * - RV-8
      - The planted fault on the clock of CE7 was not built.
      - moderate
@@ -308,8 +310,8 @@ given in the following table.
        ports are 0.8 um each.
      - tests/array.test (2% on every line and line pair); ``read``,
        ``energy``, ``model`` and ``strike_read`` benches.
-     - Met: model_access at most @MODEL_MAX@ (signoff run, model
-       bench); read access @READ_SF@ at sf_cold (signoff run).
+     - Met: model_access at most 5.03% (signoff run, model bench);
+       read access 2.138 ns at sf_cold (signoff run).
    * - RV-10
      - The drawn cell is 26.84 by 11.58 um (311 um2), every device one
        finger, its nodes at 1.7 to 4.9 fF, and the word takes 5.08 pJ on
@@ -330,7 +332,7 @@ given in the following table.
        bitline in two segments is allowed once its own review entry and
        the struck-read bench show it sound.
      - ``energy`` split; ``strike_read`` and ``read`` benches.
-     - Open: read sense @ENERGY_SENSE@ of the word at tt (signoff run,
+     - Open: read sense 1.205 pJ of the word at tt (signoff run,
        energy bench); not resized yet.
    * - RV-12
      - The timed model ignored the port table: an unknown WCLK or a
@@ -364,7 +366,9 @@ given in the following table.
      - Read and write block runs in separate cycles; the model's write
        time printed beside the transistor write settle.
      - ``model`` bench.
-     - Met: @WRITE_COMPARE@ (signoff run, model bench).
+     - Met: the model's write settle is within 0.70 to 8.57% of the
+       write bench's deck run in the same bench, 1.247 against 1.238 ns
+       at ss_hot (signoff run, model bench).
    * - RV-15
      - Records and documents lagged the cell: the collision sweep and
        the stack strikes came from earlier designs, the mismatch figure
@@ -387,7 +391,9 @@ given in the following table.
        found.
      - ``make struck-read-sweep`` (runs/struck_read_sweep.txt);
        ``strike_read`` bench (upset_read_errors).
-     - Open: @SR_ERRORS@ (signoff run, strike_read bench); the sweep
+     - Open: 9 of 450 struck reads wrong at ss_hot, 3 at tt, 3 at
+       fs_hot, 1 at sf_cold and 0 at ff_cold (signoff run, strike_read
+       bench); the sweep
        found stored 1s struck on N1 with N2 or N4 latched wrong
        (design notes section 1.28).
    * - RV-17
@@ -423,5 +429,5 @@ given in the following table.
      - Budget per block from the plan's wire targets, each lever with
        its own figure, and the gap stated.
      - ``energy`` bench with its split; recorded attempts.
-     - Open: @ENERGY@ a word at tt on true line loads (signoff run,
+     - Open: 5.117 pJ a word at tt on true line loads (signoff run,
        energy bench).

@@ -93,18 +93,18 @@ configuration: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff,
 | Row | Limit | tt | Worst corner | Cell | Run |
 |---|---|---|---|---|---|
 | upset_recovery, strike onset to every node within 10% | at most 1.0 ns | 0.544 ns | 0.851 ns, ss_hot | extracted | signoff run, both configurations |
-| upset_recovery_mismatch, 30 samples at ss_hot | at most 1.0 ns | | 0.886 ns, sample 19 | extracted | signoff run |
+| upset_recovery_mismatch, 30 samples at ss_hot | at most 1.0 ns | | 0.895 ns, sample 14 | extracted | signoff run |
 | race_margin, N3/N5 race (own row) | at least 40 ps | 90.0 ps | 71.3 ps, sf_cold | extracted | signoff run |
-| upset_read_errors, struck reads wrong after 3.5 ns | 0 | 0 | 0 of 270 at every corner | extracted | signoff run |
+| upset_read_errors, struck reads wrong after 3.5 ns | 0 | 3 of 450 (missed) | 9 of 450, ss_hot (missed) | extracted | signoff run |
 | plain_pair_flips at the strike charge | 1 | 1 | 1 | plain pair | signoff run |
 | strike_charge, charge over critical charge | 2.97 to 3.03 | 3.003 (33.2 fC over 11.06 fC) | tt only | plain pair | signoff run |
-| read_access, RCLK to RDATA | at most 3.5 ns | 1.719 ns | 2.958 ns, ss_hot | extracted | signoff run |
-| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.766 ns | 1.243 ns, ss_hot | extracted | signoff run |
+| read_access, RCLK to RDATA | at most 3.5 ns | 1.681 ns | 2.866 ns, ss_hot | extracted | signoff run |
+| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.764 ns | 1.238 ns, ss_hot | extracted | signoff run |
 | write_hold_neighbour, inputs moved at hold time (own row) | 0 | 0 | 0 | extracted | signoff run |
 | function_typical and function, bits read wrong | 0 of 46 | 0 | 0 | extracted | signoff run |
-| word_energy, one write and one read | at most 2.0 pJ | 4.314 pJ (missed) | tt only | extracted | signoff run |
+| word_energy, one write and one read | at most 2.0 pJ | 5.117 pJ (missed) | tt only | extracted | signoff run |
 | hold_leakage, per bit | at most 5 nA | 2.15 nA | tt only | extracted | signoff run |
-| model_access, model against macro read access | at most 10% | 5.50% | 10.47%, sf_cold (missed) | model and extracted macro | signoff run (model bench) |
+| model_access, model against macro read access | at most 10% | 4.00% | 5.03%, ss_hot | model and extracted macro | signoff run (model bench) |
 | bist_failures and bist_reset, controller against the model | 0 | 0 failures, 0 unknown outputs | one run | model (Icarus) | signoff run (bist bench) |
 | bist_setup_slack and bist_hold_slack, slow and fast, 5% derate | at least 0 ns | +0.292 ns setup, +0.125 ns hold | one run | routed controller | signoff run (bist_flow bench) |
 | bist_route, detailed-route violations | 0 | 0 | one run | routed controller | signoff run (bist_flow bench) |
@@ -117,21 +117,33 @@ at fs_hot. Over 30 fixed-seed samples at fs_hot and at sf_cold (`make
 race-mismatch`, runs/race_mismatch.txt, extracted cell) the least race
 margin is 58.7 ps (sf_cold, stored 1) with a sigma of at most 6.4 ps.
 The energy bench splits the word energy at tt by block supply as
-follows: control 0.405 pJ, write decoder 0.901 pJ, read decoder
-0.111 pJ, write drivers 1.551 pJ, read sense 1.396 pJ and array
--0.049 pJ (the array returns charge that the drivers put on its lines).
-The model's difference from the macro read is 5.50% at tt, 7.34% at
-ss_hot, 4.49% at ff_cold, 10.47% at sf_cold (missed, listed in
-signoff/pending) and 5.59% at fs_hot.
+follows: control 0.405 pJ, write decoder 0.908 pJ, read decoder
+0.111 pJ, write drivers 2.533 pJ, read sense 1.205 pJ and array
+-0.045 pJ (the array returns charge that the drivers put on its lines).
+The model's difference from the macro read is 4.00% at tt, 5.03% at
+ss_hot, 0.82% at ff_cold, 4.34% at sf_cold and 3.55% at fs_hot.
+
+Every lumped cell of the critical macro carries, on each line, the wire
+and line-to-line coupling that the drawn cell's extraction gives it
+(macro/line_loads.tcl, written from the extraction and compared with it
+by tests/array.test). The struck-read bench strikes at the worst
+instants of `make struck-read-sweep` (runs/struck_read_sweep.txt,
+extracted cell), which found struck reads of N1 with N2 or N1 with N4
+wrong after 3.5 ns at ss_hot (63 of 348 swept reads) and at ss, 1.08 V,
+-40 C (80 of 348), in both stored values; the sign-off bench then gives
+9 of 450 struck reads wrong at ss_hot, 3 at tt, 3 at fs_hot, 1 at
+sf_cold and 0 at ff_cold, and the row is open.
 
 At the corner crossings run by `make crossings` (runs/crossings.txt,
-extracted cell) every row is met: the worst recovery is 0.932 ns and
-the slowest read 2.793 ns, both at ss, 1.08 V, -40 C, and the least race
-margin 58.4 ps at fs, 1.08 V, -40 C. The collision sweep (`make
-collision-sweep`, runs/collision_sweep.txt, run on the cell before its
-last resizing and not run again) found mixed reads only in bands of 50
-to 100 ps of write offset, and two consecutive equal reads always
-returned a written word.
+extracted cell, run before the lumped lines carried their extracted
+wire) every row was met: the worst recovery is 0.932 ns and the slowest
+read 2.793 ns, both at ss, 1.08 V, -40 C, and the least race margin
+58.4 ps at fs, 1.08 V, -40 C; the strike figures do not depend on the
+lumped lines, and the read and write crossings have not been run again.
+The collision sweep (`make collision-sweep`, runs/collision_sweep.txt,
+run on the cell before its last resizing and not run again) found mixed
+reads only in bands of 50 to 100 ps of write offset, and two consecutive
+equal reads always returned a written word.
 
 The drawn cell is 26.84 um wide and 11.58 um tall (310.8 um2 of pitch).
 Its nine nodes carry 1.7 to 4.9 fF of extracted wire against the 0.6 fF
@@ -142,8 +154,7 @@ by 15% at most and were not adopted. The recorded attempts at the cell's
 recovery and at the word energy, the per-node capacitance and the
 sizing sweep are in doc/design_notes.rst, and the datasheet, with the
 plots, is doc/datasheet.rst. The rows still open, word_energy and
-model_access at sf_cold, with the precharge fault that the latter hides,
-are in signoff/pending with their reasons.
+upset_read_errors, are in signoff/pending with their reasons.
 
 ![Bit cell layout](doc/dsrl_bit_layout.png)
 
@@ -164,17 +175,22 @@ Both limits files are exact copies of the locked specification tables.
 `make netlists` writes the leaf netlists from the xschem sheets into
 build/netlist. `make layout` draws the bit cell and its 2 by 2 tile into
 build/layout with Magic, and `make picture` renders
-doc/dsrl_bit_layout.png from it with KLayout. `make sim` runs the
+doc/dsrl_bit_layout.png from it with KLayout. `make extract` writes the
+cell's flat C extraction (`signoff extract`) into build/extracted, from
+which macro/line_loads_gen.tcl writes the line capacitance that every
+lumped cell of the critical macro carries. `make sim` runs the
 checkerboard bench at typical and prints its bit errors. `make
-check-generated` confirms that the generated benches and arrays equal
-what their generators write now.
+check-generated` confirms that the generated benches, arrays, line
+loads and the model's default stage times equal what their generators
+write now.
 
 The test command is `make test`: it runs the unit tests of the
-measurement package and of the array loads, and closes with a line
-`N passed, N failed`. `.ci/run` installs what is missing, builds the
-netlists and the layout from source, runs `make test`, prints
-signoff/pending and runs `signoff run` on every configuration in
-signoff/.
+measurement package, of the array loads against the extraction, and of
+the timed model (its functional, timing-check and collision benches in
+Icarus), and closes with a line `N passed, N failed`. `.ci/run` installs
+what is missing, builds the netlists, the layout and the extraction
+from source, runs `make test`, prints signoff/pending and runs `signoff
+run` on every configuration in signoff/, side by side.
 
 The recorded sweeps below are too long for CI. Their records are
 committed in runs/, failures too.
@@ -184,10 +200,10 @@ committed in runs/, failures too.
 | make sizing-sweep | runs/sizing_sweep.txt | cell sizing candidates on the schematic with 1 fF a node |
 | make stack-strikes | runs/stack_strikes.txt | strikes on the inner stack nodes of CE2, CE3, CE5 and CE7, on the schematic with 1 fF a node (not the extracted cell) |
 | make race-mismatch | runs/race_mismatch.txt | 30 samples of the race at fs_hot and sf_cold |
-| make crossings | runs/crossings.txt | strike, write and read at the corner crossings (benches/crossings.toml) |
+| make crossings | runs/crossings.txt | strike, write and read at the corner crossings (benches/crossings.toml), run before the lumped lines carried their extracted wire |
 | make collision-sweep | runs/collision_sweep.txt | a write of word 15 swept across its read at tt and ss_hot, run on the cell before its last resizing |
 | make struck-read-sweep | runs/struck_read_sweep.txt | the strike instant of N1, N1 with N2 and N1 with N4 swept every 50 ps through the read at ss_hot and ss, 1.08 V, -40 C |
-| make plots | runs/plots.txt, doc/*.png | strike at the five corners and read at ss_hot, with the datasheet plots |
+| make plots | runs/plots.txt, doc/*.png | strike at the five corners and read at ss_hot, with the datasheet plots; the read was run before the lumped lines carried their extracted wire |
 
 `make bist` runs the controller's self-checking bench and reset test in
 Icarus, and `make bist-flow` runs flow/bist_flow.tcl, which takes the
