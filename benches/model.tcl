@@ -86,6 +86,27 @@ proc write_text {name text} {
     close $file
 }
 
+proc read_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# Runs a report script of meas/ and returns the figure NAME that it
+# prints as "NAME = value"; fails on an error or a missing or
+# non-numeric figure.
+proc report_figure {what script arguments name} {
+    global root
+    if {[catch {exec tclsh [file join $root meas $script] {*}$arguments 2>@1} report]} {
+        fail "$what: $report"
+    }
+    if {![regexp -line "^$name = (\\S+)\$" $report -> value] || [catch {meas::Real value}]} {
+        fail "$what gave no $name:\n$report"
+    }
+    return [list $value $report]
+}
+
 # Deck head: corner header, kit cells, the blocks from signoff. The
 # block runs time digital edges as the macro benches do, with their
 # reltol. They keep the default sparse solver: with KLU the column run's
@@ -104,10 +125,7 @@ proc run_deck {name outputs} {
     if {[catch {exec ngspice -b -o $log [file join $dir $name.sp] 2>@1} message]} {
         fail "$name.sp failed ($message): see $log"
     }
-    set file [open $log]
-    set text [read $file]
-    close $file
-    foreach line [split $text \n] {
+    foreach line [split [read_text $log] \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {fail "$name.sp: $line"}
     }
     foreach output $outputs {
@@ -440,18 +458,10 @@ file delete -force $generated
 if {[catch {exec tclsh [file join $root benches strike_gen.tcl] $generated 2>@1} message]} {
     fail "benches/strike_gen.tcl: $message"
 }
-set file [open [file join $generated benches strike.sp]]
-set text [read $file]
-close $file
-write_text model_strike.sp "[localise $text]\n"
+write_text model_strike.sp "[localise [read_text [file join $generated benches strike.sp]]]\n"
 run_deck model_strike strike.dat
-if {[catch {exec tclsh [file join $root meas strike_report.tcl] [file join $dir strike.dat] \
-        [file join $generated benches strike_cases.txt] $vdd 2>@1} report]} {
-    fail "strike report: $report"
-}
-if {![regexp -line {^recovery_ns = (\S+)$} $report -> t_recovery] || [catch {meas::Real t_recovery}]} {
-    fail "strike report gave no recovery_ns:\n$report"
-}
+lassign [report_figure "strike report" strike_report.tcl [list [file join $dir strike.dat] \
+    [file join $generated benches strike_cases.txt] $vdd] recovery_ns] t_recovery
 
 #-----------------------------------------------------------------------
 # 4. Model times
@@ -471,9 +481,7 @@ write_text model_times.txt $text
 # benches/read.sp's PWL sources and initial conditions become model
 # events: a clock or input changes in the middle of its edge, and a cell
 # set by .ic sets its bit of the word.
-set file [open [file join $root benches read.sp]]
-set read_deck [read $file]
-close $file
+set read_deck [read_text [file join $root benches read.sp]]
 set logical {}
 foreach line [split $read_deck \n] {
     if {[string match "+*" $line] && [llength $logical]} {
@@ -560,14 +568,9 @@ set model_access [in_ns [dict get $access time]]
 
 write_text model_macro.sp "[localise $read_deck]\n"
 run_deck model_macro read.dat
-if {[catch {exec tclsh [file join $root meas read_report.tcl] [file join $dir read.dat] \
-        $readfile $vdd 3.5 2>@1} report]} {
-    fail "macro read report: $report"
-}
-if {![regexp -line {^access_ns = (\S+)$} $report -> macro_access] || [catch {meas::Real macro_access}]
-        || $macro_access <= 0} {
-    fail "macro read report gave no access_ns:\n$report"
-}
+lassign [report_figure "macro read report" read_report.tcl \
+    [list [file join $dir read.dat] $readfile $vdd 3.5] access_ns] macro_access report
+if {$macro_access <= 0} {fail "macro read report gave no access_ns:\n$report"}
 
 #-----------------------------------------------------------------------
 # 7. The transistor write bench
@@ -575,22 +578,15 @@ if {![regexp -line {^access_ns = (\S+)$} $report -> macro_access] || [catch {mea
 
 # benches/write.sp as it stands; meas/write_report.tcl times the far
 # cell from its wordline's rise, the interval that t_write_settle models.
-set file [open [file join $root benches write.sp]]
-set write_deck [read $file]
-close $file
-write_text model_write.sp "[localise $write_deck]\n"
+write_text model_write.sp "[localise [read_text [file join $root benches write.sp]]]\n"
 run_deck model_write {write.dat neighbour.dat}
-if {[catch {exec tclsh [file join $root meas write_report.tcl] [file join $dir write.dat] \
-        [file join $dir neighbour.dat] [file join $root benches write_cases.txt] $vdd 2>@1} report]} {
-    fail "macro write report: $report"
-}
+lassign [report_figure "macro write report" write_report.tcl [list [file join $dir write.dat] \
+    [file join $dir neighbour.dat] [file join $root benches write_cases.txt] $vdd] settle_ns] \
+    macro_write_settle report
 if {[regexp -line {^missed case .*$} $report missed]} {
     fail "macro write report: $missed"
 }
-if {![regexp -line {^settle_ns = (\S+)$} $report -> macro_write_settle] || [catch {meas::Real macro_write_settle}]
-        || $macro_write_settle <= 0} {
-    fail "macro write report gave no settle_ns:\n$report"
-}
+if {$macro_write_settle <= 0} {fail "macro write report gave no settle_ns:\n$report"}
 
 #-----------------------------------------------------------------------
 # Figures
