@@ -831,7 +831,11 @@ signoff/vescar.toml took 1007 s and its three planted faults 654 s,
 most of it the precharge fault, which runs the model bench again at the
 five corners. The CI run before it, of commit 4e92f13 with KLU also in
 the model's block runs, took 27.3 minutes and failed at model_access
-for sf_cold (section 1.30).
+for sf_cold (section 1.30). The CI run of commit 7ce137b, whose only
+change to what CI runs is a rewrite of the model bench's report calls,
+gave the same figures and faults in 31.0 minutes (162 processor
+minutes; rows 1140 s, faults 710 s), so the run sits at the aim of 30
+minutes rather than clear of it.
 
 3. Extracted cell
 =================
