@@ -134,7 +134,7 @@ bist-flow:
 
 # 30 fixed-seed mismatch samples of the strike bench where the N3/N5 race
 # is tightest; the record is committed, failures too.
-race-mismatch: netlists
+race-mismatch: netlists layout
 	@mkdir -p runs
 	echo "# Record of make race-mismatch (extracted cell, 30 fixed-seed samples a corner)" > runs/race_mismatch.txt
 	signoff sim $(CONFIG) strike --corner fs_hot,sf_cold --samples 30 -j 7 2>&1 | tee -a runs/race_mismatch.txt
@@ -144,24 +144,25 @@ race-mismatch: netlists
 	done; done
 
 # Sizing candidates of the bit (benches/sizing_candidates.tcl), all or
-# those named in CANDIDATES; each run appends its section to the record.
+# those named in CANDIDATES, with WIRE on each logic node (a capacitance,
+# targets or extracted); each run appends its section to the record.
 CANDIDATES :=
-WIRE       :=
-sizing-sweep: netlists
+WIRE       := extracted
+sizing-sweep: netlists extract
 	@mkdir -p runs
-	@test -f runs/sizing_sweep.txt || echo "# Record of make sizing-sweep (schematic variants, cwire 1 fF a node, nominal corners)" > runs/sizing_sweep.txt
-	@set -o pipefail; { echo; echo "# make sizing-sweep$(if $(WIRE), WIRE=$(WIRE))$(if $(CANDIDATES), CANDIDATES=\"$(CANDIDATES)\")"; \
-	    tclsh benches/sizing_sweep.tcl $(if $(WIRE),-wire $(WIRE)) $(CANDIDATES); } 2>&1 | tee -a runs/sizing_sweep.txt
+	@test -f runs/sizing_sweep.txt || echo "# Record of make sizing-sweep (schematic variants with node wire, nominal corners)" > runs/sizing_sweep.txt
+	@set -o pipefail; { echo; echo "# make sizing-sweep WIRE=$(WIRE)$(if $(CANDIDATES), CANDIDATES=\"$(CANDIDATES)\")"; \
+	    tclsh benches/sizing_sweep.tcl -wire $(WIRE) -j 4 $(CANDIDATES); } 2>&1 | tee -a runs/sizing_sweep.txt
 
 # Strikes on the inner stack nodes of CE2, CE3, CE5 and CE7 with n7 and
-# with n2; the record is committed, failures too.
-stack-strikes: netlists
+# with n2, on the extracted cell; the record is committed, failures too.
+stack-strikes: netlists layout
 	@mkdir -p runs
-	echo "# Record of make stack-strikes (schematic, cwire 1 fF a node, nominal)" > runs/stack_strikes.txt
-	set -o pipefail; signoff sim $(CONFIG) stack_strike --corner ss_hot,sf_cold --samples 0 -j 2 --schematic --at cwire=1f 2>&1 | tee -a runs/stack_strikes.txt
+	echo "# Record of make stack-strikes (extracted cell, nominal)" > runs/stack_strikes.txt
+	set -o pipefail; signoff sim $(CONFIG) stack_strike --corner ss_hot,sf_cold --samples 0 -j 2 2>&1 | tee -a runs/stack_strikes.txt
 	@for corner in ss_hot sf_cold; do \
 	    echo "# $$corner" | tee -a runs/stack_strikes.txt; \
-	    cat build/signoff/vescar.sim.stack_strike/spec/stack_strike/$${corner}_cwire_1f/post.log | tee -a runs/stack_strikes.txt || exit 1; \
+	    cat build/signoff/vescar.sim.stack_strike/spec/stack_strike/$$corner/post.log | tee -a runs/stack_strikes.txt || exit 1; \
 	done
 
 # A write of the word being read, WCLK rise at each offset (ns) from the

@@ -241,3 +241,77 @@ candidate wide_fast "wide_ce35 with CE1 NMOS 0.3 (clock 0.9), all seven at 1.5 t
     XMPX3 {l 0.15u}
     XMPX5 {l 0.15u}
 }
+
+# Compact-cell family: the shape of wide_fast at lighter scales, and
+# with clock devices at twice the data width outside CE3 and CE5.
+
+candidate unit_125 "wide_fast at 1.25/1.5 of its widths" {
+    from  wide_fast
+    XCE1  {wp 1.0u  wn 0.375u wpc 3.0u   wnc 1.125u}
+    XCE2  {wp 0.625u wn 0.375u wpc 1.875u wnc 1.125u}
+    XCE3  {wp 1.25u wn 0.625u wpc 3.75u  wnc 3.25u}
+    XCE4  {wp 0.625u wn 0.375u wpc 1.875u wnc 1.125u}
+    XCE5  {wp 1.25u wn 0.625u wpc 3.75u  wnc 3.25u}
+    XCE6  {wp 0.75u wn 0.375u wpc 2.25u  wnc 1.125u}
+    XCE7  {wp 0.625u wn 0.375u wpc 1.875u wnc 1.125u}
+}
+
+candidate unit_100 "wide_fast at 1/1.5 of its widths" {
+    from  wide_fast
+    XCE1  {wp 0.8u wn 0.3u wpc 2.4u wnc 0.9u}
+    XCE2  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
+    XCE3  {wp 1.0u wn 0.5u wpc 3.0u wnc 2.6u}
+    XCE4  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
+    XCE5  {wp 1.0u wn 0.5u wpc 3.0u wnc 2.6u}
+    XCE6  {wp 0.6u wn 0.3u wpc 1.8u wnc 0.9u}
+    XCE7  {wp 0.5u wn 0.3u wpc 1.5u wnc 0.9u}
+}
+
+candidate unit_125_clock2 "unit_125 with clock devices at twice the data width on CE1, CE2, CE4, CE6 and CE7" {
+    from  unit_125
+    XCE1  {wpc 2.0u  wnc 0.75u}
+    XCE2  {wpc 1.25u wnc 0.75u}
+    XCE4  {wpc 1.25u wnc 0.75u}
+    XCE6  {wpc 1.5u  wnc 0.75u}
+    XCE7  {wpc 1.25u wnc 0.75u}
+}
+
+candidate unit_100_clock2 "unit_100 with clock devices at twice the data width on CE1, CE2, CE4, CE6 and CE7" {
+    from  unit_100
+    XCE1  {wpc 1.6u wnc 0.6u}
+    XCE2  {wpc 1.0u wnc 0.6u}
+    XCE4  {wpc 1.0u wnc 0.6u}
+    XCE6  {wpc 1.2u wnc 0.6u}
+    XCE7  {wpc 1.0u wnc 0.6u}
+}
+
+# Faster N1, N2 and N4 for the struck reads: N1 is wrong until CE2 or
+# CE4 restores its input and CE1 then restores it.
+
+candidate n1_fast_125 "unit_125_clock2 with CE1 NMOS 0.6 (clock 1.2), CE2, CE4 0.8/0.5 (clock 1.6/1.0)" {
+    from  unit_125_clock2
+    XCE1  {wn 0.6u wnc 1.2u}
+    XCE2  {wp 0.8u wn 0.5u wpc 1.6u wnc 1.0u}
+    XCE4  {wp 0.8u wn 0.5u wpc 1.6u wnc 1.0u}
+}
+
+candidate n1_fast_125b "unit_125_clock2 with CE1 NMOS 0.75 (clock 1.5), CE2, CE4 1.0/0.6 (clock 2.0/1.2)" {
+    from  unit_125_clock2
+    XCE1  {wn 0.75u wnc 1.5u}
+    XCE2  {wp 1.0u wn 0.6u wpc 2.0u wnc 1.2u}
+    XCE4  {wp 1.0u wn 0.6u wpc 2.0u wnc 1.2u}
+}
+
+candidate n1_fast_150 "wide_fast with CE1 NMOS 0.75 (clock 2.25), CE2, CE4 1.0/0.6 (clock 3.0/1.8)" {
+    from  wide_fast
+    XCE1  {wn 0.75u wnc 2.25u}
+    XCE2  {wp 1.0u wn 0.6u wpc 3.0u wnc 1.8u}
+    XCE4  {wp 1.0u wn 0.6u wpc 3.0u wnc 1.8u}
+}
+
+candidate n1_fast_125c "unit_125 with CE1 NMOS 0.75 (clock 2.25), CE2, CE4 1.0/0.6 (clock 3.0/1.8)" {
+    from  unit_125
+    XCE1  {wn 0.75u wnc 2.25u}
+    XCE2  {wp 1.0u wn 0.6u wpc 3.0u wnc 1.8u}
+    XCE4  {wp 1.0u wn 0.6u wpc 3.0u wnc 1.8u}
+}

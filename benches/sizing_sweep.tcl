@@ -1,23 +1,34 @@
 #-----------------------------------------------------------------------
-# sizing_sweep.tcl : strike, race and wordline sweep of bit sizes
+# sizing_sweep.tcl : strike, race, struck-read and energy sweep of bit sizes
 #-----------------------------------------------------------------------
-# usage: tclsh benches/sizing_sweep.tcl ?-wire CAP? ?CANDIDATE ...?
+# usage: tclsh benches/sizing_sweep.tcl ?-wire WIRE? ?-j SLOTS? ?-reuse yes? ?CANDIDATE ...?
 #
 # For each candidate of benches/sizing_candidates.tcl (all, or those
 # named) a variant of build/netlist/dsrl_bit.spice is written under
-# build/sizing/NAME, and signoff runs on it: strike at ss_hot (recovery)
-# and at ff_cold, sf_cold and fs_hot (race), strike_read at ss_hot
-# (wrong reads) and cell_leakage at tt (hold current, wordline energy).
-# The WWL and WWLB gate widths are summed from the variant netlist. One
-# row a candidate goes to stdout; a run that gives no figure prints the
-# reason in place of the row. Two simulations run at a time.
+# build/sizing/NAME, with a wire capacitor on each of the nine logic
+# nodes, and signoff runs on it: strike at ss_hot (recovery) and at
+# ff_cold, sf_cold, fs_hot and the fs, 1.08 V, -40 C crossing (race),
+# strike_read at ss_hot (wrong reads, the swept instants included),
+# energy at tt (word energy on the extracted line loads) and
+# cell_leakage at tt (hold current). The WWL and WWLB gate widths are
+# summed from the variant netlist. One row a candidate goes to stdout;
+# a run that gives no figure prints the reason in place of the row.
+#
+# WIRE is a capacitance for every node (1f), 'targets' for the wire
+# targets of the compact drawing (1.5 fF on n1, n2, n4 and n7, 2.0 fF
+# on the others) or 'extracted' for each node's total in
+# build/extracted/dsrl_bit.spice. The wire goes to VSS: its coupling to
+# the other nodes is counted as ground, which ignores the Miller share.
+# With -reuse yes nothing is run: the rows are read from the run folders
+# that an earlier sweep of the same candidates and wire left in build/.
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root meas]
 package require meas
 set config  signoff/vescar.toml
-set slots   2
-set corners {ss_hot ff_cold sf_cold fs_hot}
+set cross   benches/crossings.toml
+set slots   4
+set nodes   {n1 n2 n3 n4 n5 n6 n7 x3 x5}
 cd $root
 
 proc fail {message} {
@@ -45,13 +56,57 @@ if {[catch {source benches/sizing_candidates.tcl} message]} {
 if {![dict size $base] || ![dict size $candidates]} {
     fail "benches/sizing_candidates.tcl gives no base or no candidate"
 }
-# Wire on each logic node of the candidates (1 fF unless -wire is given)
-set wire 1f
-if {[lindex $argv 0] eq "-wire"} {
-    set wire [lindex $argv 1]
-    if {![regexp {^[0-9.]+f$} $wire]} {fail "-wire takes a capacitance such as 3f, not '$wire'"}
+# Options
+set wire  1f
+set reuse no
+while {[string match -* [lindex $argv 0]]} {
+    switch -- [lindex $argv 0] {
+        -wire   {set wire  [lindex $argv 1]}
+        -j      {set slots [lindex $argv 1]}
+        -reuse  {set reuse [lindex $argv 1]}
+        default {fail "unknown option [lindex $argv 0]"}
+    }
     set argv [lrange $argv 2 end]
 }
+if {![string is integer -strict $slots] || $slots < 1} {fail "-j takes a count of runs, not '$slots'"}
+
+# Wire on each logic node in fF
+proc node_wire {wire} {
+    global nodes
+    if {[regexp {^([0-9.]+)f$} $wire -> value]} {
+        return [dict create {*}[concat {*}[lmap node $nodes {list $node $value}]]]
+    }
+    if {$wire eq "targets"} {
+        return [dict create n1 1.5 n2 1.5 n4 1.5 n7 1.5 n3 2.0 n5 2.0 n6 2.0 x3 2.0 x5 2.0]
+    }
+    if {$wire ne "extracted"} {fail "-wire takes a capacitance such as 3f, targets or extracted, not '$wire'"}
+    set path build/extracted/dsrl_bit.spice
+    if {![file isfile $path]} {fail "no $path: run make extract"}
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set total [dict create]
+    foreach node $nodes {dict set total $node 0.0}
+    foreach card [split $text \n] {
+        if {![string match {[Cc]*} $card]} continue
+        set words [regexp -all -inline {\S+} $card]
+        if {[llength $words] != 4 || [catch {expr {double([lindex $words 3])}} farads]} {
+            fail "$path: unparsed capacitor: $card"
+        }
+        foreach node [lrange $words 1 2] {
+            if {[dict exists $total $node]} {
+                dict set total $node [expr {[dict get $total $node] + $farads * 1e15}]
+            }
+        }
+    }
+    dict for {node value} $total {
+        if {$value <= 0} {fail "$path: no capacitor on $node"}
+        dict set total $node [format %.3f $value]
+    }
+    return $total
+}
+set wires [node_wire $wire]
+
 set chosen [expr {[llength $argv] ? $argv : [dict keys $candidates]}]
 foreach name $chosen {
     if {![dict exists $candidates $name]} {fail "no candidate '$name'"}
@@ -84,7 +139,8 @@ proc sizes {name {seen {}}} {
 #-----------------------------------------------------------------------
 # Every parameter named in the base is set on its instance line of the
 # dsrl_bit subcircuit; a parameter that the line lacks is an error, so a
-# changed schematic cannot be swept with stale names.
+# changed schematic cannot be swept with stale names. The node wire is
+# added before the subcircuit ends.
 proc variant {name} {
     set sizes [sizes $name]
     set file [open build/netlist/dsrl_bit.spice]
@@ -95,7 +151,12 @@ proc variant {name} {
     set done {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+dsrl_bit\s} $line]} {set inside 1}
-        if {$inside && [regexp -nocase {^\.ends} $line]} {set inside 0}
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            foreach node $::nodes {
+                lappend out [format "xwire_%s %s VSS cparasitic c=%sf" $node $node [dict get $::wires $node]]
+            }
+        }
         set instance [lindex [split [string trim $line]] 0]
         if {$inside && [dict exists $sizes $instance]} {
             dict for {param value} [dict get $sizes $instance] {
@@ -172,8 +233,8 @@ foreach name $chosen {
         dict set broken $name $message
         continue
     }
-    foreach corner $corners {lappend jobs [list $name strike $corner]}
-    lappend jobs [list $name strike_read ss_hot] [list $name cell_leakage tt]
+    foreach corner {ss_hot ff_cold sf_cold fs_hot fs_cold} {lappend jobs [list $name strike $corner]}
+    lappend jobs [list $name strike_read ss_hot] [list $name energy tt] [list $name cell_leakage tt]
 }
 
 # strike_read is the longest run, so it starts first.
@@ -184,14 +245,12 @@ set jobs [lsort -command {apply {{a b} {
 set running 0
 set said [dict create]
 proc start {job} {
-    global config running
+    global config cross running
     lassign $job name bench corner
-    set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --schematic \
+    # the crossing is a corner of benches/crossings.toml only
+    set file [expr {$corner eq "fs_cold" ? $cross : $config}]
+    set command [list signoff sim $file $bench --corner $corner --samples 0 -j 1 --schematic \
         -D netlist=build/sizing/$name/netlist --out [folder $job]]
-    # The candidates are schematics, so the strike decks carry the wire estimate
-    if {$bench in {strike strike_read}} {
-        lappend command --at cwire=$::wire
-    }
     set pipe [open "|$command 2>@1" r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list collect $pipe $job]
@@ -206,7 +265,12 @@ proc collect {pipe job} {
     incr running -1
     set ::tick 1
 }
+if {$reuse ni {yes no}} {fail "-reuse takes yes or no, not '$reuse'"}
 foreach job $jobs {
+    if {$reuse} {
+        dict set said $job "reused from an earlier run"
+        continue
+    }
     while {$running >= $slots} {vwait ::tick}
     start $job
 }
@@ -245,7 +309,8 @@ proc log_of {job} {
     set dirs [glob -nocomplain -types d [folder $job]/spec/$bench/$corner [folder $job]/spec/$bench/${corner}_*]
     if {[llength $dirs] != 1} {error "[llength $dirs] run folders for $bench at $corner in [folder $job]"}
     set dir [lindex $dirs 0]
-    return [expr {$bench eq "cell_leakage" ? "$dir/run.log" : "$dir/post.log"}]
+    # benches without a report print their figures in the run log
+    return [expr {$bench in {cell_leakage energy} ? "$dir/run.log" : "$dir/post.log"}]
 }
 
 set rows {}
@@ -261,7 +326,7 @@ foreach name $chosen {
             set case     [worst_case [log_of $job]]
         }]} {error "strike ss_hot: [reason $job]"}
         set race {}
-        foreach corner {ff_cold sf_cold fs_hot} {
+        foreach corner {ff_cold sf_cold fs_hot fs_cold} {
             set job [list $name strike $corner]
             if {[catch {lappend race [meas::figure [log_of $job] race_margin_ps]}]} {
                 error "strike $corner: [reason $job]"
@@ -271,13 +336,16 @@ foreach name $chosen {
         if {[catch {set reads [meas::figure [log_of $job] read_errors]}]} {
             error "strike_read ss_hot: [reason $job]"
         }
+        set job [list $name energy tt]
+        if {[catch {set word [meas::figure [log_of $job] word_pj]}]} {
+            error "energy tt: [reason $job]"
+        }
         set job [list $name cell_leakage tt]
-        if {[catch {
-            set hold [meas::figure [log_of $job] hold_na]
-            set word [meas::figure [log_of $job] wordline_fj]
-        }]} {error "cell_leakage tt: [reason $job]"}
+        if {[catch {set hold [meas::figure [log_of $job] hold_na]}]} {
+            error "cell_leakage tt: [reason $job]"
+        }
         set w [dict get $widths $name]
-        lappend rows [format "%-22s %6.3f %-12s %7.1f %7.1f %7.1f %5d %6.2f %6.2f %6.1f %6.3f" \
+        lappend rows [format "%-22s %6.3f %-12s %6.1f %6.1f %6.1f %6.1f %5d %6.2f %6.2f %6.3f %6.3f" \
             $name $recovery $case {*}$race [expr {int($reads)}] \
             [dict get $w WWL] [dict get $w WWLB] $word $hold]
     } message]} {
@@ -285,13 +353,15 @@ foreach name $chosen {
     }
 }
 
-puts "# Wire $wire a node; strike charge as committed in benches/strike_charge.sp."
+set list [lmap node $nodes {format "%s %s" $node [dict get $wires $node]}]
+puts "# Wire $wire, fF a node: [join $list {, }]."
+puts "# Strike charge as committed in benches/strike_charge.sp."
 puts "# Columns: recovery at ss_hot (ns) and its slowest case; race margin at"
-puts "# ff_cold, sf_cold, fs_hot (ps); wrong struck reads at ss_hot; gate width"
-puts "# on WWL and WWLB (um); wordline energy of one cell a write (fJ) and hold"
-puts "# current (nA) at tt."
-puts [format "%-22s %6s %-12s %7s %7s %7s %5s %6s %6s %6s %6s" \
-    candidate rec_ns case ff_ps sf_ps fs_ps reads wwl_um wwlb_um wl_fj hold_na]
+puts "# ff_cold, sf_cold, fs_hot and fs 1.08 V -40 C (ps); wrong struck reads"
+puts "# at ss_hot; gate width on WWL and WWLB (um); word energy at tt (pJ,"
+puts "# energy bench, extracted line loads); hold current of one cell (nA)."
+puts [format "%-22s %6s %-12s %6s %6s %6s %6s %5s %6s %6s %6s %6s" \
+    candidate rec_ns case ff_ps sf_ps fs_ps fsc_ps reads wwl_um wwlb_um word_pj hold_na]
 puts [join $rows \n]
 puts ""
 puts "# Candidates"
