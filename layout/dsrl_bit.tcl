@@ -5,45 +5,39 @@
 #   magic -dnull -noconsole \
 #     -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #     layout/dsrl_bit.tcl
-# Every W and L comes from build/netlist/dsrl_bit.spice, so a resize in
-# the schematic redraws without edits. Writes build/layout/dsrl_bit.gds
-# and build/layout/dsrl_bit_2x2.gds.
+# Every W, L and finger count comes from build/netlist/dsrl_bit.spice,
+# so a resize in the schematic redraws without edits. Writes
+# build/layout/dsrl_bit.gds and build/layout/dsrl_bit_2x2.gds.
 #
-# Plan. One NMOS row on VSS (bottom edge), one PMOS row on VDD (top
-# edge); neighbours mirrored in y share the rails. The rows are series
-# stacks on shared contacts, left to right:
-#   tap | CE1< RP> CE3> CE6> CE2< CE5> CE4< X5> X3> CE7< | tap
-# A C-element is R C A B Y TG BL (R rail, C clock pair, A and B data
-# gates, Y output, TG write gates, BL bitline contact); < is mirrored.
-# Neighbours share R or BL contacts. The order comes from a search that
-# minimised the extracted wire of the nine logic nodes and of RBL, with
-# the write bitline joins kept short; CE3 and CE5 are both unmirrored
-# and so are X3 and X5, because the N3/N5 race compares them.
+# Plan. One NMOS row on VSS (bottom edge) and one PMOS row on VDD (top
+# edge), each as tall as its widest finger; every device sits against
+# the gap between the rows. Each C-element is a group: clock fingers
+# at its outer end, then the data gates A and B shared by both rows,
+# the output Y, the write gate and the write bitline contact. Groups
+# left to right as in the order below; mirrored neighbours share rail
+# and bitline contacts.
 #
-# Between the rows a channel holds five levels L0..L4 at a 0.5 um
-# pitch: WWL on L1 and WWLB on L3 (metal 2, across the cell); the gate
-# contacts of the logic nodes sit on L0, L2 or L4. Each data gate is one
-# poly line from the NMOS to the PMOS; each output Y is a metal-1 strap
-# from its NMOS to its PMOS drain. A node runs on metal 4 on an even
-# level or over a row, or on metal 5 over the NMOS row, reached by a
-# via stack and a metal-3 jog at each pin; no node runs over a
-# wordline. The bitlines are metal-3 columns, WBLB left, RBL near the
-# middle, WBL right. WBL and RBL join their contacts on metal-2 lines
-# over the rows; WBLB joins on metal-2 lines over the rails, which the
-# mirrored neighbours (same column) share, so that it crosses no data
-# gate or output strap. RWL runs on metal 5 over the PMOS row.
+# Gap. Two pad bands by the rows hold the clock and write-gate pads;
+# the logic nodes run on metal 2 on levels between and on the bands,
+# and on one level over each row. Each data gate is contacted on its
+# node's level, and each output strap (metal 1) crosses the gap.
 #
-# Height. The clock and write-gate contacts must reach both wordlines
-# without crossing, which takes the two wordline levels and three pin
-# levels between the rows. The level pitch is 0.08 um above the metal
-# pitch: that costs 0.32 um of height (4.71 um, and as much longer
-# bitline columns) and takes about 4% off the node wire, most of it the
-# coupling of the pin pads to the wordlines. A device wider than a row
-# makes its row taller; none is folded.
+# Upper metal. WWL (metal 3) and WWLB (metal 4) run over the NMOS row,
+# RWL (metal 4) over the PMOS row, each reached by a short stub from
+# its pads. The bitlines are metal-5 columns, RBL midway between WBLB
+# and WBL; each bitline contact climbs to metal 4 in its own row.
 
 set root   [pwd]
 set source $root/build/netlist/dsrl_bit.spice
 set outdir $root/build/layout
+
+# Element order, left to right: name, mirrored. A C-element unmirrored
+# has its clock fingers on the left; CE3 and CE5 are drawn alike, and
+# so are X3 and X5, because the N3/N5 race compares them.
+set order {
+{ce7 0} {x3 1} {ce2 0} {x5 1} {ce3 0} {ce4 0}
+    {ce6 1} {ce5 0} {ce1 1} {rp 1}
+}
 
 #-----------------------------------------------------------------------
 # Netlist reading
@@ -113,7 +107,8 @@ proc read_subckts {file} {
     return $subckts
 }
 
-# Flat list of MOS devices under a subcircuit: name -> {model w l nodes}
+# Flat list of MOS devices under a subcircuit:
+# name -> {model w l ng finger nodes}, sizes in um, finger = w / ng
 proc flatten_devices {subckts cell prefix params} {
     set devices [dict create]
     foreach words [dict get $subckts $cell lines] {
@@ -133,14 +128,16 @@ proc flatten_devices {subckts cell prefix params} {
             foreach key {w l} {
                 if {![dict exists $given $key]} {error "$prefix$name has no $key"}
             }
-            foreach key {ng m} {
-                if {[dict exists $given $key] && [spice_eval [dict get $given $key] $params] != 1} {
-                    error "$prefix$name: $key other than 1 is not drawn"
-                }
+            if {[dict exists $given m] && [spice_eval [dict get $given m] $params] != 1} {
+                error "$prefix$name: m other than 1 is not drawn; use ng"
             }
-            set w [expr {round([spice_eval [dict get $given w] $params] * 1e6 / 0.005) * 0.005}]
+            set ng 1
+            if {[dict exists $given ng]} {set ng [expr {round([spice_eval [dict get $given ng] $params])}]}
+            set w [expr {[spice_eval [dict get $given w] $params] * 1e6}]
             set l [expr {round([spice_eval [dict get $given l] $params] * 1e6 / 0.005) * 0.005}]
-            dict set devices $prefix$name [dict create model $model w $w l $l nodes $nodes]
+            set finger [expr {round($w / $ng / 0.005) * 0.005}]
+            dict set devices $prefix$name [dict create model $model w $w l $l ng $ng \
+                finger $finger nodes $nodes]
         } elseif {[dict exists $subckts $model]} {
             set inner [dict get $subckts $model defaults]
             dict for {key value} $given {
@@ -176,18 +173,22 @@ proc dev {name key} {
 
 set grid       0.005
 set rail_half  0.15     ;# metal-1 rail half width
-set row_margin 0.31     ;# rail centre to the nearest diffusion
-set row_min    0.73     ;# row height that leaves room for the bitline pads
-set chan_end   0.28     ;# diffusion edge to the first channel level
-set pitch2     0.50     ;# level pitch, wider than metal 2..4 need
-set bar_gap    0.20     ;# diffusion edge to a clock or write-gate poly bar
-set dogbone    0.30     ;# diffusion height at a contact
+set margin     0.31     ;# rail centre to the far edge of a row
+set dogbone    0.32     ;# diffusion height at a contact
+set gap_levels 5        ;# routing levels between the rows, bands included
+set pitch      0.41     ;# routing level pitch (metal 2)
+set band       0.245    ;# row edge to its pad band
+set over       0.20     ;# row edge to the routing level over the row
+set line_in    0.55     ;# row edge to the wordlines over the row
+set stack_in   0.99     ;# row edge to the bitline contact stacks and inner jog track
+set track_in   1.41     ;# row edge to the outer bitline jog track
 set break_step 0.51     ;# contact to contact across a diffusion break
-set pad_break  0.65     ;# the same, with gate pads on both contacts
 set tap_x      0.47     ;# tap column
 set first_x    1.15     ;# first contact column after the tap
 set tap_step   0.60     ;# last contact to the right tap
 set tap_half   0.225    ;# tap diffusion half width (Act.d, pSD.k)
+set edge_cont  0.09     ;# row edge to the first contact
+set strap_top  0.25     ;# row edge to the far side of an internal strap
 
 proc snap {value} {
     global grid
@@ -197,225 +198,348 @@ proc snap {value} {
 #-----------------------------------------------------------------------
 # Columns
 #-----------------------------------------------------------------------
-# A column is a dict. Contacts: kind c, role R Y BL int, net. Gates:
-# kind g, role clk data tg rwl, pdev, ndev, net, pin (A B I).
+# A column is a dict: kind c (contact) or g (gate), element, and items
+# p and n for the two rows (empty where a row has nothing). A contact
+# item holds role (R X int Y O BL), net and contacted; a gate item holds
+# dev and role (clk data tg rwl), and for an input pin its net. A
+# contact column may carry pads: {row net}, a gate pad on the band of
+# that row.
 
-proc ce_columns {index bitline a_net b_net} {
+proc contact {role net {contacted 1}} {
+    return [dict create role $role net $net contacted $contacted]
+}
+
+proc gate {dev role {net ""}} {
+    return [dict create dev $dev role $role net $net]
+}
+
+proc column {kind p n args} {
+    return [dict merge [dict create kind $kind p $p n $n pads {}] [dict create {*}$args]]
+}
+
+# Clock fingers from the rail contact outside to the X contact at the
+# data gates; a row with fewer fingers starts further in. X contacts
+# are strapped where a row has more than one.
+proc clock_item {kind row k nc ng ce} {
+    if {$kind eq "c"} {
+        if {$k < $nc - $ng} {return {}}
+        set rail [expr {$row eq "p" ? "VDD" : "VSS"}]
+        set inner [expr {$row eq "p" ? "PU1" : "PD1"}]
+        if {($nc - $k) % 2} {
+            return [dict merge [contact R $rail] [dict create restricted \
+                [expr {$ng > 1 && $k > $nc - $ng}]]]
+        }
+        return [contact X $ce.$inner [expr {$ng > 1}]]
+    }
+    if {$k <= $nc - $ng} {return {}}
+    return [gate $ce.XM[string toupper $row]C clk]
+}
+
+proc ce_columns {index a_net b_net bitline} {
     set ce XCE$index
-    return [list \
-        [dict create kind c role R net rail] \
-        [dict create kind g role clk pdev $ce.XMPC ndev $ce.XMNC] \
-        [dict create kind c role int] \
-        [dict create kind g role data pdev $ce.XMPA ndev $ce.XMNA net $a_net pin A] \
-        [dict create kind c role int] \
-        [dict create kind g role data pdev $ce.XMPB ndev $ce.XMNB net $b_net pin B] \
-        [dict create kind c role Y net n$index] \
-        [dict create kind g role tg pdev XMPW$index ndev XMNW$index] \
-        [dict create kind c role BL net $bitline]]
+    set np [dev $ce.XMPC ng]
+    set nn [dev $ce.XMNC ng]
+    foreach name {XMPA XMPB XMNA XMNB} {
+        if {[dev $ce.$name ng] != 1} {
+            error "$ce.$name: data devices are drawn as one finger; fold the clock devices"
+        }
+    }
+    foreach name [list XMPW$index XMNW$index] {
+        if {[dev $name ng] != 1} {error "$name: write gates are drawn as one finger"}
+    }
+    set nc [expr {max($np, $nn)}]
+    set cols {}
+    for {set k 0} {$k <= $nc} {incr k} {
+        if {$k > 0} {
+            lappend cols [column g [clock_item g p $k $nc $np $ce] [clock_item g n $k $nc $nn $ce]]
+        }
+        lappend cols [column c [clock_item c p $k $nc $np $ce] [clock_item c n $k $nc $nn $ce]]
+    }
+    lappend cols \
+        [column g [gate $ce.XMPA data $a_net] [gate $ce.XMNA data $a_net]] \
+        [column c [contact int $ce.PU2 0] [contact int $ce.PD2 0]] \
+        [column g [gate $ce.XMPB data $b_net] [gate $ce.XMNB data $b_net]] \
+        [column c [contact Y n$index] [contact Y n$index]] \
+        [column g [gate XMPW$index tg] [gate XMNW$index tg]] \
+        [column c [contact BL $bitline] [contact BL $bitline] \
+            pads [list [list n WWL] [list p WWLB]]]
+
+    # clock pads: each on the outermost contact column of its row, the
+    # NMOS one a column further in where both would meet
+    set kp [expr {2 * ($nc - $np)}]
+    set kn [expr {2 * ($nc - $nn)}]
+    set offset 0
+    if {$kp == $kn} {
+        if {$nn > 1} {
+            incr kn 2
+        } elseif {$np > 1} {
+            incr kp 2
+        } else {
+            # one finger each: the PMOS pad's via steps outwards
+            set offset 1
+        }
+    }
+    lset cols $kp [dict merge [lindex $cols $kp] [dict create pads [list [list p WWL]] step $offset]]
+    set col [lindex $cols $kn]
+    dict lappend col pads [list n WWLB]
+    lset cols $kn $col
+    return $cols
 }
 
 proc inv_columns {index} {
-    return [list \
-        [dict create kind c role R net rail] \
-        [dict create kind g role data pdev XMPX$index ndev XMNX$index net n$index pin I] \
-        [dict create kind c role Y net x$index]]
+    set ng [dev XMPX$index ng]
+    if {[dev XMNX$index ng] != $ng} {error "XMPX$index and XMNX$index differ in finger count"}
+    set cols {}
+    for {set k 0} {$k <= $ng} {incr k} {
+        if {$k > 0} {
+            lappend cols [column g [gate XMPX$index data n$index] [gate XMNX$index data n$index]]
+        }
+        if {$k % 2} {
+            lappend cols [column c [contact O x$index] [contact O x$index]]
+        } else {
+            lappend cols [column c [contact R VDD] [contact R VSS]]
+        }
+    }
+    return $cols
 }
 
 proc rp_columns {} {
+    foreach name {XRP.XMNR XRP.XMNG} {
+        if {[dev $name ng] != 1} {error "$name: the read port is drawn as one finger"}
+    }
     return [list \
-        [dict create kind c role R net rail] \
-        [dict create kind g role data pdev "" ndev XRP.XMNG net n1 pin A] \
-        [dict create kind c role int] \
-        [dict create kind g role rwl pdev "" ndev XRP.XMNR] \
-        [dict create kind c role BL net RBL]]
+        [column c {} [contact BL RBL]] \
+        [column g {} [gate XRP.XMNR rwl] pads [list [list n RWL]]] \
+        [column c {} [contact int XRP.MID 0]] \
+        [column g {} [gate XRP.XMNG data n1]] \
+        [column c {} [contact R VSS]]]
 }
 
-# Element order: name, mirrored
-set order {
-    {ce1 1} {rp  0} {ce3 0} {ce6 0} {ce2 1} {ce5 0}
-    {ce4 1} {x5 0} {x3 0} {ce7 1}
-}
-set ce_inputs {1 {n2 n4} 2 {n5 n7} 3 {n2 n6} 4 {n3 n7} 5 {n4 n6} 6 {n1 n7} 7 {x3 x5}}
+set ce_inputs  {1 {n2 n4} 2 {n5 n7} 3 {n2 n6} 4 {n3 n7} 5 {n4 n6} 6 {n1 n7} 7 {x3 x5}}
 set ce_bitline {1 WBLB 2 WBL 3 WBLB 4 WBL 5 WBLB 6 WBL 7 WBLB}
 
+# Two contact columns merge where each row has at most one item, or the
+# same rail or bitline on both
+proc mergeable {a b} {
+    foreach row {p n} {
+        set ia [dict get $a $row]
+        set ib [dict get $b $row]
+        if {$ia eq "" || $ib eq ""} continue
+        if {[dict get $ia role] ne [dict get $ib role] || [dict get $ia role] ni {R BL}} {return 0}
+        if {[dict get $ia net] ne [dict get $ib net]} {return 0}
+    }
+    return 1
+}
+
+proc merge_columns {a b} {
+    set merged $a
+    foreach row {p n} {
+        if {[dict get $a $row] eq ""} {dict set merged $row [dict get $b $row]}
+        if {[dict get $a $row] ne "" && [dict get $b $row] ne "" &&
+            [dict exists [dict get $b $row] restricted] && [dict get $b $row restricted]} {
+            dict set merged $row restricted 1
+        }
+    }
+    foreach pad [dict get $b pads] {
+        if {$pad ni [dict get $merged pads]} {dict lappend merged pads $pad}
+    }
+    if {[dict exists $b step] && [dict get $b step]} {dict set merged step 1}
+    return $merged
+}
+
 set columns {}
+set elements {}
 foreach entry $order {
     lassign $entry element mirrored
     switch -glob $element {
         ce* {
             set index [string range $element 2 end]
             lassign [dict get $ce_inputs $index] a_net b_net
-            set cols [ce_columns $index [dict get $ce_bitline $index] $a_net $b_net]
+            set cols [ce_columns $index $a_net $b_net [dict get $ce_bitline $index]]
         }
         x*  {set cols [inv_columns [string range $element 1 end]]}
         rp  {set cols [rp_columns]}
     }
     if {$mirrored} {set cols [lreverse $cols]}
-    set cols [lmap col $cols {dict set col element $element}]
+    set cols [lmap col $cols {dict merge $col [dict create element $element mirrored $mirrored]}]
+    set first [llength $columns]
     if {[llength $columns]} {
-        set last  [lindex $columns end]
-        set first [lindex $cols 0]
-        set shared [expr {[dict get $last role] eq [dict get $first role] &&
-                          [dict get $last role] in {R BL} &&
-                          [dict get $last net] eq [dict get $first net]}]
-        if {$shared} {
+        set last [lindex $columns end]
+        if {[mergeable $last [lindex $cols 0]]} {
+            lset columns end [merge_columns $last [lindex $cols 0]]
             set cols [lrange $cols 1 end]
+            incr first -1
         } else {
-            lappend columns [dict create kind break]
+            lappend columns [column break {} {}]
+            incr first
         }
     }
     lappend columns {*}$cols
+    dict set elements $element [list $first [expr {[llength $columns] - 1}] $mirrored]
 }
-
-# Clock gates: pairs share an R contact; a single one uses its R column
-# to bring the NMOS gate up, so the gate beyond that R keeps clear.
 set count [llength $columns]
-for {set i 0} {$i < $count} {incr i} {
-    set col [lindex $columns $i]
-    if {[dict get $col kind] ne "g" || [dict get $col role] ni {clk tg}} continue
-    set role [dict get $col role]
-    set hub [expr {$role eq "clk" ? "R" : "BL"}]
-    foreach step {-1 1} {
-        set j [expr {$i + $step}]
-        if {$j < 0 || $j >= $count} continue
-        set near [lindex $columns $j]
-        if {[dict get $near kind] eq "c" && [dict get $near role] eq $hub} {
-            set hub_index $j
-        }
-    }
-    set other [expr {2 * $hub_index - $i}]
-    set paired [expr {$other >= 0 && $other < $count &&
-                      [dict get [lindex $columns $other] kind] eq "g" &&
-                      [dict get [lindex $columns $other] role] eq $role}]
-    lset columns $i [dict merge $col [dict create hub $hub_index paired $paired]]
-    if {$role eq "clk" && !$paired && $other >= 0 && $other < $count &&
-        [dict get [lindex $columns $other] kind] eq "g"} {
-        set neighbour [lindex $columns $other]
-        dict set neighbour clear 1
-        lset columns $other $neighbour
-    }
+
+#-----------------------------------------------------------------------
+# Column positions
+#-----------------------------------------------------------------------
+
+proc item {index row} {
+    global columns count
+    if {$index < 0 || $index >= $count} {return {}}
+    set col [lindex $columns $index]
+    if {[dict get $col kind] eq "break"} {return {}}
+    return [dict get $col $row]
 }
 
-# Contact to gate distance of the gate column at index
-proc gate_distance {index} {
-    global columns dogbone
-    set col [lindex $columns $index]
-    set distance 0
-    foreach side {pdev ndev} {
-        set name [dict get $col $side]
-        if {$name eq ""} continue
-        set w [dev $name w]
-        set l [dev $name l]
-        set base [expr {$w < 0.3 ? 0.22 : 0.19}]
-        # a taller neighbour on a shared contact runs beside this poly
-        foreach step {-2 2} {
-            set near [lindex $columns [expr {$index + $step}]]
-            set between [lindex $columns [expr {$index + $step / 2}]]
-            if {$near eq "" || [dict get $between kind] ne "c" || [dict get $near kind] ne "g"} continue
-            set other [dict get $near $side]
-            if {$other ne "" && max([dev $other w], $dogbone) > max($w, $dogbone)} {
-                set base 0.22
-            }
+# Diffusion height of a contact column in a row: its widest finger,
+# or the contact's dogbone
+proc column_height {index row} {
+    global dogbone
+    set it [item $index $row]
+    if {$it eq ""} {return 0}
+    set height [expr {[dict get $it contacted] ? $dogbone : 0}]
+    foreach side {-1 1} {
+        set g [item [expr {$index + $side}] $row]
+        if {$g ne ""} {set height [expr {max($height, [dev [dict get $g dev] finger])}]}
+    }
+    return $height
+}
+
+# Nets of a gate's poly on the two pad bands (n and p)
+proc band_nets {col} {
+    set nets [dict create]
+    foreach row {p n} {
+        set it [dict get $col $row]
+        if {$it eq ""} continue
+        switch [dict get $it role] {
+            data {dict set nets n [dict get $it net]; dict set nets p [dict get $it net]}
+            clk  {dict set nets $row [expr {$row eq "p" ? "WWL" : "WWLB"}]}
+            tg   {dict set nets $row [expr {$row eq "p" ? "WWLB" : "WWL"}]}
+            rwl  {dict set nets n RWL}
         }
+    }
+    # a read-port gate rises through the whole gap
+    if {[dict get $col p] eq "" && [dict exists $nets n]} {dict set nets p [dict get $nets n]}
+    return $nets
+}
+
+# Contact centre to gate centre: the contact rule, more beside a taller
+# neighbour or a dogbone, and room for a foreign pad on the contact
+# beside the gate's own pad on the next level
+proc gate_distance {g c} {
+    global columns
+    set gcol [lindex $columns $g]
+    set ccol [lindex $columns $c]
+    set distance 0
+    foreach row {p n} {
+        set it [dict get $gcol $row]
+        if {$it eq "" || [item $c $row] eq ""} continue
+        set l [dev [dict get $it dev] l]
+        set w [dev [dict get $it dev] finger]
+        set base [expr {($w < 0.3 || $w < [column_height $c $row] - 1e-6) ? 0.22 : 0.19}]
         set distance [expr {max($distance, $l / 2.0 + $base)}]
     }
-    # a data pad beside an output strap, or beside a single clock's
-    # rising poly, needs more room than the contact rule
-    if {[dict exists $col pin] && [dict get $col pin] in {B I}} {
-        set distance [expr {max($distance, [dict get $col pin] eq "B" ? 0.39 : 0.46)}]
+    # an output strap on the contact column keeps clear of the gate pad
+    if {[dict get $gcol n] ne "" && [dict get $gcol n role] eq "data" &&
+        [item $c n] ne "" && [dict get [item $c n] role] eq "O"} {
+        set distance [expr {max($distance, 0.41)}]
     }
-    if {[dict exists $col clear]} {set distance [expr {max($distance, 0.46)}]}
-    # a single clock brings its PMOS pad past the rising NMOS poly
-    if {[dict get $col role] eq "clk" && ![dict get $col paired]} {
-        set distance [expr {max($distance, 0.40)}]
+    set nets [band_nets $gcol]
+    foreach pad [dict get $ccol pads] {
+        lassign $pad row net
+        if {[dict exists $nets $row] && [dict get $nets $row] ne $net} {
+            foreach r {p n} {
+                if {[dict get $gcol $r] ne ""} {
+                    set distance [expr {max($distance, 0.48)}]
+                }
+            }
+        }
     }
     return [snap $distance]
 }
 
-# Gate pads on a contact column: a write bitline contact carries both
-# write gates' pads, a rail contact the NMOS pad of a single clock
-proc has_pad {index} {
-    global columns
-    set col [lindex $columns $index]
-    if {[dict get $col kind] ne "c"} {return 0}
-    if {[dict get $col role] eq "BL" && [dict get $col net] ne "RBL"} {return 1}
-    if {[dict get $col role] ne "R"} {return 0}
-    foreach other $columns {
-        if {[dict get $other kind] eq "g" && [dict get $other role] eq "clk" &&
-            [dict get $other hub] == $index && ![dict get $other paired]} {return 1}
-    }
-    return 0
-}
-
+# Pads of different nets on one band keep their landings apart; the
+# columns move apart where they would meet
 set x $first_x
-set previous ""
+set last_pad [dict create]
 for {set i 0} {$i < $count} {incr i} {
     set col [lindex $columns $i]
     switch [dict get $col kind] {
         c {
-            if {$previous eq "g"} {set x [expr {$x + $distance}]}
-            dict set col x [snap $x]
+            if {$i > 0 && [dict get [lindex $columns [expr {$i - 1}]] kind] eq "g"} {
+                set x [expr {$x + [gate_distance [expr {$i - 1}] $i]}]
+            }
         }
-        g {
-            set distance [gate_distance $i]
-            set x [expr {$x + $distance}]
-            dict set col x [snap $x]
-            dict set col d $distance
-        }
-        break {
-            set step $break_step
-            if {[has_pad [expr {$i - 1}]] && [has_pad [expr {$i + 1}]]} {set step $pad_break}
-            set x [expr {$x + $step}]
+        g {set x [expr {$x + [gate_distance $i [expr {$i - 1}]]}]}
+        break {set x [expr {$x + $break_step}]}
+    }
+    foreach pad [dict get $col pads] {
+        lassign $pad row net
+        if {[dict exists $last_pad $row]} {
+            lassign [dict get $last_pad $row] other_x other_net
+            if {$other_net ne $net} {set x [expr {max($x, $other_x + 0.93)}]}
         }
     }
-    set previous [dict get $col kind]
+    set x [snap $x]
+    foreach pad [dict get $col pads] {
+        dict set last_pad [lindex $pad 0] [list $x [lindex $pad 1]]
+    }
+    dict set col x $x
     lset columns $i $col
 }
-set tap_right [snap [expr {$x + $tap_step}]]
-set width [snap [expr {$tap_right + $tap_x}]]
+set width [snap [expr {$x + $tap_step + $tap_x}]]
 
 #-----------------------------------------------------------------------
 # Heights
 #-----------------------------------------------------------------------
 
-set wn 0
-set wp 0
+set hn $dogbone
+set hp $dogbone
 dict for {name data} $devices {
-    set w [expr {max([dict get $data w], $dogbone)}]
     if {[dict get $data model] eq "sg13_lv_nmos"} {
-        set wn [expr {max($wn, $w)}]
+        set hn [expr {max($hn, [dict get $data finger])}]
     } else {
-        set wp [expr {max($wp, $w)}]
+        set hp [expr {max($hp, [dict get $data finger])}]
     }
 }
-set wn [expr {max($wn, $row_min)}]
-set wp [expr {max($wp, $row_min)}]
-set ntop [snap [expr {$row_margin + $wn}]]
-for {set k 0} {$k < 5} {incr k} {
-    set level($k) [snap [expr {$ntop + $chan_end + $k * $pitch2}]]
+# each row also holds its bitline stacks and jog tracks clear of the rail
+set row_min [expr {max($stack_in + 0.105 + 0.18, $track_in + 0.1) + $rail_half}]
+set ntop [snap [expr {max($margin + $hn, $row_min)}]]
+for {set k 0} {$k < $gap_levels} {incr k} {
+    set level($k) [snap [expr {$ntop + $band + $k * $pitch}]]
 }
-set pbot   [snap [expr {$level(4) + $chan_end}]]
-set height [expr {ceil(($pbot + $wp + $row_margin) / 0.01) * 0.01}]
-set height [snap $height]
-set pbar [snap [expr {$pbot - $bar_gap}]]
-set nbar [snap [expr {$ntop + $bar_gap}]]
-# metal-2 lines over the rows: bitline joins
-set row_p0 [snap [expr {$pbot + 0.15}]]
-set row_p1 [snap [expr {$pbot + 0.58}]]
-set row_n0 [snap [expr {$ntop - 0.15}]]
-set row_n1 [snap [expr {$ntop - 0.58}]]
-# metal-4 node levels over the rows
-set level(-2) $row_n1
-set level(-1) $row_n0
-set level(5)  $row_p0
-set level(6)  $row_p1
+set top_level [expr {$gap_levels - 1}]
+set pbot   [snap [expr {$level($top_level) + $band}]]
+set height [snap [expr {$pbot + max($hp + $margin, $row_min)}]]
+set level(-1)          [snap [expr {$ntop - $over}]]
+set level($gap_levels) [snap [expr {$pbot + $over}]]
+set wordline_y [snap [expr {$ntop - $line_in}]]
+set rwl_y      [snap [expr {$pbot + $line_in}]]
+set stack_y(n) [snap [expr {$ntop - $stack_in}]]
+set stack_y(p) [snap [expr {$pbot + $stack_in}]]
+set band_y(n)  $level(0)
+set band_y(p)  $level($top_level)
+
+# distance from a row's gap edge into the row, as y
+proc row_y {row depth} {
+    global ntop pbot
+    return [expr {$row eq "n" ? $ntop - $depth : $pbot + $depth}]
+}
+
+# y span of a depth range in a row, low end first
+proc row_span {row from to} {
+    set a [row_y $row $from]
+    set b [row_y $row $to]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
 
 #-----------------------------------------------------------------------
 # Drawing helpers
 #-----------------------------------------------------------------------
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -423,60 +547,490 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Via between metal n and n+1, both enclosures along x
+# Via between metal n and n+1, both enclosures along x (metal 1 needs
+# 0.01 um on the other sides, the upper metals 0.005 um)
 proc via {n x y} {
     square via$n $x $y 0.1
-    rect m$n [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    set half [expr {$n == 1 ? 0.105 : 0.1}]
+    rect m$n [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
     rect m[expr {$n + 1}] [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
 }
 
-# Poly contact with its poly pad; the metal-1 pad is drawn by the caller
-proc poly_contact {x y} {
+# Landing of a via stack, of the minimum area and 0.2 um tall
+proc landing {layer x y} {
+    rect $layer [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
+}
+
+# Poly contact with its poly and metal-1 pads
+proc gate_pad {x y} {
     square poly $x $y 0.15
     square pc $x $y 0.08
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.155}] [expr {$x + 0.15}] [expr {$y + 0.155}]
+}
+
+proc col_x {index} {
+    global columns
+    return [dict get [lindex $columns $index] x]
 }
 
 #-----------------------------------------------------------------------
-# Devices
+# Rows
 #-----------------------------------------------------------------------
+# Diffusion, gates and contacts of the columns first..last. Gates stop
+# at the gap edge; the gap part is drawn by the group.
 
-proc draw_device {name x y distance} {
-    set model [dev $name model]
-    set w [dev $name w]
-    set l [dev $name l]
-    set cell d_[string map {. _} $name]
-    load $cell -silent
-    set params [dict merge [sg13g2::${model}_defaults] [dict create \
-        w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 \
-        doports 0 gate_to_diffcont [snap [expr {$distance - $l / 2.0}]]]]
-    sg13g2::${model}_draw $params
-    load dsrl_bit_raw -silent
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-
-load dsrl_bit_raw -silent
-foreach col $columns {
-    if {[dict get $col kind] ne "g"} continue
-    set x [dict get $col x]
-    if {[dict get $col pdev] ne ""} {
-        set w [expr {max([dev [dict get $col pdev] w], $dogbone)}]
-        draw_device [dict get $col pdev] $x [snap [expr {$pbot + $w / 2.0}]] [dict get $col d]
+proc draw_rows {first last} {
+    global dogbone strap_top edge_cont
+    foreach row {n p} {
+        set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+        set cont [expr {$row eq "n" ? "ndc" : "pdc"}]
+        for {set i $first} {$i <= $last} {incr i} {
+            set it [item $i $row]
+            if {$it eq ""} continue
+            set x [col_x $i]
+            if {[dict exists $it dev]} {
+                set w [dev [dict get $it dev] finger]
+                set l [dev [dict get $it dev] l]
+                lassign [row_span $row 0 $w] y1 y2
+                rect $diff [expr {[col_x [expr {$i - 1}]] - 0.15}] $y1 [expr {[col_x [expr {$i + 1}]] + 0.15}] $y2
+                lassign [row_span $row 0 [expr {$w + 0.18}]] y1 y2
+                rect poly [expr {$x - $l / 2.0}] $y1 [expr {$x + $l / 2.0}] $y2
+                continue
+            }
+            if {![dict get $it contacted]} continue
+            set h [column_height $i $row]
+            lassign [row_span $row 0 $dogbone] y1 y2
+            rect $diff [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+            # contact depth range; strapped X contacts and the rail
+            # contacts between them leave room for the strap
+            set from $edge_cont
+            set to [expr {$h - 0.07}]
+            switch [dict get $it role] {
+                X {set to [expr {$strap_top}]}
+                R {
+                    if {[dict exists $it restricted] && [dict get $it restricted]} {
+                        set from [expr {$strap_top + 0.18}]
+                    }
+                }
+            }
+            if {$to - $from < 0.16 - 1e-6} {
+                error "[dict get [lindex $::columns $i] element]: no room for the $row [dict get $it role] contact"
+            }
+            lassign [row_span $row $from $to] y1 y2
+            rect $cont [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+            rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+            if {[dict get $it role] eq "R"} {
+                # to the rail
+                set rail [expr {$row eq "n" ? 0 : $::height}]
+                rect m1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $rail
+            }
+        }
     }
-    set w [expr {max([dev [dict get $col ndev] w], $dogbone)}]
-    draw_device [dict get $col ndev] $x [snap [expr {$ntop - $w / 2.0}]] [dict get $col d]
 }
 
-# gate edges of a device: top of the NMOS gate, bottom of the PMOS gate
-proc n_gate_top {name} {
-    global ntop dogbone
-    set w [dev $name w]
-    return [snap [expr {$ntop - max($w, $dogbone) / 2.0 + $w / 2.0}]]
+# Poly of a gate column from the gap edge of a row to y, width of that
+# row's device
+proc gate_rise {index row y} {
+    set it [item $index $row]
+    set l [dev [dict get $it dev] l]
+    set x [col_x $index]
+    rect poly [expr {$x - $l / 2.0}] [row_y $row 0] [expr {$x + $l / 2.0}] $y
 }
-proc p_gate_bottom {name} {
-    global pbot dogbone
-    set w [dev $name w]
-    return [snap [expr {$pbot + max($w, $dogbone) / 2.0 - $w / 2.0}]]
+
+# Wordline stack from a gate pad on a band: metal 3 for WWL, metal 4
+# for WWLB and RWL, with a stub to the line. The via may step sideways
+# from the pad by dx.
+set stacks {}
+set landings {}
+proc wordline_stack {x y net {dx 0}} {
+    global wordline_y rwl_y stacks landings
+    set key [list [snap $x] [snap $y] $net]
+    if {$key in $stacks} return
+    lappend stacks $key
+    gate_pad $x $y
+    set vx [expr {$x + $dx}]
+    lappend landings [list $vx $y $net]
+    if {$dx != 0} {
+        rect m1 $x [expr {$y - 0.155}] $vx [expr {$y + 0.155}]
+    }
+    via 1 $vx $y
+    landing m2 $vx $y
+    via 2 $vx $y
+    set line [expr {$net eq "RWL" ? $rwl_y : $wordline_y}]
+    if {$net eq "WWL"} {
+        rect m3 [expr {$vx - 0.1}] [expr {$y - 0.1}] [expr {$vx + 0.1}] $line
+        return
+    }
+    square m3 $vx $y 0.19
+    via 3 $vx $y
+    rect m4 [expr {$vx - 0.1}] [expr {$y - 0.1}] [expr {$vx + 0.1}] $line
+}
+
+#-----------------------------------------------------------------------
+# C-element group
+#-----------------------------------------------------------------------
+# Rows, internal straps, clock bars and pads, write-gate bars and pads,
+# and the output strap across the gap. The data gates cross the gap
+# once their nodes have levels (Logic nodes).
+
+proc draw_group {element} {
+    global elements columns band_y ntop pbot strap_top
+    lassign [dict get $elements $element] first last mirrored
+    draw_rows $first $last
+    set toward [expr {$mirrored ? -1 : 1}]
+    foreach row {n p} {
+        # strap of the X contacts
+        set xs {}
+        for {set i $first} {$i <= $last} {incr i} {
+            set it [item $i $row]
+            if {$it ne "" && [dict exists $it role] && [dict get $it role] eq "X" &&
+                [dict get $it contacted]} {lappend xs [col_x $i]}
+        }
+        if {[llength $xs] > 1} {
+            lassign [row_span $row $::edge_cont $strap_top] y1 y2
+            rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] $y1 \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] $y2
+        }
+
+        # clock fingers to a bar by the row, the bar to its pad
+        set fingers {}
+        for {set i $first} {$i <= $last} {incr i} {
+            set it [item $i $row]
+            if {$it ne "" && [dict exists $it role] && [dict get $it role] eq "clk"} {
+                lappend fingers $i
+            }
+        }
+        set net [expr {$row eq "p" ? "WWL" : "WWLB"}]
+        set pad_x ""
+        set step 0
+        for {set i $first} {$i <= $last} {incr i} {
+            set col [lindex $columns $i]
+            if {[dict get $col kind] eq "c" && [list $row $net] in [dict get $col pads]} {
+                set pad_x [dict get $col x]
+                if {[dict exists $col step] && $row eq "p"} {set step [dict get $col step]}
+            }
+        }
+        set xs [concat [lmap i $fingers {col_x $i}] $pad_x]
+        lassign [row_span $row -0.2 -0.07] y1 y2
+        foreach i $fingers {gate_rise $i $row [expr {$row eq "n" ? $y2 : $y1}]}
+        rect poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] $y1 \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] $y2
+        wordline_stack $pad_x $band_y($row) $net [expr {$step ? -0.42 * $toward : 0}]
+
+        # write gate to a bar, the bar to the pad on the bitline column
+        for {set i $first} {$i <= $last} {incr i} {
+            set it [item $i $row]
+            if {$it eq "" || ![dict exists $it role] || [dict get $it role] ne "tg"} continue
+            set bl_x [col_x [expr {$i + $toward}]]
+            gate_rise $i $row [expr {$row eq "n" ? $y2 : $y1}]
+            rect poly [expr {[col_x $i] - 0.065}] $y1 [expr {$bl_x + 0.065}] $y2
+            wordline_stack $bl_x $band_y($row) [expr {$row eq "p" ? "WWLB" : "WWL"}]
+        }
+    }
+
+    # output strap: steps off the contact column towards the write gate,
+    # clear of the B pad
+    for {set i $first} {$i <= $last} {incr i} {
+        set it [item $i n]
+        if {$it eq "" || [dict get $it role] ne "Y"} continue
+        set x [col_x $i]
+        set sx [expr {$x + 0.16 * $toward}]
+        foreach row {n p} {
+            lassign [row_span $row $::edge_cont $strap_top] y1 y2
+            rect m1 [expr {min($x - 0.13, $sx - 0.08)}] $y1 [expr {max($x + 0.13, $sx + 0.08)}] $y2
+        }
+        rect m1 [expr {$sx - 0.08}] [row_y n $strap_top] [expr {$sx + 0.08}] [row_y p $strap_top]
+        set col [lindex $columns $i]
+        dict set col strap $sx
+        lset columns $i $col
+    }
+}
+
+# Inverter: rows and the output strap (on the contact column)
+proc draw_inverter {element} {
+    global elements columns strap_top
+    lassign [dict get $elements $element] first last mirrored
+    draw_rows $first $last
+    for {set i $first} {$i <= $last} {incr i} {
+        set it [item $i n]
+        if {$it eq "" || [dict get $it role] ne "O"} continue
+        set x [col_x $i]
+        rect m1 [expr {$x - 0.08}] [row_y n $strap_top] [expr {$x + 0.08}] [row_y p $strap_top]
+        set col [lindex $columns $i]
+        dict set col strap $x
+        lset columns $i $col
+    }
+}
+
+# Read port: rows and the RWL pad over its gate
+proc draw_read_port {element} {
+    global elements band_y
+    lassign [dict get $elements $element] first last mirrored
+    draw_rows $first $last
+    for {set i $first} {$i <= $last} {incr i} {
+        set it [item $i n]
+        if {$it eq "" || ![dict exists $it role] || [dict get $it role] ne "rwl"} continue
+        gate_rise $i n $band_y(n)
+        wordline_stack [col_x $i] $band_y(n) RWL
+    }
+}
+
+load dsrl_bit -silent
+dict for {element info} $elements {
+    switch -glob $element {
+        ce* {draw_group $element}
+        x*  {draw_inverter $element}
+        rp  {draw_read_port $element}
+    }
+}
+
+#-----------------------------------------------------------------------
+# Logic nodes
+#-----------------------------------------------------------------------
+# Each node takes one metal-2 level for its trunk. On a gap level its
+# data gates are contacted there and its outputs take a via on their
+# strap; on the level over a row the data gates are contacted on the
+# band by that row and climb there on metal 2, and the outputs take a
+# via on their contact column.
+
+# pins: net -> list of {kind index x strap_x}; kind data (both rows),
+# port (read-port gate, NMOS only) or out
+set pins [dict create]
+for {set i 0} {$i < $count} {incr i} {
+    set col [lindex $columns $i]
+    set it [item $i n]
+    if {$it eq "" || [dict get $it role] ni {data Y O}} continue
+    if {[dict get $col kind] eq "g"} {
+        set kind [expr {[dict get $col p] eq "" ? "port" : "data"}]
+        dict lappend pins [dict get $it net] [list $kind $i [dict get $col x] [dict get $col x]]
+    } else {
+        dict lappend pins [dict get $it net] [list out $i [dict get $col x] [dict get $col strap]]
+    }
+}
+
+# metal-2 use on each level: list of {net x1 x2}
+set used [dict create]
+proc occupy {level net x1 x2} {
+    global used
+    dict lappend used $level [list $net $x1 $x2]
+}
+proc fits {level net x1 x2} {
+    global used
+    if {![dict exists $used $level]} {return 1}
+    foreach item [dict get $used $level] {
+        lassign $item other o1 o2
+        if {$other eq $net} continue
+        if {$x1 < $o2 + 0.21 - 1e-6 && $o1 < $x2 + 0.21 - 1e-6} {return 0}
+    }
+    return 1
+}
+
+# stack landings block the bands
+foreach key $landings {
+    lassign $key sx sy net
+    foreach k [array names level] {
+        if {abs($level($k) - $sy) < 0.01} {occupy $k $net [expr {$sx - 0.36}] [expr {$sx + 0.36}]}
+    }
+}
+set fixed $used
+
+# Where a pin lands for a trunk on level k: {via_x {level x1 x2 ...}},
+# or "" where it cannot
+proc pin_plan {pin k} {
+    global gap_levels top_level
+    lassign $pin kind index x sx
+    if {$k == -1 || $k == $gap_levels} {
+        if {$kind eq "out"} {return [list $x {}]}
+        if {$kind eq "port" && $k == $gap_levels} {return ""}
+        set band [expr {$k == -1 ? 0 : $top_level}]
+        return [list $x [list $band [expr {$x - 0.145}] [expr {$x + 0.145}]]]
+    }
+    if {$kind eq "out"} {return [list $sx {}]}
+    return [list $x {}]
+}
+
+# levels tried in turn: the inner gap levels from the middle out, the
+# levels over the rows, then the bands
+set inner {}
+for {set k 1} {$k < $top_level} {incr k} {lappend inner $k}
+set middle [expr {$top_level / 2.0}]
+set tries [lsort -command [list apply {{m a b} {
+    expr {abs($a - $m) < abs($b - $m) ? -1 : (abs($a - $m) > abs($b - $m) ? 1 : $a - $b)}
+}} $middle] $inner]
+lappend tries -1 $gap_levels 0 $top_level
+
+proc route_nets {order_nets} {
+    global pins route tries failed fixed used
+    set used $fixed
+    set route [dict create]
+    foreach net $order_nets {
+        set chosen ""
+        foreach k $tries {
+            set vias {}
+            set extra {}
+            set ok 1
+            foreach pin [dict get $pins $net] {
+                set plan [pin_plan $pin $k]
+                if {$plan eq ""} {set ok 0; break}
+                lappend vias [lindex $plan 0]
+                foreach {lk x1 x2} [lindex $plan 1] {
+                    if {![fits $lk $net $x1 $x2]} {set ok 0}
+                    lappend extra $lk $x1 $x2
+                }
+            }
+            if {!$ok} continue
+            set x1 [expr {[tcl::mathfunc::min {*}$vias] - 0.145}]
+            set x2 [expr {[tcl::mathfunc::max {*}$vias] + 0.145}]
+            if {![fits $k $net $x1 $x2]} continue
+            set chosen $k
+            occupy $k $net $x1 $x2
+            foreach {lk e1 e2} $extra {occupy $lk $net $e1 $e2}
+            break
+        }
+        if {$chosen eq ""} {
+            set failed $net
+            return 0
+        }
+        dict set route $net $chosen
+    }
+    return 1
+}
+
+# longest nodes first; a node that finds no level moves to the front
+set order_nets [lsort -command {apply {{a b} {
+    global pins
+    set sa [lmap p [dict get $pins $a] {lindex $p 1}]
+    set sb [lmap p [dict get $pins $b] {lindex $p 1}]
+    set da [expr {[tcl::mathfunc::max {*}$sa] - [tcl::mathfunc::min {*}$sa]}]
+    set db [expr {[tcl::mathfunc::max {*}$sb] - [tcl::mathfunc::min {*}$sb]}]
+    return [expr {$da < $db ? 1 : ($da > $db ? -1 : 0)}]
+}}} [dict keys $pins]]
+for {set attempt 0} {$attempt < 40} {incr attempt} {
+    if {[route_nets $order_nets]} break
+    set order_nets [concat [list $failed] [lsearch -all -inline -not -exact $order_nets $failed]]
+}
+if {$attempt == 40} {
+    puts stderr "dsrl_bit.tcl: the logic nodes do not fit the levels ($failed)"
+    exit 1
+}
+
+# data gates across the gap, each half of its own length, and the pins
+dict for {net pinlist} $pins {
+    set k [dict get $route $net]
+    set y $level($k)
+    set vias {}
+    foreach pin $pinlist {
+        lassign $pin kind index x sx
+        if {$kind eq "out"} {
+            set vx [expr {$k == -1 || $k == $gap_levels ? $x : $sx}]
+            via 1 $vx $y
+            lappend vias $vx
+            continue
+        }
+        set pad_y $y
+        if {$k == -1} {set pad_y $band_y(n)}
+        if {$k == $gap_levels} {set pad_y $band_y(p)}
+        gate_rise $index n $pad_y
+        if {$kind eq "data"} {gate_rise $index p $pad_y}
+        gate_pad $x $pad_y
+        via 1 $x $pad_y
+        if {$pad_y != $y} {
+            rect m2 [expr {$x - 0.1}] $pad_y [expr {$x + 0.1}] $y
+        }
+        lappend vias $x
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$vias] - 0.145}] [expr {$y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$vias] + 0.145}] [expr {$y + 0.1}]
+}
+
+#-----------------------------------------------------------------------
+# Wordlines
+#-----------------------------------------------------------------------
+
+rect m3 0 [expr {$wordline_y - 0.1}] $width [expr {$wordline_y + 0.1}]
+rect m4 0 [expr {$wordline_y - 0.1}] $width [expr {$wordline_y + 0.1}]
+rect m4 0 [expr {$rwl_y - 0.1}] $width [expr {$rwl_y + 0.1}]
+
+#-----------------------------------------------------------------------
+# Bitlines
+#-----------------------------------------------------------------------
+# Each bitline contact climbs to metal 3 in its own row. Metal-4 jogs
+# on two tracks per row, WBLB's on the inner one and WBL's on the
+# outer, run to the metal-5 columns, so the write bitlines' contacts
+# may interleave. RBL takes the track where its jog meets no other and
+# stands midway between the write bitline columns.
+
+set track_depth [dict create A $stack_in B $track_in]
+set bitline_stacks [dict create]
+for {set i 0} {$i < $count} {incr i} {
+    foreach row {n p} {
+        set it [item $i $row]
+        if {$it eq "" || [dict get $it role] ne "BL"} continue
+        set x [col_x $i]
+        set top [lindex [row_span $row $edge_cont [expr {[column_height $i $row] - 0.07}]] [expr {$row eq "n" ? 0 : 1}]]
+        rect m1 [expr {$x - 0.15}] $top [expr {$x + 0.15}] $stack_y($row)
+        via 1 $x $stack_y($row)
+        landing m2 $x $stack_y($row)
+        via 2 $x $stack_y($row)
+        landing m3 $x $stack_y($row)
+        dict lappend bitline_stacks [dict get $it net] [list $x $row]
+    }
+}
+
+# jogs of one track must not meet; returns the total jog length or ""
+proc jog_plan {place tracks} {
+    global bitline_stacks
+    set jogs {}
+    set length 0
+    dict for {net list} $bitline_stacks {
+        set cx [dict get $place $net]
+        foreach stack $list {
+            lassign $stack x row
+            lappend jogs [list $net $row [dict get $tracks $net] \
+                [expr {min($x, $cx) - 0.36}] [expr {max($x, $cx) + 0.36}]]
+            set length [expr {$length + abs($x - $cx)}]
+        }
+    }
+    foreach a $jogs {
+        foreach b $jogs {
+            lassign $a na ra ta a1 a2
+            lassign $b nb rb tb b1 b2
+            if {$na ne $nb && $ra eq $rb && $ta eq $tb && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {return ""}
+        }
+    }
+    return [list $length $jogs]
+}
+
+set best ""
+for {set xw 0.6} {$xw < $width - 0.5} {set xw [expr {$xw + 0.1}]} {
+    for {set xb 0.6} {$xb < $width - 0.5} {set xb [expr {$xb + 0.1}]} {
+        if {abs($xw - $xb) < 0.82} continue
+        set place [dict create WBLB [snap $xw] WBL [snap $xb] RBL [snap [expr {($xw + $xb) / 2.0}]]]
+        foreach rbl_track {A B} {
+            set plan [jog_plan $place [dict create WBLB A WBL B RBL $rbl_track]]
+            if {$plan ne "" && ($best eq "" || [lindex $plan 0] < [lindex $best 0])} {
+                set best [list [lindex $plan 0] $place [lindex $plan 1]]
+            }
+        }
+    }
+}
+if {$best eq ""} {
+    puts stderr "dsrl_bit.tcl: the bitline jogs meet on every column choice; reorder the elements"
+    exit 1
+}
+set bitline_x [lindex $best 1]
+foreach jog [lindex $best 2] {
+    lassign $jog net row track x1 x2
+    set y [row_y $row [dict get $track_depth $track]]
+    rect m4 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    # the contact's stack reaches its track on metal 3
+    set x [expr {abs($x1 + 0.36 - [dict get $bitline_x $net]) < 0.01 ? $x2 - 0.36 : $x1 + 0.36}]
+    rect m3 [expr {$x - 0.1}] [expr {min($y, $stack_y($row)) - 0.1}] [expr {$x + 0.1}] [expr {max($y, $stack_y($row)) + 0.1}]
+    via 3 $x $y
+    via 4 [dict get $bitline_x $net] $y
+}
+dict for {net cx} $bitline_x {
+    rect m5 [expr {$cx - 0.1}] 0 [expr {$cx + 0.1}] $height
 }
 
 #-----------------------------------------------------------------------
@@ -486,495 +1040,16 @@ proc p_gate_bottom {name} {
 rect m1 0 [expr {-$rail_half}] $width $rail_half
 rect m1 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]
 rect nwell 0 [expr {$pbot - 0.31}] $width [expr {$height + 0.47}]
-foreach x [list $tap_x $tap_right] {
+foreach x [list $tap_x [expr {$width - $tap_x}]] {
     square psd $x 0 $tap_half
     square psc $x 0 0.08
     square nsd $x $height $tap_half
     square nsc $x $height 0.08
 }
 
-# stack contacts get metal-1 of the minimum area
-foreach col $columns {
-    if {[dict get $col kind] ne "c" || [dict get $col role] ni {int BL}} continue
-    set x [dict get $col x]
-    rect m1 [expr {$x - 0.13}] [expr {$ntop - 0.43}] [expr {$x + 0.13}] [expr {$ntop - 0.07}]
-    if {[dict get $col element] ne "rp"} {
-        rect m1 [expr {$x - 0.13}] [expr {$pbot + 0.07}] [expr {$x + 0.13}] [expr {$pbot + 0.43}]
-    }
-}
-
-foreach col $columns {
-    if {[dict get $col kind] ne "c" || [dict get $col role] ne "R"} continue
-    set x [dict get $col x]
-    rect m1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$ntop - 0.2}]
-    # the read port has no PMOS above its rail contact
-    set has_p 0
-    foreach other $columns {
-        if {[dict get $other kind] eq "g" && [dict get $other pdev] ne "" &&
-            abs([dict get $other x] - $x) < 0.6} {set has_p 1}
-    }
-    if {$has_p} {
-        rect m1 [expr {$x - 0.13}] [expr {$pbot + 0.2}] [expr {$x + 0.13}] $height
-    }
-}
-
 #-----------------------------------------------------------------------
-# Clock and write gates
+# Labels and ports
 #-----------------------------------------------------------------------
-# Clock: PMOS (WWL) pad on L1, NMOS (WWLB) pad on L3. Write gates:
-# NMOS (WWL) pad on L1, PMOS (WWLB) pad on L3. Poly bars beside the
-# rows join a pair, so the two polys of a column never cross.
-
-set pads {}
-proc gate_pad {x y} {
-    global pads
-    poly_contact $x $y
-    rect m1 [expr {$x - 0.225}] [expr {$y - 0.105}] [expr {$x + 0.225}] [expr {$y + 0.105}]
-    via 1 $x $y
-}
-
-set done {}
-for {set i 0} {$i < $count} {incr i} {
-    set col [lindex $columns $i]
-    if {[dict get $col kind] ne "g" || [dict get $col role] ni {clk tg}} continue
-    set x   [dict get $col x]
-    set hub [lindex $columns [dict get $col hub]]
-    set hx  [dict get $hub x]
-    set pdev [dict get $col pdev]
-    set ndev [dict get $col ndev]
-    set lp [dev $pdev l]
-    set ln [dev $ndev l]
-    # poly from each gate to the bars
-    rect poly [expr {$x - $lp / 2.0}] [expr {$pbar - 0.065}] [expr {$x + $lp / 2.0}] [p_gate_bottom $pdev]
-    rect poly [expr {$x - $ln / 2.0}] [n_gate_top $ndev] [expr {$x + $ln / 2.0}] [expr {$nbar + 0.065}]
-    set xl [expr {min($x, $hx)}]
-    set xr [expr {max($x, $hx)}]
-    if {[dict get $col role] eq "clk"} {
-        if {[dict get $col paired]} {
-            if {[lsearch $done [dict get $col hub]] >= 0} continue
-            lappend done [dict get $col hub]
-            set other [lindex $columns [expr {2 * [dict get $col hub] - $i}]]
-            set ox [dict get $other x]
-            set opdev [dict get $other pdev]
-            set ondev [dict get $other ndev]
-            rect poly [expr {$ox - [dev $opdev l] / 2.0}] [expr {$pbar - 0.065}] [expr {$ox + [dev $opdev l] / 2.0}] [p_gate_bottom $opdev]
-            rect poly [expr {$ox - [dev $ondev l] / 2.0}] [n_gate_top $ondev] [expr {$ox + [dev $ondev l] / 2.0}] [expr {$nbar + 0.065}]
-            set xa [expr {min($x, $ox)}]
-            set xb [expr {max($x, $ox)}]
-            rect poly [expr {$xa - 0.065}] [expr {$pbar - 0.065}] [expr {$xb + 0.065}] [expr {$pbar + 0.065}]
-            rect poly [expr {$xa - 0.065}] [expr {$nbar - 0.065}] [expr {$xb + 0.065}] [expr {$nbar + 0.065}]
-            # PMOS down at xa to WWL, NMOS up at xb to WWLB
-            rect poly [expr {$xa - 0.065}] $level(1) [expr {$xa + 0.065}] $pbar
-            rect poly [expr {$xb - 0.065}] $nbar [expr {$xb + 0.065}] $level(3)
-            gate_pad $xa $level(1)
-            gate_pad $xb $level(3)
-        } else {
-            # PMOS down at the gate, NMOS across to its R column and up
-            rect poly [expr {$x - 0.065}] $level(1) [expr {$x + 0.065}] $pbar
-            rect poly [expr {$xl - 0.065}] [expr {$nbar - 0.065}] [expr {$xr + 0.065}] [expr {$nbar + 0.065}]
-            rect poly [expr {$hx - 0.065}] $nbar [expr {$hx + 0.065}] $level(3)
-            gate_pad $x $level(1)
-            gate_pad $hx $level(3)
-        }
-    } else {
-        # both write gates meet at the bitline column
-        rect poly [expr {$xl - 0.065}] [expr {$pbar - 0.065}] [expr {$xr + 0.065}] [expr {$pbar + 0.065}]
-        rect poly [expr {$xl - 0.065}] [expr {$nbar - 0.065}] [expr {$xr + 0.065}] [expr {$nbar + 0.065}]
-        if {[lsearch $done [dict get $col hub]] >= 0} continue
-        lappend done [dict get $col hub]
-        rect poly [expr {$hx - 0.065}] $level(3) [expr {$hx + 0.065}] $pbar
-        rect poly [expr {$hx - 0.065}] $nbar [expr {$hx + 0.065}] $level(1)
-        gate_pad $hx $level(3)
-        gate_pad $hx $level(1)
-    }
-}
-
-# wordlines
-rect m2 0 [expr {$level(1) - 0.1}] $width [expr {$level(1) + 0.1}]
-rect m2 0 [expr {$level(3) - 0.1}] $width [expr {$level(3) + 0.1}]
-
-#-----------------------------------------------------------------------
-# Output straps
-#-----------------------------------------------------------------------
-
-foreach col $columns {
-    if {[dict get $col kind] ne "c" || [dict get $col role] ne "Y"} continue
-    set x [dict get $col x]
-    rect m1 [expr {$x - 0.08}] [expr {$ntop - 0.2}] [expr {$x + 0.08}] [expr {$pbot + 0.2}]
-}
-
-#-----------------------------------------------------------------------
-# Bitlines
-#-----------------------------------------------------------------------
-# WBL and RBL join on the inner row lines; WBLB has its pads on the
-# outer ones and drops to lines over the rails. The read port sits in
-# the middle of the row, so that its RBL column (the rail contact
-# nearest its bitline contact) can stand midway between a WBLB and a
-# WBL contact, which carry the other two columns.
-
-set bitline_cols [dict create]
-set rails {}
-foreach col $columns {
-    if {[dict get $col kind] ne "c"} continue
-    if {[dict get $col role] eq "BL"} {
-        dict lappend bitline_cols [dict get $col net] [dict get $col x]
-    }
-    if {[dict get $col role] eq "R"} {lappend rails [dict get $col x]}
-}
-# RBL at the rail contact nearest the read port's bitline contact; WBLB
-# and WBL at the pair of their contacts whose middle is nearest to it
-set rbl_contact [lindex [dict get $bitline_cols RBL] 0]
-set near [lsort -real -command [list apply {{m a b} {
-    expr {abs($a - $m) < abs($b - $m) ? -1 : (abs($a - $m) > abs($b - $m) ? 1 : 0)}
-}} $rbl_contact] $rails]
-set bitline_x [dict create RBL [lindex $near 0]]
-set best_offset ""
-foreach xw [dict get $bitline_cols WBLB] {
-    foreach xb [dict get $bitline_cols WBL] {
-        set off [expr {abs(($xw + $xb) / 2.0 - [dict get $bitline_x RBL])}]
-        if {$best_offset eq "" || $off < $best_offset} {
-            set best_offset $off
-            dict set bitline_x WBLB $xw
-            dict set bitline_x WBL $xb
-        }
-    }
-}
-
-# RBL and WBL share the inner NMOS row line, so their spans must not meet
-set wbl_span [concat [dict get $bitline_cols WBL] [dict get $bitline_x WBL]]
-set rbl_span [concat [dict get $bitline_cols RBL] [dict get $bitline_x RBL]]
-if {[tcl::mathfunc::min {*}$wbl_span] - [tcl::mathfunc::max {*}$rbl_span] < 0.5 &&
-    [tcl::mathfunc::min {*}$rbl_span] - [tcl::mathfunc::max {*}$wbl_span] < 0.5} {
-    puts stderr "dsrl_bit.tcl: the RBL and WBL row lines meet; reorder the elements"
-    exit 1
-}
-
-set lines {WBL {n0 p0} RBL {n0} WBLB {n1 p1}}
-foreach {net rows} $lines {
-    set xs [concat [dict get $bitline_cols $net] [dict get $bitline_x $net]]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
-    foreach row $rows {
-        set y [set row_$row]
-        # WBLB drops from its outer pads to a line over the rail
-        set line_y $y
-        if {$net eq "WBLB"} {
-            set line_y [expr {[string index $row 0] eq "p" ? $height : 0}]
-        }
-        rect m2 $x1 [expr {$line_y - 0.1}] $x2 [expr {$line_y + 0.1}]
-        via 2 [dict get $bitline_x $net] $line_y
-        foreach x [dict get $bitline_cols $net] {
-            if {[string index $row 0] eq "p"} {
-                rect m1 [expr {$x - 0.13}] [expr {$pbot + 0.07}] [expr {$x + 0.13}] [expr {$y + 0.105}]
-            } else {
-                rect m1 [expr {$x - 0.13}] [expr {$y - 0.105}] [expr {$x + 0.13}] [expr {$ntop - 0.07}]
-            }
-            via 1 $x $y
-            rect m2 [expr {$x - 0.1}] [expr {min($y, $line_y) - 0.1}] [expr {$x + 0.1}] [expr {max($y, $line_y) + 0.1}]
-        }
-    }
-    set x [dict get $bitline_x $net]
-    rect m3 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
-}
-
-#-----------------------------------------------------------------------
-# Read wordline
-#-----------------------------------------------------------------------
-# Pad on L4, metal-3 up over the empty PMOS row, RWL on metal 5 there.
-
-set occupied [dict create]
-proc occupy {layer level net x1 x2} {
-    global occupied
-    dict lappend occupied $layer,$level [list $net $x1 $x2]
-}
-
-foreach col $columns {
-    if {[dict get $col kind] ne "g" || [dict get $col role] ne "rwl"} continue
-    set x [dict get $col x]
-    set ndev [dict get $col ndev]
-    set ln [dev $ndev l]
-    rect poly [expr {$x - $ln / 2.0}] [n_gate_top $ndev] [expr {$x + $ln / 2.0}] $level(4)
-    poly_contact $x $level(4)
-    rect m1 [expr {$x - 0.225}] [expr {$level(4) - 0.105}] [expr {$x + 0.225}] [expr {$level(4) + 0.105}]
-    via 1 $x $level(4)
-    rect m2 [expr {$x - 0.37}] [expr {$level(4) - 0.1}] [expr {$x + 0.37}] [expr {$level(4) + 0.1}]
-    via 2 $x $level(4)
-    rect m3 [expr {$x - 0.13}] [expr {$level(4) - 0.28}] [expr {$x + 0.13}] [expr {$level(5) + 0.28}]
-    via 3 $x $level(5)
-    rect m4 [expr {$x - 0.37}] [expr {$level(5) - 0.1}] [expr {$x + 0.37}] [expr {$level(5) + 0.1}]
-    via 4 $x $level(5)
-    rect m5 0 [expr {$level(5) - 0.1}] $width [expr {$level(5) + 0.1}]
-    occupy m1 4 RWL [expr {$x - 0.225}] [expr {$x + 0.225}]
-    occupy m2 4 RWL [expr {$x - 0.37}] [expr {$x + 0.37}]
-    foreach k {3 4 5 6} {occupy m3 $k RWL [expr {$x - 0.13}] [expr {$x + 0.13}]}
-    occupy m4 5 RWL [expr {$x - 0.37}] [expr {$x + 0.37}]
-    occupy m5 5 RWL 0 $width
-    set rwl_x $x
-}
-
-#-----------------------------------------------------------------------
-# Logic nodes
-#-----------------------------------------------------------------------
-# Each node takes one level and one layer, first fit with the longest
-# nodes placed first.
-
-# straps and bitline columns block every level
-foreach col $columns {
-    if {[dict get $col kind] ne "c" || [dict get $col role] ne "Y"} continue
-    foreach k {0 2 4} {
-        occupy m1 $k [dict get $col net] [expr {[dict get $col x] - 0.08}] [expr {[dict get $col x] + 0.08}]
-    }
-}
-dict for {net x} $bitline_x {
-    foreach k {-2 -1 0 1 2 3 4 5 6} {occupy m3 $k $net [expr {$x - 0.1}] [expr {$x + 0.1}]}
-}
-
-# pins: net -> list of {x via_x kind m1_left m1_right}
-set pins [dict create]
-for {set i 0} {$i < $count} {incr i} {
-    set col [lindex $columns $i]
-    if {[dict get $col kind] eq "break"} continue
-    set x [dict get $col x]
-    if {[dict get $col kind] eq "c" && [dict get $col role] eq "Y"} {
-        dict lappend pins [dict get $col net] [list $x $x Y [expr {$x - 0.15}] [expr {$x + 0.15}]]
-    }
-    if {[dict get $col kind] ne "g" || [dict get $col role] ne "data"} continue
-    set kind [dict get $col pin]
-    if {$kind eq "A"} {
-        set pin [list $x $x A [expr {$x - 0.225}] [expr {$x + 0.225}]]
-    } else {
-        # pad and via lean away from the neighbouring strap
-        set left  [dict get [lindex $columns [expr {$i - 1}]] role]
-        set away [expr {$left eq "Y" ? 1 : -1}]
-        set vx [expr {$x + 0.12 * $away}]
-        set ends [list [expr {$x + 0.345 * $away}] [expr {$x - 0.13 * $away}]]
-        set pin [list $x $vx $kind [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
-    }
-    dict lappend pins [dict get $col net] $pin
-}
-
-proc fits {layer level net x1 x2 gap} {
-    global occupied
-    if {![dict exists $occupied $layer,$level]} {return 1}
-    foreach item [dict get $occupied $layer,$level] {
-        lassign $item other o1 o2
-        if {$other eq $net} continue
-        if {$x1 < $o2 + $gap - 1e-6 && $o1 < $x2 + $gap - 1e-6} {return 0}
-    }
-    return 1
-}
-
-set order_nets [lsort -command {apply {{a b} {
-    global pins
-    set sa [lmap p [dict get $pins $a] {lindex $p 1}]
-    set sb [lmap p [dict get $pins $b] {lindex $p 1}]
-    set da [expr {[tcl::mathfunc::max {*}$sa] - [tcl::mathfunc::min {*}$sa]}]
-    set db [expr {[tcl::mathfunc::max {*}$sb] - [tcl::mathfunc::min {*}$sb]}]
-    return [expr {$da < $db ? 1 : ($da > $db ? -1 : 0)}]
-}}} [dict keys $pins]]
-
-# A pin off its node's level climbs in metal 3 from a stub on its own
-# level; the trunk lies on metal 2 or metal 4.
-proc pin_plan {net pin j k layer} {
-    lassign $pin x vx kind m1a m1b
-    set plan [list [list m1 $j $m1a $m1b 0.18]]
-    if {$j == $k && $layer eq "m2"} {return $plan}
-    lappend plan [list m2 $j [expr {$vx - 0.37}] [expr {$vx + 0.37}] 0.21]
-    # metal-3 pads reach the neighbouring levels too
-    for {set m [expr {min($j, $k) - 1}]} {$m <= max($j, $k) + 1} {incr m} {
-        lappend plan [list m3 $m [expr {$vx - 0.13}] [expr {$vx + 0.13}] 0.21]
-    }
-    if {$layer eq "m5"} {
-        lappend plan [list m4 $k [expr {$vx - 0.37}] [expr {$vx + 0.37}] 0.21]
-    }
-    return $plan
-}
-
-proc plan_fits {net plan} {
-    foreach item $plan {
-        lassign $item layer level x1 x2 gap
-        if {![fits $layer $level $net $x1 $x2 $gap]} {return 0}
-    }
-    return 1
-}
-
-# Estimated wire of a trunk and its jogs, in um of lone metal: each um
-# of metal 3 jog, each um of trunk, and each um that runs beside another
-# node's trunk or over a wordline counts.
-proc route_cost {net k layer x1 x2 trial} {
-    global route pins level
-    set cost [expr {$x2 - $x1}]
-    dict for {pin_x j} $trial {
-        set cost [expr {$cost + 2.0 * abs($level($j) - $level($k))}]
-    }
-    dict for {other choice} $route {
-        lassign $choice ok olayer
-        set vias [lmap p [dict get $pins $other] {lindex $p 1}]
-        set overlap [expr {min($x2, [tcl::mathfunc::max {*}$vias]) - max($x1, [tcl::mathfunc::min {*}$vias])}]
-        if {$overlap <= 0} continue
-        set apart [expr {abs($ok - $k)}]
-        if {$apart == 0} {
-            set weight 2.0
-        } elseif {$apart == 1} {
-            set weight 1.0
-        } elseif {$apart == 2 && $olayer eq $layer} {
-            set weight 0.6
-        } else {
-            set weight 0.1
-        }
-        set cost [expr {$cost + $weight * $overlap}]
-    }
-    # the wordlines lie on levels 1 and 3
-    foreach wl {1 3} {
-        if {abs($wl - $k) <= 1} {set cost [expr {$cost + 0.5 * ($x2 - $x1)}]}
-    }
-    return $cost
-}
-
-# Nets in the given order, each on its cheapest free option; a net that
-# finds no room moves to the front and the routing starts again, a
-# bounded number of times.
-proc route_nets {order_nets} {
-    global pins occupied route pin_level failed
-    set route [dict create]
-    set pin_level [dict create]
-    foreach net $order_nets {
-        set vias [lmap p [dict get $pins $net] {lindex $p 1}]
-        set x1 [expr {[tcl::mathfunc::min {*}$vias] - 0.145}]
-        set x2 [expr {[tcl::mathfunc::max {*}$vias] + 0.145}]
-        set chosen ""
-        set best_cost ""
-        # metal 4 on even levels, metal 5 only over the NMOS row, so that
-        # no two trunks run side by side at the minimum space and none
-        # runs over a wordline; of the options that fit, the one with the
-        # least estimated wire is kept
-        foreach option {
-            {2 m4} {0 m4} {4 m4} {-2 m4} {6 m4} {-1 m5}
-        } {
-            lassign $option k layer
-            if {![fits $layer $k $net $x1 $x2 0.21]} continue
-            set plans {}
-            set trial [dict create]
-            foreach pin [dict get $pins $net] {
-                set found ""
-                foreach j [lsort -command [list apply {{k a b} {
-                    expr {abs($a - $k) - abs($b - $k)}}} $k] {0 2 4}] {
-                    set plan [pin_plan $net $pin $j $k $layer]
-                    if {[plan_fits $net [concat {*}$plans $plan]] && [plan_fits $net $plan]} {
-                        set found [list $j $plan]
-                        break
-                    }
-                }
-                if {$found eq ""} break
-                lappend plans [lindex $found 1]
-                dict set trial [lindex $pin 1] [lindex $found 0]
-            }
-            if {[llength $plans] == [llength [dict get $pins $net]]} {
-                set cost [route_cost $net $k $layer $x1 $x2 $trial]
-                if {$best_cost eq "" || $cost < $best_cost} {
-                    set best_cost $cost
-                    set chosen $option
-                    set best_plans $plans
-                    set best_trial $trial
-                }
-            }
-        }
-        if {$chosen eq ""} {
-            set failed $net
-            return 0
-        }
-        set plans $best_plans
-        set trial $best_trial
-        lassign $chosen k layer
-        dict set route $net $chosen
-        occupy $layer $k $net $x1 $x2
-        foreach plan $plans {
-            foreach item $plan {
-                lassign $item olayer olevel o1 o2
-                occupy $olayer $olevel $net $o1 $o2
-            }
-        }
-        foreach pin [dict get $pins $net] {
-            dict set pin_level $net,[lindex $pin 1] [dict get $trial [lindex $pin 1]]
-        }
-    }
-    return 1
-}
-
-set fixed $occupied
-for {set attempt 0} {$attempt < 40} {incr attempt} {
-    set occupied $fixed
-    if {[route_nets $order_nets]} break
-    set order_nets [concat [list $failed] [lsearch -all -inline -not -exact $order_nets $failed]]
-}
-if {$attempt == 40} {
-    puts stderr "dsrl_bit.tcl: the logic nodes do not fit the channel levels ($failed)"
-    exit 1
-}
-
-# draw the nodes
-for {set i 0} {$i < $count} {incr i} {
-    set col [lindex $columns $i]
-    if {[dict get $col kind] ne "g" || [dict get $col role] ne "data"} continue
-    set net [dict get $col net]
-    set x [dict get $col x]
-    set vx $x
-    foreach pin [dict get $pins $net] {
-        if {[lindex $pin 0] == $x} {set vx [lindex $pin 1]}
-    }
-    set j [dict get $pin_level $net,$vx]
-    set ndev [dict get $col ndev]
-    set pdev [dict get $col pdev]
-    if {$pdev ne ""} {
-        # each half keeps its own gate length; the step lies on L1
-        set ln [dev $ndev l]
-        set lp [dev $pdev l]
-        rect poly [expr {$x - $ln / 2.0}] [n_gate_top $ndev] [expr {$x + $ln / 2.0}] $level(1)
-        rect poly [expr {$x - $lp / 2.0}] $level(1) [expr {$x + $lp / 2.0}] [p_gate_bottom $pdev]
-    } else {
-        set ln [dev $ndev l]
-        rect poly [expr {$x - $ln / 2.0}] [n_gate_top $ndev] [expr {$x + $ln / 2.0}] $level($j)
-    }
-    poly_contact $x $level($j)
-}
-dict for {net pinlist} $pins {
-    lassign [dict get $route $net] k layer
-    set y $level($k)
-    set vias {}
-    foreach pin $pinlist {
-        lassign $pin x vx kind m1a m1b
-        lappend vias $vx
-        set j [dict get $pin_level $net,$vx]
-        set yj $level($j)
-        rect m1 $m1a [expr {$yj - 0.105}] $m1b [expr {$yj + 0.105}]
-        via 1 $vx $yj
-        if {$j == $k && $layer eq "m2"} continue
-        rect m2 [expr {$vx - 0.37}] [expr {$yj - 0.1}] [expr {$vx + 0.37}] [expr {$yj + 0.1}]
-        via 2 $vx $yj
-        rect m3 [expr {$vx - 0.13}] [expr {min($y, $yj) - 0.28}] [expr {$vx + 0.13}] [expr {max($y, $yj) + 0.28}]
-        if {$layer eq "m4"} {
-            via 3 $vx $y
-        } elseif {$layer eq "m5"} {
-            via 3 $vx $y
-            rect m4 [expr {$vx - 0.37}] [expr {$y - 0.1}] [expr {$vx + 0.37}] [expr {$y + 0.1}]
-            via 4 $vx $y
-        } elseif {$j != $k} {
-            via 2 $vx $y
-        }
-    }
-    rect $layer [expr {[tcl::mathfunc::min {*}$vias] - 0.145}] [expr {$y - 0.1}] \
-        [expr {[tcl::mathfunc::max {*}$vias] + 0.145}] [expr {$y + 0.1}]
-}
-
-#-----------------------------------------------------------------------
-# Flat cell, labels and ports
-#-----------------------------------------------------------------------
-
-load dsrl_bit_raw
-select top cell
-flatten dsrl_bit
-load dsrl_bit
-cellname delete dsrl_bit_raw
 
 # a short piece of metal under each label, so the label lies on a shape
 # of the cell that carries it
@@ -993,17 +1068,17 @@ proc node_label {name layer x y} {
 }
 
 set mid [snap [expr {$width / 2.0}]]
-port_label WWL  m2 $mid $level(1) 1
-port_label WWLB m2 $mid $level(3) 2
-port_label WBL  m3 [dict get $bitline_x WBL] [expr {$height / 2.0}] 3
-port_label WBLB m3 [dict get $bitline_x WBLB] [expr {$height / 2.0}] 4
-port_label RWL  m5 $mid $level(5) 5
-port_label RBL  m3 [dict get $bitline_x RBL] [expr {$height / 2.0}] 6
+port_label WWL  m3 $mid $wordline_y 1
+port_label WWLB m4 $mid $wordline_y 2
+port_label WBL  m5 [dict get $bitline_x WBL] [expr {$height / 2.0}] 3
+port_label WBLB m5 [dict get $bitline_x WBLB] [expr {$height / 2.0}] 4
+port_label RWL  m4 $mid $rwl_y 5
+port_label RBL  m5 [dict get $bitline_x RBL] [expr {$height / 2.0}] 6
 port_label VDD  m1 $mid $height 7
 port_label VSS  m1 $mid 0 8
 foreach col $columns {
-    if {[dict get $col kind] eq "c" && [dict get $col role] eq "Y"} {
-        node_label [dict get $col net] m1 [dict get $col x] [expr {($ntop + $pbot) / 2.0}]
+    if {[dict exists $col strap]} {
+        node_label [dict get $col n net] m1 [dict get $col strap] [expr {($ntop + $pbot) / 2.0}]
     }
 }
 
@@ -1027,7 +1102,7 @@ set index 1
 foreach row {0 1} {
     set y0 [expr {$row * 2 * $height}]
     set sign [expr {$row ? -1 : 1}]
-    foreach {name layer y} [list WWL m2 $level(1) WWLB m2 $level(3) RWL m5 $level(5)] {
+    foreach {name layer y} [list WWL m3 $wordline_y WWLB m4 $wordline_y RWL m4 $rwl_y] {
         port_label $name$row $layer $mid [expr {$y0 + $sign * $y}] $index
         incr index
     }
@@ -1036,7 +1111,7 @@ foreach column {0 1} {
     set x0 [expr {$column * 2 * $width}]
     set sign [expr {$column ? -1 : 1}]
     foreach name {WBL WBLB RBL} {
-        port_label $name$column m3 [expr {$x0 + $sign * [dict get $bitline_x $name]}] [expr {$height / 2.0}] $index
+        port_label $name$column m5 [expr {$x0 + $sign * [dict get $bitline_x $name]}] [expr {$height / 2.0}] $index
         incr index
     }
 }
@@ -1050,6 +1125,7 @@ rect m1 -0.5 [expr {2 * $height - $rail_half}] 0 [expr {2 * $height + $rail_half
 gds write $outdir/dsrl_bit_2x2.gds
 
 # summary for the build log
-puts "dsrl_bit: width $width um, height $height um, area [format %.2f [expr {$width * $height}]] um2"
-dict for {net choice} $route {puts "dsrl_bit: $net on L[lindex $choice 0] [lindex $choice 1]"}
+puts "dsrl_bit: width [format %.2f $width] um, height [format %.2f $height] um, area [format %.2f [expr {$width * $height}]] um2"
+puts "dsrl_bit: rows [format %.3f $hn] um NMOS, [format %.3f $hp] um PMOS, [llength [array names level]] node levels"
+dict for {net k} $route {puts "dsrl_bit: $net on level $k"}
 quit -noprompt

@@ -5,8 +5,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wp=@wp wn=@wn wpc=@wpc wnc=@wnc lenp=@lenp lenn=@lenn"
-template="name=x1 wp=0.3u wn=0.15u wpc=0.3u wnc=0.15u lenp=0.13u lenn=0.13u"
+format="@name @pinlist @symname wp=@wp wn=@wn wpc=@wpc wnc=@wnc lenp=@lenp lenn=@lenn ngd=@ngd ngpc=@ngpc ngnc=@ngnc"
+template="name=x1 wp=0.3u wn=0.15u wpc=0.3u wnc=0.15u lenp=0.13u lenn=0.13u ngd=1 ngpc=1 ngnc=1"
 }
 V {}
 S {}

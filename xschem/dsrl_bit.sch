@@ -18,7 +18,7 @@ C {ipin.sym} -600 -620 0 0 {name=p5 lab=RWL}
 C {iopin.sym} -450 -580 0 0 {name=p6 lab=RBL}
 C {iopin.sym} -450 -540 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -450 -500 0 0 {name=p8 lab=VSS}
-C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=1.2u wn=0.45u wpc=3.6u wnc=1.35u lenp=0.13u lenn=0.13u}
+C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=1.2u wn=0.45u wpc=3.6u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=3 ngnc=1}
 C {lab_pin.sym} -200 -730 0 0 {name=l9 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -200 -710 0 0 {name=l10 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 0 -730 2 0 {name=l11 sig_type=std_logic lab=n1}
@@ -26,7 +26,7 @@ C {lab_pin.sym} -200 -690 0 0 {name=l12 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} -200 -670 0 0 {name=l13 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 0 -710 2 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -690 2 0 {name=l15 sig_type=std_logic lab=VSS}
-C {cgce.sym} 420 -700 0 0 {name=XCE2 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 420 -700 0 0 {name=XCE2 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
 C {lab_pin.sym} 320 -730 0 0 {name=l16 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 320 -710 0 0 {name=l17 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 520 -730 2 0 {name=l18 sig_type=std_logic lab=n2}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 320 -690 0 0 {name=l19 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 320 -670 0 0 {name=l20 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 520 -710 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -690 2 0 {name=l22 sig_type=std_logic lab=VSS}
-C {cgce.sym} 940 -700 0 0 {name=XCE3 wp=1.5u wn=0.75u wpc=4.5u wnc=3.9u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 940 -700 0 0 {name=XCE3 wp=1.5u wn=0.75u wpc=4.5u wnc=3.9u lenp=0.13u lenn=0.13u ngd=1 ngpc=3 ngnc=3}
 C {lab_pin.sym} 840 -730 0 0 {name=l23 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 840 -710 0 0 {name=l24 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 1040 -730 2 0 {name=l25 sig_type=std_logic lab=n3}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 840 -690 0 0 {name=l26 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 840 -670 0 0 {name=l27 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 1040 -710 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1040 -690 2 0 {name=l29 sig_type=std_logic lab=VSS}
-C {cgce.sym} 1460 -700 0 0 {name=XCE4 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 1460 -700 0 0 {name=XCE4 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
 C {lab_pin.sym} 1360 -730 0 0 {name=l30 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1360 -710 0 0 {name=l31 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 1560 -730 2 0 {name=l32 sig_type=std_logic lab=n4}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1360 -690 0 0 {name=l33 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 1360 -670 0 0 {name=l34 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 1560 -710 2 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1560 -690 2 0 {name=l36 sig_type=std_logic lab=VSS}
-C {cgce.sym} -100 -380 0 0 {name=XCE5 wp=1.5u wn=0.75u wpc=4.5u wnc=3.9u lenp=0.13u lenn=0.13u}
+C {cgce.sym} -100 -380 0 0 {name=XCE5 wp=1.5u wn=0.75u wpc=4.5u wnc=3.9u lenp=0.13u lenn=0.13u ngd=1 ngpc=3 ngnc=3}
 C {lab_pin.sym} -200 -410 0 0 {name=l37 sig_type=std_logic lab=n4}
 C {lab_pin.sym} -200 -390 0 0 {name=l38 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 0 -410 2 0 {name=l39 sig_type=std_logic lab=n5}
@@ -58,7 +58,7 @@ C {lab_pin.sym} -200 -370 0 0 {name=l40 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} -200 -350 0 0 {name=l41 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 0 -390 2 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -370 2 0 {name=l43 sig_type=std_logic lab=VSS}
-C {cgce.sym} 420 -380 0 0 {name=XCE6 wp=0.9u wn=0.45u wpc=2.7u wnc=1.35u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 420 -380 0 0 {name=XCE6 wp=0.9u wn=0.45u wpc=2.7u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
 C {lab_pin.sym} 320 -410 0 0 {name=l44 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 320 -390 0 0 {name=l45 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 520 -410 2 0 {name=l46 sig_type=std_logic lab=n6}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 320 -370 0 0 {name=l47 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 320 -350 0 0 {name=l48 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 520 -390 2 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -370 2 0 {name=l50 sig_type=std_logic lab=VSS}
-C {cgce.sym} 940 -380 0 0 {name=XCE7 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u}
+C {cgce.sym} 940 -380 0 0 {name=XCE7 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
 C {lab_pin.sym} 840 -410 0 0 {name=l51 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 840 -390 0 0 {name=l52 sig_type=std_logic lab=x5}
 C {lab_pin.sym} 1040 -410 2 0 {name=l53 sig_type=std_logic lab=n7}
@@ -192,3 +192,4 @@ T {MPX3 MPX5 0.15/0.15, MNX3 MNX5 0.15/0.25: minimum W; L 0.25 slows} 1350 -120 
 T {the x3/x5 fall of the stored-1 race, the short PMOS lets x3/x5 rise} 1350 -98 0 0 0.2 0.2 {}
 T {after n3/n5 recover, which n7 waits for (stored 1)} 1350 -76 0 0 0.2 0.2 {}
 T {Clock pairs 3x the data width; sizes from make sizing-sweep (runs/sizing_sweep.txt, wide_fast)} -400 -820 0 0 0.25 0.25 {}
+T {Fingers: clock devices folded to at most 1.5 um (PMOS) and 1.35 um (NMOS), the widest data PMOS and clock NMOS, so that each row has one height} -400 -795 0 0 0.25 0.25 {}
