@@ -35,8 +35,8 @@ set outdir $root/build/layout
 # has its clock fingers on the left; CE3 and CE5 are drawn alike, and
 # so are X3 and X5, because the N3/N5 race compares them.
 set order {
-{ce7 0} {x3 1} {ce2 0} {x5 1} {ce3 0} {ce4 0}
-    {ce6 1} {ce5 0} {ce1 1} {rp 1}
+{rp 0} {ce5 0} {ce1 1} {ce6 0} {ce4 1} {ce3 0}
+    {ce2 1} {x5 0} {ce7 1} {x3 0}
 }
 
 #-----------------------------------------------------------------------
@@ -178,10 +178,11 @@ set dogbone    0.32     ;# diffusion height at a contact
 set gap_levels 5        ;# routing levels between the rows, bands included
 set pitch      0.41     ;# routing level pitch (metal 2)
 set band       0.245    ;# row edge to its pad band
-set over       0.20     ;# row edge to the routing level over the row
-set line_in    0.55     ;# row edge to the wordlines over the row
-set stack_in   0.99     ;# row edge to the bitline contact stacks and inner jog track
-set track_in   1.41     ;# row edge to the outer bitline jog track
+set over       0.20     ;# row edge to the routing level over the PMOS row
+set wwl_in     0.20     ;# NMOS row edge to WWL (metal 3)
+set line_in    0.62     ;# row edge to WWLB (metal 4) and RWL (metal 4)
+set stack_in   1.04     ;# row edge to the bitline contact stacks and inner jog track
+set track_in   1.46     ;# row edge to the outer bitline jog track
 set break_step 0.51     ;# contact to contact across a diffusion break
 set tap_x      0.47     ;# tap column
 set first_x    1.15     ;# first contact column after the tap
@@ -513,7 +514,8 @@ set pbot   [snap [expr {$level($top_level) + $band}]]
 set height [snap [expr {$pbot + max($hp + $margin, $row_min)}]]
 set level(-1)          [snap [expr {$ntop - $over}]]
 set level($gap_levels) [snap [expr {$pbot + $over}]]
-set wordline_y [snap [expr {$ntop - $line_in}]]
+set wwl_y      [snap [expr {$ntop - $wwl_in}]]
+set wwlb_y     [snap [expr {$ntop - $line_in}]]
 set rwl_y      [snap [expr {$pbot + $line_in}]]
 set stack_y(n) [snap [expr {$ntop - $stack_in}]]
 set stack_y(p) [snap [expr {$pbot + $stack_in}]]
@@ -556,9 +558,11 @@ proc via {n x y} {
     rect m[expr {$n + 1}] [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
 }
 
-# Landing of a via stack, of the minimum area and 0.2 um tall
-proc landing {layer x y} {
-    rect $layer [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
+# Landing of a via stack, of the minimum area, 0.2 um tall (or wide)
+proc landing {layer x y {across 0}} {
+    set hx [expr {$across ? 0.1 : 0.36}]
+    set hy [expr {$across ? 0.36 : 0.1}]
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
 # Poly contact with its poly and metal-1 pads
@@ -637,33 +641,39 @@ proc gate_rise {index row y} {
     rect poly [expr {$x - $l / 2.0}] [row_y $row 0] [expr {$x + $l / 2.0}] $y
 }
 
-# Wordline stack from a gate pad on a band: metal 3 for WWL, metal 4
-# for WWLB and RWL, with a stub to the line. The via may step sideways
-# from the pad by dx.
+# Wordline stack from a gate pad on the band of a row. WWL (metal 3)
+# and WWLB (metal 4) run over the NMOS row, apart, and RWL (metal 4)
+# over the PMOS row. Only metal 4 crosses the gap, so metal 3 stays free
+# for nodes: a clock PMOS pad reaches WWL on metal 4. The via may step
+# sideways from the pad by dx.
 set stacks {}
 set landings {}
-proc wordline_stack {x y net {dx 0}} {
-    global wordline_y rwl_y stacks landings
-    set key [list [snap $x] [snap $y] $net]
+proc wordline_stack {x row net {dx 0}} {
+    global wwl_y wwlb_y rwl_y stacks landings band_y
+    set y $band_y($row)
+    set key [list [snap $x] $row $net]
     if {$key in $stacks} return
     lappend stacks $key
     gate_pad $x $y
     set vx [expr {$x + $dx}]
-    lappend landings [list $vx $y $net]
     if {$dx != 0} {
         rect m1 $x [expr {$y - 0.155}] $vx [expr {$y + 0.155}]
     }
     via 1 $vx $y
     landing m2 $vx $y
     via 2 $vx $y
-    set line [expr {$net eq "RWL" ? $rwl_y : $wordline_y}]
-    if {$net eq "WWL"} {
-        rect m3 [expr {$vx - 0.1}] [expr {$y - 0.1}] [expr {$vx + 0.1}] $line
+    lappend landings [list m2 $vx $y 0.36]
+    if {$net eq "WWL" && $row eq "n"} {
+        rect m3 [expr {$vx - 0.1}] [expr {$y - 0.1}] [expr {$vx + 0.1}] $wwl_y
+        lappend landings [list m3 $vx $y 0.145]
         return
     }
-    square m3 $vx $y 0.19
+    landing m3 $vx $y
     via 3 $vx $y
-    rect m4 [expr {$vx - 0.1}] [expr {$y - 0.1}] [expr {$vx + 0.1}] $line
+    lappend landings [list m3 $vx $y 0.36]
+    set line [dict get [dict create WWL $wwl_y WWLB $wwlb_y RWL $rwl_y] $net]
+    rect m4 [expr {$vx - 0.1}] $y [expr {$vx + 0.1}] $line
+    if {$net eq "WWL"} {via 3 $vx $wwl_y}
 }
 
 #-----------------------------------------------------------------------
@@ -715,7 +725,7 @@ proc draw_group {element} {
         foreach i $fingers {gate_rise $i $row [expr {$row eq "n" ? $y2 : $y1}]}
         rect poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] $y1 \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] $y2
-        wordline_stack $pad_x $band_y($row) $net [expr {$step ? -0.42 * $toward : 0}]
+        wordline_stack $pad_x $row $net [expr {$step ? -0.42 * $toward : 0}]
 
         # write gate to a bar, the bar to the pad on the bitline column
         for {set i $first} {$i <= $last} {incr i} {
@@ -724,7 +734,7 @@ proc draw_group {element} {
             set bl_x [col_x [expr {$i + $toward}]]
             gate_rise $i $row [expr {$row eq "n" ? $y2 : $y1}]
             rect poly [expr {[col_x $i] - 0.065}] $y1 [expr {$bl_x + 0.065}] $y2
-            wordline_stack $bl_x $band_y($row) [expr {$row eq "p" ? "WWLB" : "WWL"}]
+            wordline_stack $bl_x $row [expr {$row eq "p" ? "WWLB" : "WWL"}]
         }
     }
 
@@ -771,7 +781,7 @@ proc draw_read_port {element} {
         set it [item $i n]
         if {$it eq "" || ![dict exists $it role] || [dict get $it role] ne "rwl"} continue
         gate_rise $i n $band_y(n)
-        wordline_stack [col_x $i] $band_y(n) RWL
+        wordline_stack [col_x $i] n RWL
     }
 }
 
@@ -787,11 +797,12 @@ dict for {element info} $elements {
 #-----------------------------------------------------------------------
 # Logic nodes
 #-----------------------------------------------------------------------
-# Each node takes one metal-2 level for its trunk. On a gap level its
-# data gates are contacted there and its outputs take a via on their
-# strap; on the level over a row the data gates are contacted on the
-# band by that row and climb there on metal 2, and the outputs take a
-# via on their contact column.
+# Each node takes one trunk: metal 2 on any level, or metal 3 on a gap
+# level between the bands. On a gap level its data gates are contacted
+# there and its outputs take a via on their strap (a metal-2 landing
+# and a second via up to a metal-3 trunk); on the level over a row the
+# data gates are contacted on the band by that row and climb there on
+# metal 2, and the outputs take a via on their contact column.
 
 # pins: net -> list of {kind index x strap_x}; kind data (both rows),
 # port (read-port gate, NMOS only) or out
@@ -808,16 +819,16 @@ for {set i 0} {$i < $count} {incr i} {
     }
 }
 
-# metal-2 use on each level: list of {net x1 x2}
+# metal use on each layer and level: "layer,level" -> list of {net x1 x2}
 set used [dict create]
-proc occupy {level net x1 x2} {
+proc occupy {layer level net x1 x2} {
     global used
-    dict lappend used $level [list $net $x1 $x2]
+    dict lappend used $layer,$level [list $net $x1 $x2]
 }
-proc fits {level net x1 x2} {
+proc fits {layer level net x1 x2} {
     global used
-    if {![dict exists $used $level]} {return 1}
-    foreach item [dict get $used $level] {
+    if {![dict exists $used $layer,$level]} {return 1}
+    foreach item [dict get $used $layer,$level] {
         lassign $item other o1 o2
         if {$other eq $net} continue
         if {$x1 < $o2 + 0.21 - 1e-6 && $o1 < $x2 + 0.21 - 1e-6} {return 0}
@@ -826,81 +837,108 @@ proc fits {level net x1 x2} {
 }
 
 # stack landings block the bands
-foreach key $landings {
-    lassign $key sx sy net
+foreach item $landings {
+    lassign $item layer sx sy half
     foreach k [array names level] {
-        if {abs($level($k) - $sy) < 0.01} {occupy $k $net [expr {$sx - 0.36}] [expr {$sx + 0.36}]}
+        if {abs($level($k) - $sy) < 0.01} {occupy $layer $k wordline [expr {$sx - $half}] [expr {$sx + $half}]}
     }
 }
 set fixed $used
 
-# Where a pin lands for a trunk on level k: {via_x {level x1 x2 ...}},
-# or "" where it cannot
-proc pin_plan {pin k} {
+# Where a pin lands for a trunk on a layer and level: {via_x footprints}
+# with footprints a list of layer level x1 x2, or "" where it cannot
+proc pin_plan {pin layer k} {
     global gap_levels top_level
     lassign $pin kind index x sx
     if {$k == -1 || $k == $gap_levels} {
         if {$kind eq "out"} {return [list $x {}]}
         if {$kind eq "port" && $k == $gap_levels} {return ""}
         set band [expr {$k == -1 ? 0 : $top_level}]
-        return [list $x [list $band [expr {$x - 0.145}] [expr {$x + 0.145}]]]
+        return [list $x [list m2 $band [expr {$x - 0.145}] [expr {$x + 0.145}]]]
     }
-    if {$kind eq "out"} {return [list $sx {}]}
-    return [list $x {}]
+    set vx [expr {$kind eq "out" ? $sx : $x}]
+    if {$layer eq "m3"} {return [list $vx [list m2 $k [expr {$vx - 0.36}] [expr {$vx + 0.36}]]]}
+    return [list $vx {}]
 }
 
-# levels tried in turn: the inner gap levels from the middle out, the
-# levels over the rows, then the bands
+# slots tried: metal 3 and metal 2 on the inner gap levels, from the
+# middle out, then metal 2 over the rows and on the bands
 set inner {}
 for {set k 1} {$k < $top_level} {incr k} {lappend inner $k}
 set middle [expr {$top_level / 2.0}]
-set tries [lsort -command [list apply {{m a b} {
+set tries {}
+foreach k [lsort -command [list apply {{m a b} {
     expr {abs($a - $m) < abs($b - $m) ? -1 : (abs($a - $m) > abs($b - $m) ? 1 : $a - $b)}
-}} $middle] $inner]
-lappend tries -1 $gap_levels 0 $top_level
+}} $middle] $inner] {
+    lappend tries [list m3 $k] [list m2 $k]
+}
+lappend tries [list m2 $gap_levels] {m2 0} [list m2 $top_level] {m2 -1}
 
+# Coupling weight of two trunks by layer and level: side by side on one
+# layer at the level pitch is about 0.2 fF a micron, a layer apart much
+# less, and one over the other is avoided
+proc coupling {layer k layer2 k2} {
+    if {$k == $k2} {return [expr {$layer eq $layer2 ? 0.0 : 3.0}]}
+    if {abs($k - $k2) != 1} {return 0.0}
+    return [expr {$layer eq $layer2 ? 1.0 : 0.3}]
+}
+
+# A node takes the free slot where its trunk couples least to the
+# trunks already placed
 proc route_nets {order_nets} {
     global pins route tries failed fixed used
     set used $fixed
     set route [dict create]
     foreach net $order_nets {
         set chosen ""
-        foreach k $tries {
+        foreach try $tries {
+            lassign $try layer k
             set vias {}
             set extra {}
             set ok 1
             foreach pin [dict get $pins $net] {
-                set plan [pin_plan $pin $k]
+                set plan [pin_plan $pin $layer $k]
                 if {$plan eq ""} {set ok 0; break}
                 lappend vias [lindex $plan 0]
-                foreach {lk x1 x2} [lindex $plan 1] {
-                    if {![fits $lk $net $x1 $x2]} {set ok 0}
-                    lappend extra $lk $x1 $x2
+                foreach {fl lk x1 x2} [lindex $plan 1] {
+                    if {![fits $fl $lk $net $x1 $x2]} {set ok 0}
+                    lappend extra $fl $lk $x1 $x2
                 }
             }
             if {!$ok} continue
             set x1 [expr {[tcl::mathfunc::min {*}$vias] - 0.145}]
             set x2 [expr {[tcl::mathfunc::max {*}$vias] + 0.145}]
-            if {![fits $k $net $x1 $x2]} continue
-            set chosen $k
-            occupy $k $net $x1 $x2
-            foreach {lk e1 e2} $extra {occupy $lk $net $e1 $e2}
-            break
+            if {![fits $layer $k $net $x1 $x2]} continue
+            # the level over the NMOS row lies under WWL
+            set cost [expr {$k == -1 ? 1.0 * ($x2 - $x1) : 0.0}]
+            dict for {other trunk} $route {
+                lassign $trunk layer2 k2 o1 o2
+                set weight [coupling $layer $k $layer2 $k2]
+                if {$weight > 0} {
+                    set cost [expr {$cost + $weight * max(0.0, min($x2, $o2) - max($x1, $o1))}]
+                }
+            }
+            if {$chosen eq "" || $cost < [lindex $chosen 2] - 1e-6} {
+                set chosen [list $layer $k $cost $x1 $x2 $extra]
+            }
         }
         if {$chosen eq ""} {
             set failed $net
             return 0
         }
-        dict set route $net $chosen
+        lassign $chosen layer k cost x1 x2 extra
+        occupy $layer $k $net $x1 $x2
+        foreach {fl lk e1 e2} $extra {occupy $fl $lk $net $e1 $e2}
+        dict set route $net [list $layer $k $x1 $x2]
     }
     return 1
 }
 
-# longest nodes first; a node that finds no level moves to the front
+# longest nodes first; a node that finds no slot moves to the front
 set order_nets [lsort -command {apply {{a b} {
     global pins
-    set sa [lmap p [dict get $pins $a] {lindex $p 1}]
-    set sb [lmap p [dict get $pins $b] {lindex $p 1}]
+    set sa [lmap p [dict get $pins $a] {lindex $p 2}]
+    set sb [lmap p [dict get $pins $b] {lindex $p 2}]
     set da [expr {[tcl::mathfunc::max {*}$sa] - [tcl::mathfunc::min {*}$sa]}]
     set db [expr {[tcl::mathfunc::max {*}$sb] - [tcl::mathfunc::min {*}$sb]}]
     return [expr {$da < $db ? 1 : ($da > $db ? -1 : 0)}]
@@ -916,39 +954,39 @@ if {$attempt == 40} {
 
 # data gates across the gap, each half of its own length, and the pins
 dict for {net pinlist} $pins {
-    set k [dict get $route $net]
+    lassign [dict get $route $net] layer k x1 x2
     set y $level($k)
-    set vias {}
     foreach pin $pinlist {
         lassign $pin kind index x sx
+        lassign [pin_plan $pin $layer $k] vx
         if {$kind eq "out"} {
-            set vx [expr {$k == -1 || $k == $gap_levels ? $x : $sx}]
             via 1 $vx $y
-            lappend vias $vx
-            continue
+        } else {
+            set pad_y $y
+            if {$k == -1} {set pad_y $band_y(n)}
+            if {$k == $gap_levels} {set pad_y $band_y(p)}
+            gate_rise $index n $pad_y
+            if {$kind eq "data"} {gate_rise $index p $pad_y}
+            gate_pad $x $pad_y
+            via 1 $x $pad_y
+            if {$pad_y != $y} {
+                rect m2 [expr {$x - 0.1}] $pad_y [expr {$x + 0.1}] $y
+            }
         }
-        set pad_y $y
-        if {$k == -1} {set pad_y $band_y(n)}
-        if {$k == $gap_levels} {set pad_y $band_y(p)}
-        gate_rise $index n $pad_y
-        if {$kind eq "data"} {gate_rise $index p $pad_y}
-        gate_pad $x $pad_y
-        via 1 $x $pad_y
-        if {$pad_y != $y} {
-            rect m2 [expr {$x - 0.1}] $pad_y [expr {$x + 0.1}] $y
+        if {$layer eq "m3"} {
+            landing m2 $vx $y
+            via 2 $vx $y
         }
-        lappend vias $x
     }
-    rect m2 [expr {[tcl::mathfunc::min {*}$vias] - 0.145}] [expr {$y - 0.1}] \
-        [expr {[tcl::mathfunc::max {*}$vias] + 0.145}] [expr {$y + 0.1}]
+    rect $layer $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
 }
 
 #-----------------------------------------------------------------------
 # Wordlines
 #-----------------------------------------------------------------------
 
-rect m3 0 [expr {$wordline_y - 0.1}] $width [expr {$wordline_y + 0.1}]
-rect m4 0 [expr {$wordline_y - 0.1}] $width [expr {$wordline_y + 0.1}]
+rect m3 0 [expr {$wwl_y - 0.1}] $width [expr {$wwl_y + 0.1}]
+rect m4 0 [expr {$wwlb_y - 0.1}] $width [expr {$wwlb_y + 0.1}]
 rect m4 0 [expr {$rwl_y - 0.1}] $width [expr {$rwl_y + 0.1}]
 
 #-----------------------------------------------------------------------
@@ -969,10 +1007,12 @@ for {set i 0} {$i < $count} {incr i} {
         set x [col_x $i]
         set top [lindex [row_span $row $edge_cont [expr {[column_height $i $row] - 0.07}]] [expr {$row eq "n" ? 0 : 1}]]
         rect m1 [expr {$x - 0.15}] $top [expr {$x + 0.15}] $stack_y($row)
+        # upright landings, since contacts of two bitlines may stand
+        # one column apart
         via 1 $x $stack_y($row)
-        landing m2 $x $stack_y($row)
+        landing m2 $x $stack_y($row) 1
         via 2 $x $stack_y($row)
-        landing m3 $x $stack_y($row)
+        landing m3 $x $stack_y($row) 1
         dict lappend bitline_stacks [dict get $it net] [list $x $row]
     }
 }
@@ -1068,8 +1108,8 @@ proc node_label {name layer x y} {
 }
 
 set mid [snap [expr {$width / 2.0}]]
-port_label WWL  m3 $mid $wordline_y 1
-port_label WWLB m4 $mid $wordline_y 2
+port_label WWL  m3 $mid $wwl_y 1
+port_label WWLB m4 $mid $wwlb_y 2
 port_label WBL  m5 [dict get $bitline_x WBL] [expr {$height / 2.0}] 3
 port_label WBLB m5 [dict get $bitline_x WBLB] [expr {$height / 2.0}] 4
 port_label RWL  m4 $mid $rwl_y 5
@@ -1102,7 +1142,7 @@ set index 1
 foreach row {0 1} {
     set y0 [expr {$row * 2 * $height}]
     set sign [expr {$row ? -1 : 1}]
-    foreach {name layer y} [list WWL m3 $wordline_y WWLB m4 $wordline_y RWL m4 $rwl_y] {
+    foreach {name layer y} [list WWL m3 $wwl_y WWLB m4 $wwlb_y RWL m4 $rwl_y] {
         port_label $name$row $layer $mid [expr {$y0 + $sign * $y}] $index
         incr index
     }
@@ -1127,5 +1167,8 @@ gds write $outdir/dsrl_bit_2x2.gds
 # summary for the build log
 puts "dsrl_bit: width [format %.2f $width] um, height [format %.2f $height] um, area [format %.2f [expr {$width * $height}]] um2"
 puts "dsrl_bit: rows [format %.3f $hn] um NMOS, [format %.3f $hp] um PMOS, [llength [array names level]] node levels"
-dict for {net k} $route {puts "dsrl_bit: $net on level $k"}
+dict for {net trunk} $route {
+    lassign $trunk layer k x1 x2
+    puts "dsrl_bit: $net on $layer level $k from x = [format %.2f $x1] to [format %.2f $x2] um"
+}
 quit -noprompt
