@@ -17,15 +17,17 @@
 # left to right as in the order below; mirrored neighbours share rail
 # and bitline contacts.
 #
-# Gap. Two pad bands by the rows hold the clock and write-gate pads;
-# the logic nodes run on metal 2 on levels between and on the bands,
-# and on one level over each row. Each data gate is contacted on its
+# Gap. Two pad bands by the rows hold the clock and write-gate pads.
+# Each logic node has one trunk, on metal 2 on a level of the gap or
+# over a row, or on metal 3 between the bands, chosen for the least
+# coupling to the trunks beside it. Each data gate is contacted on its
 # node's level, and each output strap (metal 1) crosses the gap.
 #
-# Upper metal. WWL (metal 3) and WWLB (metal 4) run over the NMOS row,
-# RWL (metal 4) over the PMOS row, each reached by a short stub from
-# its pads. The bitlines are metal-5 columns, RBL midway between WBLB
-# and WBL; each bitline contact climbs to metal 4 in its own row.
+# Upper metal. WWL (metal 3) and WWLB (metal 4) run over the NMOS row
+# and RWL (metal 4) over the PMOS row; their stubs cross the gap on
+# metal 4 only. The bitlines are metal-5 columns, RBL midway between
+# WBLB and WBL; each bitline contact climbs to metal 4 in its own row
+# and jogs there to its column.
 
 set root   [pwd]
 set source $root/build/netlist/dsrl_bit.spice
@@ -35,8 +37,8 @@ set outdir $root/build/layout
 # has its clock fingers on the left; CE3 and CE5 are drawn alike, and
 # so are X3 and X5, because the N3/N5 race compares them.
 set order {
-{rp 0} {ce5 0} {ce1 1} {ce6 0} {ce4 1} {ce3 0}
-    {ce2 1} {x5 0} {ce7 1} {x3 0}
+    {ce1 1} {ce5 0} {rp 1} {ce6 0} {ce4 1} {ce2 1}
+    {ce3 0} {x3 1} {x5 1} {ce7 1}
 }
 
 #-----------------------------------------------------------------------
@@ -993,10 +995,11 @@ rect m4 0 [expr {$rwl_y - 0.1}] $width [expr {$rwl_y + 0.1}]
 # Bitlines
 #-----------------------------------------------------------------------
 # Each bitline contact climbs to metal 3 in its own row. Metal-4 jogs
-# on two tracks per row, WBLB's on the inner one and WBL's on the
-# outer, run to the metal-5 columns, so the write bitlines' contacts
-# may interleave. RBL takes the track where its jog meets no other and
-# stands midway between the write bitline columns.
+# on two tracks per row, one for each write bitline, run to the
+# metal-5 columns, so the write bitlines' contacts may interleave; the
+# inner track lies beside a wordline and counts half as much again.
+# RBL takes the track where its jog meets no other and stands midway
+# between the write bitline columns.
 
 set track_depth [dict create A $stack_in B $track_in]
 set bitline_stacks [dict create]
@@ -1026,9 +1029,10 @@ proc jog_plan {place tracks} {
         set cx [dict get $place $net]
         foreach stack $list {
             lassign $stack x row
-            lappend jogs [list $net $row [dict get $tracks $net] \
+            set track [dict get $tracks $net]
+            lappend jogs [list $net $row $track \
                 [expr {min($x, $cx) - 0.36}] [expr {max($x, $cx) + 0.36}]]
-            set length [expr {$length + abs($x - $cx)}]
+            set length [expr {$length + abs($x - $cx) * ($track eq "A" ? 1.5 : 1.0)}]
         }
     }
     foreach a $jogs {
@@ -1046,10 +1050,12 @@ for {set xw 0.6} {$xw < $width - 0.5} {set xw [expr {$xw + 0.1}]} {
     for {set xb 0.6} {$xb < $width - 0.5} {set xb [expr {$xb + 0.1}]} {
         if {abs($xw - $xb) < 0.82} continue
         set place [dict create WBLB [snap $xw] WBL [snap $xb] RBL [snap [expr {($xw + $xb) / 2.0}]]]
-        foreach rbl_track {A B} {
-            set plan [jog_plan $place [dict create WBLB A WBL B RBL $rbl_track]]
-            if {$plan ne "" && ($best eq "" || [lindex $plan 0] < [lindex $best 0])} {
-                set best [list [lindex $plan 0] $place [lindex $plan 1]]
+        foreach tracks {{WBLB A WBL B} {WBLB B WBL A}} {
+            foreach rbl_track {A B} {
+                set plan [jog_plan $place [dict create {*}$tracks RBL $rbl_track]]
+                if {$plan ne "" && ($best eq "" || [lindex $plan 0] < [lindex $best 0])} {
+                    set best [list [lindex $plan 0] $place [lindex $plan 1]]
+                }
             }
         }
     }
