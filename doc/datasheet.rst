@@ -352,22 +352,23 @@ clocks stopped), against 5 nA.
 6. Bit cell layout
 ==================
 
-The bit cell is drawn by layout/dsrl_bit.tcl (Magic, the kit's device
-generators, every W and L read from the schematic netlist) as one NMOS
-row on VSS and one PMOS row on VDD, with a routing channel between them
-that holds WWL and WWLB and the gate pins. WBLB, RBL and WBL run down on
-metal 3 with RBL between the write bitlines, RWL runs across on metal 5,
-and mirrored neighbours share the rails. CE3 and CE5, and X3 and X5, are
-drawn alike and in the same orientation. The cell is 26.84 um wide and
-11.58 um tall (310.8 um2 of pitch), since every device is drawn as one
-finger and the widest, CE3's and CE5's clock PMOS, is 4.5 um wide; a bit
-holds 62 transistors. Its 2 by 2 tile and the cell pass DRC with no
-error and match their schematics in LVS (``signoff run
-signoff/dsrl_bit.toml``). Its nine logic nodes carry 1.7 to 4.9 fF of
-extracted wire, so the devices were made wide enough to drive it
-(design notes, section 1.24); two more compact drawings, one row and
-two tiers, cut the wire by 15% at most and were not adopted (sections
-1.22 and 1.25).
+The bit cell is drawn by layout/dsrl_bit.tcl (Magic, every W, L and
+finger count read from the schematic netlist) as one NMOS row on VSS and
+one PMOS row on VDD, each as tall as its widest finger, with the clock
+devices folded into two or three fingers. Each C-element is a group with
+its PMOS stack over its NMOS stack and shared data gates; the logic nodes
+run on metal 2 and metal 3 in the gap between the rows, WWL (metal 3) and
+WWLB (metal 4) run across over the NMOS row and RWL (metal 4) over the
+PMOS row, WBLB, RBL and WBL run down on metal 5 with RBL midway between
+the write bitlines, and mirrored neighbours share the rails. CE3 and
+CE5, and X3 and X5, are drawn alike and in the same orientation. The
+cell is 28.50 um wide and 5.65 um tall (161.0 um2 of pitch, against
+310.8 um2 with one finger a device); a bit holds 62 transistors. Its
+2 by 2 tile and the cell pass DRC with no error and match their
+schematics in LVS (``signoff run signoff/dsrl_bit.toml``). Its nine logic
+nodes carry 1.5 to 5.7 fF of extracted wire, WWL and WWLB 15.1 and
+16.4 fF and WBLB 11.5 fF (design notes, section 3); the recovery on the
+extracted cell is 0.931 ns at ss_hot in that run.
 
 .. figure:: dsrl_bit_layout.png
 

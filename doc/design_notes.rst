@@ -772,6 +772,41 @@ to NaN (timestep too small) and model_access gave no value there. The
 block runs keep the default solver: ``signoff sim signoff/vescar.toml
 model --corner sf_cold --samples 0`` then gave 4.34%, as before.
 
+1.31 Compact redraw with folded clock devices
+---------------------------------------------
+
+The cell was redrawn with the clock devices folded (section 3). The
+failures met on the way, all found with ``signoff extract
+signoff/dsrl_bit.toml dsrl_bit`` or ``signoff run signoff/dsrl_bit.toml
+--only drc,lvs`` on the extracted cell, were these:
+
+- The first routed drawing put every node trunk on metal 2 at the level
+  pitch of 0.41 um, and trunks side by side coupled about 0.2 fF a
+  micron: n2 carried 9.2 fF, 3.4 fF of it to n5, and WBLB 18.2 fF from
+  metal-4 jogs along WWLB and WBL. Each node now takes the level and
+  layer (metal 2, or metal 3 between the pad bands) where its trunk runs
+  least beside the others, the wordline stubs cross the gap on metal 4
+  only so that metal 3 stays free, each write bitline takes the jog
+  track that costs it least, and the group order was chosen again for
+  the worst node and the bitline jogs.
+- With four or three levels in the gap no group order tried routed,
+  so the gap keeps five levels (2.13 um).
+- WBL and WBLB were shorted through the metal-2 landings of two bitline
+  contact stacks one column apart. Overlapping shapes of two nets raise
+  no DRC error, and the match in the extraction found it; these
+  landings now stand upright.
+- WWL and WWLB were first stacked on metal 3 and metal 4 over the NMOS
+  row. Moving them 0.42 um apart changed their coupling little (3.6 to
+  3.4 fF in a trial); cutting the WWLB stubs in a trial took it to
+  0.8 fF, so most of it lies between the clock and write-gate pad
+  stacks on the bands, which every group needs on both.
+- DRC: two gate pads on neighbouring levels beside a contact column
+  with a pad of another net came 0.15 um apart (Gat.b, M1.b), so such a
+  gate keeps 0.48 um from the column; the pads' metal 1 was below the
+  0.09 um2 minimum (M1.d), so the pads grew and the row contacts stop
+  0.09 um from the gap; an output strap stood 0.175 um from the B pad
+  (M1.b), so it steps 0.16 um off its contact column.
+
 2. Bench run times
 ==================
 
@@ -840,61 +875,133 @@ minutes rather than clear of it.
 3. Extracted cell
 =================
 
-The drawn cell is 26.84 um wide and 11.58 um tall between rail centres
-(310.8 um2 of pitch), with the sizes of section 1.24. Its extracted
-capacitance for each net, from ``signoff extract signoff/dsrl_bit.toml
-dsrl_bit``, is given in the following table. The total includes the
-coupling to every other net; the junctions are in the devices and not
-here.
+The cell is drawn by layout/dsrl_bit.tcl with the sizes of section 1.24
+and is 28.50 um wide and 5.65 um tall between rail centres (161.0 um2
+of pitch), against 26.84 by 11.58 um (310.8 um2) drawn with one finger
+a device. Each row is as tall as its widest finger: 1.35 um for the
+NMOS (the unfolded clock NMOS of CE1, CE2, CE4, CE6 and CE7) and 1.5 um
+for the PMOS (the data PMOS of CE3 and CE5). The clock PMOS are folded
+into three fingers in CE1, CE3 and CE5 and two in the others, and the
+clock NMOS of CE3 and CE5 into three; every other device is one finger.
+Each C-element is a group with its clock fingers at the outer end, the
+data gates shared by both rows, and its write gate and bitline contact
+at the output end, in the order CE1, CE5, read port, CE6, CE4, CE2,
+CE3, X3, X5, CE7. The 2.13 um gap between the rows holds five node
+levels, the outer two on the pad bands, and one more level runs over
+each row.
+
+Its extracted capacitance for each net, from ``signoff extract
+signoff/dsrl_bit.toml dsrl_bit``, is given in the following table
+beside that of the one-finger drawing. The total includes the coupling
+to every other net; the junctions are in the devices and not here.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Total (fF)
-     - To VDD and VSS (fF)
+     - Target (fF)
+     - One finger, total (fF)
+     - Folded, total (fF)
+     - Folded, to VDD and VSS (fF)
    * - n1
+     - 1.5
      - 3.50
-     - 0.88
+     - 3.73
+     - 0.77
    * - n2
+     - 1.5
      - 3.88
-     - 0.85
+     - 4.96
+     - 1.16
    * - n3
+     - 2.0
      - 4.52
-     - 1.34
+     - 3.92
+     - 1.10
    * - n4
+     - 1.5
      - 4.42
-     - 1.28
+     - 4.01
+     - 1.06
    * - n5
+     - 2.0
      - 3.97
-     - 0.79
+     - 5.06
+     - 1.39
    * - n6
+     - 2.0
      - 4.11
-     - 1.09
+     - 5.38
+     - 0.79
    * - n7
+     - 1.5
      - 4.86
-     - 1.29
+     - 5.72
+     - 1.02
    * - x3
+     - 2.0
      - 1.92
-     - 0.57
+     - 1.68
+     - 0.55
    * - x5
+     - 2.0
      - 1.71
-     - 0.75
+     - 1.47
+     - 0.53
    * - WWL
+     - 7
      - 9.06
-     - 2.92
+     - 15.10
+     - 4.07
    * - WWLB
+     - 7
      - 9.34
-     - 3.16
+     - 16.40
+     - 3.06
    * - RWL
+     - none
      - 3.03
-     - 1.27
+     - 5.37
+     - 0.47
    * - WBL
+     - 2.5
      - 3.77
-     - 0.75
+     - 6.24
+     - 0.76
    * - WBLB
+     - 2.5
      - 8.62
-     - 6.16
+     - 11.54
+     - 3.50
    * - RBL
+     - 1
      - 1.30
-     - 0.49
+     - 1.61
+     - 0.35
+
+Only x3 and x5 meet their targets, and the area (161.0 against
+130 um2) and the height (5.65 against about 5 um) are missed as well:
+
+- In one row every node spans several groups: the trunks are 2 to
+  18 um long, and no group order tried gives a sum of node spans much
+  below 85 um. Five long trunks cross most of the cell, so the gap
+  needs five levels, which sets the height; side by side they couple
+  about 0.2 fF a micron, and the order that shortens n1, n2, n4 and n7
+  lengthens the bitline jogs.
+- Each write gate is gated by the opposite wordline to its C-element's
+  clock device on the same side, so every group puts a WWL and a WWLB
+  pad on both bands and one stub of each wordline crosses the gap. The
+  pad stacks and stubs, not the lines, carry most of the WWL and WWLB
+  wire and their 3.6 fF of mutual coupling.
+- The contacts of WBLB (four C-elements) and WBL (three) interleave
+  along the row, so each reaches its metal-5 column by a metal-4 jog
+  beside WWLB or RWL.
+
+``signoff run signoff/dsrl_bit.toml`` on this cell gives zero DRC
+errors, an LVS match of the cell and its 2 by 2 tile, the planted
+contact fault caught, and an upset recovery on the extracted cell of
+0.590 ns at tt, 0.931 ns at ss_hot, 0.386 ns at ff_cold, 0.753 ns at
+sf_cold and 0.751 ns at fs_hot (no mismatch), against 0.851 ns at
+ss_hot for the one-finger drawing; the run ends SIGNOFF PASS. The
+macro's lumped lines (macro/line_loads.tcl) still carry the one-finger
+drawing's wire.

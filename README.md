@@ -145,9 +145,10 @@ run on the cell before its last resizing and not run again) found mixed
 reads only in bands of 50 to 100 ps of write offset, and two consecutive
 equal reads always returned a written word.
 
-The drawn cell is 26.84 um wide and 11.58 um tall (310.8 um2 of pitch).
-Its nine nodes carry 1.7 to 4.9 fF of extracted wire against the 0.6 fF
-that the plan allowed, so its C-elements were made 1.5 times wider, with
+The drawn cell, with its clock devices folded, is 28.50 um wide and
+5.65 um tall (161.0 um2 of pitch). The first drawing's nine nodes
+carried 1.7 to 4.9 fF of extracted wire against the 0.6 fF that the plan
+allowed, so its C-elements were made 1.5 times wider, with
 a faster CE7 and wider CE3 and CE5, until the recovery met 1.0 ns on the
 extracted cell at every corner; two more compact drawings cut the wire
 by 15% at most and were not adopted. The recorded attempts at the cell's
