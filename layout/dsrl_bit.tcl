@@ -278,7 +278,7 @@ proc ce_columns {index a_net b_net bitline} {
         } elseif {$np > 1} {
             incr kp 2
         } else {
-            # one finger each: the PMOS pad's via steps outwards
+            # one finger each: the PMOS pad's stub steps inwards
             set offset 1
         }
     }
@@ -646,36 +646,41 @@ proc gate_rise {index row y} {
 # Wordline stack from a gate pad on the band of a row. WWL (metal 3)
 # and WWLB (metal 4) run over the NMOS row, apart, and RWL (metal 4)
 # over the PMOS row. Only metal 4 crosses the gap, so metal 3 stays free
-# for nodes: a clock PMOS pad reaches WWL on metal 4. The via may step
-# sideways from the pad by dx.
+# for nodes: a clock PMOS pad reaches WWL on metal 4. Where a clock
+# NMOS pad stands below it, that stub steps aside by dx on the first
+# level above the NMOS band.
 set stacks {}
 set landings {}
 proc wordline_stack {x row net {dx 0}} {
-    global wwl_y wwlb_y rwl_y stacks landings band_y
+    global wwl_y wwlb_y rwl_y stacks landings band_y pitch
     set y $band_y($row)
     set key [list [snap $x] $row $net]
     if {$key in $stacks} return
     lappend stacks $key
     gate_pad $x $y
-    set vx [expr {$x + $dx}]
-    if {$dx != 0} {
-        rect m1 $x [expr {$y - 0.155}] $vx [expr {$y + 0.155}]
-    }
-    via 1 $vx $y
-    landing m2 $vx $y
-    via 2 $vx $y
-    lappend landings [list m2 $vx $y 0.36]
+    via 1 $x $y
+    landing m2 $x $y
+    via 2 $x $y
+    lappend landings [list m2 $x $y 0.36]
     if {$net eq "WWL" && $row eq "n"} {
-        rect m3 [expr {$vx - 0.1}] [expr {$y - 0.1}] [expr {$vx + 0.1}] $wwl_y
-        lappend landings [list m3 $vx $y 0.145]
+        rect m3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] $wwl_y
+        lappend landings [list m3 $x $y 0.145]
         return
     }
-    landing m3 $vx $y
-    via 3 $vx $y
-    lappend landings [list m3 $vx $y 0.36]
+    landing m3 $x $y
+    via 3 $x $y
+    lappend landings [list m3 $x $y 0.36]
     set line [dict get [dict create WWL $wwl_y WWLB $wwlb_y RWL $rwl_y] $net]
-    rect m4 [expr {$vx - 0.1}] $y [expr {$vx + 0.1}] $line
-    if {$net eq "WWL"} {via 3 $vx $wwl_y}
+    if {$dx != 0} {
+        set step_y [expr {$band_y(n) + $pitch}]
+        rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$step_y - 0.1}]
+        rect m4 [expr {min($x, $x + $dx) - 0.1}] [expr {$step_y - 0.1}] \
+            [expr {max($x, $x + $dx) + 0.1}] [expr {$step_y + 0.1}]
+        set x [expr {$x + $dx}]
+        set y $step_y
+    }
+    rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $line
+    if {$net eq "WWL"} {via 3 $x $wwl_y}
 }
 
 #-----------------------------------------------------------------------
@@ -727,7 +732,7 @@ proc draw_group {element} {
         foreach i $fingers {gate_rise $i $row [expr {$row eq "n" ? $y2 : $y1}]}
         rect poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] $y1 \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] $y2
-        wordline_stack $pad_x $row $net [expr {$step ? -0.42 * $toward : 0}]
+        wordline_stack $pad_x $row $net [expr {$step ? 0.48 * $toward : 0}]
 
         # write gate to a bar, the bar to the pad on the bitline column
         for {set i $first} {$i <= $last} {incr i} {
