@@ -183,7 +183,7 @@ set band       0.245    ;# row edge to its pad band
 set over       0.20     ;# row edge to the routing level over the PMOS row
 set wwl_in     0.20     ;# NMOS row edge to WWL (metal 3)
 set line_in    0.62     ;# row edge to WWLB (metal 4) and RWL (metal 4)
-set stack_in   1.04     ;# row edge to the bitline contact stacks and inner jog track
+set stack_in   1.04     ;# row edge to the bitline stacks, inner jog track
 set track_in   1.46     ;# row edge to the outer bitline jog track
 set break_step 0.51     ;# contact to contact across a diffusion break
 set tap_x      0.47     ;# tap column
@@ -271,7 +271,7 @@ proc ce_columns {index a_net b_net bitline} {
     # NMOS one a column further in where both would meet
     set kp [expr {2 * ($nc - $np)}]
     set kn [expr {2 * ($nc - $nn)}]
-    set offset 0
+    set step 0
     if {$kp == $kn} {
         if {$nn > 1} {
             incr kn 2
@@ -279,10 +279,10 @@ proc ce_columns {index a_net b_net bitline} {
             incr kp 2
         } else {
             # one finger each: the PMOS pad's stub steps inwards
-            set offset 1
+            set step 1
         }
     }
-    lset cols $kp [dict merge [lindex $cols $kp] [dict create pads [list [list p WWL]] step $offset]]
+    lset cols $kp [dict merge [lindex $cols $kp] [dict create pads [list [list p WWL]] step $step]]
     set col [lindex $cols $kn]
     dict lappend col pads [list n WWLB]
     lset cols $kn $col
@@ -451,11 +451,7 @@ proc gate_distance {g c} {
     foreach pad [dict get $ccol pads] {
         lassign $pad row net
         if {[dict exists $nets $row] && [dict get $nets $row] ne $net} {
-            foreach r {p n} {
-                if {[dict get $gcol $r] ne ""} {
-                    set distance [expr {max($distance, 0.48)}]
-                }
-            }
+            set distance [expr {max($distance, 0.48)}]
         }
     }
     return [snap $distance]
