@@ -800,6 +800,15 @@ signoff/dsrl_bit.toml dsrl_bit`` or ``signoff run signoff/dsrl_bit.toml
   3.4 fF in a trial); cutting the WWLB stubs in a trial took it to
   0.8 fF, so most of it lies between the clock and write-gate pad
   stacks on the bands, which every group needs on both.
+- Trials on scratch copies with lighter sizes found the drawing of a
+  C-element with one clock finger in each row wrong. Both clock pads
+  then stand on its rail column, and the clock PMOS via, stepped aside,
+  came 0.175 um from the NMOS stub (M4.b) with the sizes of section
+  1.24 scaled by two thirds (CE7's clock pair by one third), and met
+  the write-gate stack of the next group, shorting WWL to WWLB, with
+  the first-cut sizes. The clock PMOS stub now steps inwards on metal 4
+  above the NMOS band, and both trials draw with no DRC error and an
+  LVS match.
 - DRC: two gate pads on neighbouring levels beside a contact column
   with a pad of another net came 0.15 um apart (Gat.b, M1.b), so such a
   gate keeps 0.48 um from the column; the pads' metal 1 was below the
@@ -883,6 +892,9 @@ NMOS (the unfolded clock NMOS of CE1, CE2, CE4, CE6 and CE7) and 1.5 um
 for the PMOS (the data PMOS of CE3 and CE5). The clock PMOS are folded
 into three fingers in CE1, CE3 and CE5 and two in the others, and the
 clock NMOS of CE3 and CE5 into three; every other device is one finger.
+The script folds clock devices and inverters to any count that the
+schematic gives, and stops with a message if it folds a data device, a
+write gate or the read port.
 Each C-element is a group with its clock fingers at the outer end, the
 data gates shared by both rows, and its write gate and bitline contact
 at the output end, in the order CE1, CE5, read port, CE6, CE4, CE2,
@@ -1002,6 +1014,8 @@ errors, an LVS match of the cell and its 2 by 2 tile, the planted
 contact fault caught, and an upset recovery on the extracted cell of
 0.590 ns at tt, 0.931 ns at ss_hot, 0.386 ns at ff_cold, 0.753 ns at
 sf_cold and 0.751 ns at fs_hot (no mismatch), against 0.851 ns at
-ss_hot for the one-finger drawing; the run ends SIGNOFF PASS. The
+ss_hot for the one-finger drawing; the worst case is N6 with N7 struck
+(stored 0) at ss_hot, the least race margin is 63.2 ps at sf_cold
+(71.3 ps before), and the run ends SIGNOFF PASS. The
 macro's lumped lines (macro/line_loads.tcl) still carry the one-finger
 drawing's wire.
