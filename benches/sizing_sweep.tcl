@@ -14,11 +14,10 @@
 # summed from the variant netlist. One row a candidate goes to stdout;
 # a run that gives no figure prints the reason in place of the row.
 #
-# WIRE is a capacitance for every node (1f), 'targets' for the wire
-# targets of the compact drawing (1.5 fF on n1, n2, n4 and n7, 2.0 fF
-# on the others) or 'extracted' for each node's total in
-# build/extracted/dsrl_bit.spice. The wire goes to VSS: its coupling to
-# the other nodes is counted as ground, which ignores the Miller share.
+# WIRE is a capacitance to VSS on every node (1f), 'targets' for the
+# wire targets of the compact drawing to VSS (1.5 fF on n1, n2, n4 and
+# n7, 2.0 fF on the others), or 'extracted' for every capacitor of
+# build/extracted/dsrl_bit.spice on a node or a line, coupling kept.
 # With -reuse yes nothing is run: the rows are read from the run folders
 # that an earlier sweep of the same candidates and wire left in build/.
 
@@ -70,42 +69,66 @@ while {[string match -* [lindex $argv 0]]} {
 }
 if {![string is integer -strict $slots] || $slots < 1} {fail "-j takes a count of runs, not '$slots'"}
 
-# Wire on each logic node in fF
-proc node_wire {wire} {
+# Wire capacitors of the variant: a list of {net net fF}
+proc wire_cards {wire} {
     global nodes
     if {[regexp {^([0-9.]+)f$} $wire -> value]} {
-        return [dict create {*}[concat {*}[lmap node $nodes {list $node $value}]]]
+        return [lmap node $nodes {list $node VSS $value}]
     }
     if {$wire eq "targets"} {
-        return [dict create n1 1.5 n2 1.5 n4 1.5 n7 1.5 n3 2.0 n5 2.0 n6 2.0 x3 2.0 x5 2.0]
+        set targets {n1 1.5 n2 1.5 n4 1.5 n7 1.5 n3 2.0 n5 2.0 n6 2.0 x3 2.0 x5 2.0}
+        return [lmap node $nodes {list $node VSS [dict get $targets $node]}]
     }
     if {$wire ne "extracted"} {fail "-wire takes a capacitance such as 3f, targets or extracted, not '$wire'"}
-    set path build/extracted/dsrl_bit.spice
+    return [extracted_cards build/extracted/dsrl_bit.spice]
+}
+
+# Every extracted capacitor that touches a logic node or a line, kept
+# between the same two nets; a stack node of a C-element has no name in
+# the schematic's dsrl_bit, so its end goes to VSS.
+proc extracted_cards {path} {
+    global nodes
+    set named [concat $nodes {WWL WWLB WBL WBLB RWL RBL}]
     if {![file isfile $path]} {fail "no $path: run make extract"}
     set file [open $path]
     set text [read $file]
     close $file
-    set total [dict create]
-    foreach node $nodes {dict set total $node 0.0}
+    set sums [dict create]
     foreach card [split $text \n] {
         if {![string match {[Cc]*} $card]} continue
         set words [regexp -all -inline {\S+} $card]
         if {[llength $words] != 4 || [catch {expr {double([lindex $words 3])}} farads]} {
             fail "$path: unparsed capacitor: $card"
         }
-        foreach node [lrange $words 1 2] {
-            if {[dict exists $total $node]} {
-                dict set total $node [expr {[dict get $total $node] + $farads * 1e15}]
-            }
+        set ends [lmap net [lrange $words 1 2] {
+            expr {$net in $named || $net in {VDD VSS} ? $net : "VSS"}
+        }]
+        if {[lindex $ends 0] ni $named && [lindex $ends 1] ni $named} continue
+        if {[lindex $ends 0] eq [lindex $ends 1]} continue
+        set pair [lsort $ends]
+        set sum [expr {[dict exists $sums $pair] ? [dict get $sums $pair] : 0.0}]
+        dict set sums $pair [expr {$sum + $farads * 1e15}]
+    }
+    foreach node $nodes {
+        if {![llength [dict filter $sums script {pair value} {expr {$node in $pair}}]]} {
+            fail "$path: no capacitor on $node"
         }
     }
-    dict for {node value} $total {
-        if {$value <= 0} {fail "$path: no capacitor on $node"}
-        dict set total $node [format %.3f $value]
-    }
-    return $total
+    set cards {}
+    dict for {pair value} $sums {lappend cards [list {*}$pair [format %.4f $value]]}
+    return $cards
 }
-set wires [node_wire $wire]
+set cards [wire_cards $wire]
+
+# Wire of each logic node in fF, for the record
+set wires [dict create]
+foreach node $nodes {
+    set sum 0.0
+    foreach card $cards {
+        if {$node in [lrange $card 0 1]} {set sum [expr {$sum + [lindex $card 2]}]}
+    }
+    dict set wires $node [format %.2f $sum]
+}
 
 set chosen [expr {[llength $argv] ? $argv : [dict keys $candidates]}]
 foreach name $chosen {
@@ -153,8 +176,10 @@ proc variant {name} {
         if {[regexp -nocase {^\.subckt\s+dsrl_bit\s} $line]} {set inside 1}
         if {$inside && [regexp -nocase {^\.ends} $line]} {
             set inside 0
-            foreach node $::nodes {
-                lappend out [format "xwire_%s %s VSS cparasitic c=%sf" $node $node [dict get $::wires $node]]
+            set index 0
+            foreach card $::cards {
+                lassign $card first second value
+                lappend out [format "xwire%-4d %-5s %-5s cparasitic c=%sf" [incr index] $first $second $value]
             }
         }
         set instance [lindex [split [string trim $line]] 0]

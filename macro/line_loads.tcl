@@ -7,29 +7,29 @@
 
 # each line to the rails and to the cell's own nodes
 array set line_ground {
-    WBL        2.5885
-    WBLB       7.5410
-    RBL        0.8803
-    WWL        6.2888
-    WWLB       6.5492
-    RWL        2.5461
+    WBL        1.5038
+    WBLB       4.8086
+    RBL        0.4519
+    WWL        9.9340
+    WWLB       8.4478
+    RWL        1.1845
 }
 
 # between two lines of the cell
 array set line_coupling {
-    RBL,RWL    0.1033
-    RBL,WBL    0.0542
-    RBL,WBLB   0.1288
-    RBL,WWL    0.0862
-    RBL,WWLB   0.0451
-    RWL,WBL    0.0380
-    RWL,WBLB   0.0573
-    RWL,WWL    0.0575
-    RWL,WWLB   0.2228
-    WBL,WBLB   0.3589
-    WBL,WWL    0.4093
-    WBL,WWLB   0.3205
-    WBLB,WWL   0.2694
-    WBLB,WWLB  0.2610
-    WWL,WWLB   1.9458
+    RBL,RWL    0.0500
+    RBL,WBL    0.1840
+    RBL,WBLB   0.5117
+    RBL,WWL    0.0798
+    RBL,WWLB   0.3290
+    RWL,WBL    1.0131
+    RWL,WBLB   1.6463
+    RWL,WWL    0.7121
+    RWL,WWLB   0.7635
+    WBL,WBLB   2.0450
+    WBL,WWL    0.2482
+    WBL,WWLB   1.2501
+    WBLB,WWL   0.5212
+    WBLB,WWLB  2.0066
+    WWL,WWLB   3.6048
 }
