@@ -315,3 +315,15 @@ candidate n1_fast_125c "unit_125 with CE1 NMOS 0.75 (clock 2.25), CE2, CE4 1.0/0
     XCE2  {wp 1.0u wn 0.6u wpc 3.0u wnc 1.8u}
     XCE4  {wp 1.0u wn 0.6u wpc 3.0u wnc 1.8u}
 }
+
+# The adopted sizes of the folded cell: n1_fast_150 pulled N7 too hard
+# (CE2 and CE4 NMOS), so only their PMOS stays wide, and a wider CE7
+# PMOS takes back the n6 with n7 recovery.
+
+candidate compact "wide_fast with CE1 NMOS 0.75 (clock 2.25), CE2, CE4 PMOS 1.0 (clock 3.0), CE7 PMOS 0.9 (clock 2.7)" {
+    from  wide_fast
+    XCE1  {wn 0.75u wnc 2.25u}
+    XCE2  {wp 1.0u wpc 3.0u}
+    XCE4  {wp 1.0u wpc 3.0u}
+    XCE7  {wp 0.9u wpc 2.7u}
+}

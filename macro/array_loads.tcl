@@ -17,8 +17,8 @@ array set facing {
     wblb_n   0.6
     wblb_p   0.6
     wwl_n    1.05
-    wwl_p    22.05
-    wwlb_n   14.55
+    wwl_p    24
+    wwlb_n   15.45
     wwlb_p   1.05
     port     0.8
 }

@@ -7,12 +7,12 @@
 
 # each line to the rails and to the cell's own nodes
 array set line_ground {
-    WBL        1.5038
-    WBLB       4.8086
-    RBL        0.4519
-    WWL        9.9340
-    WWLB       8.4478
-    RWL        1.1845
+    WBL        1.5535
+    WBLB       4.8486
+    RBL        0.4517
+    WWL        9.9822
+    WWLB       8.5335
+    RWL        1.1851
 }
 
 # between two lines of the cell
@@ -22,14 +22,14 @@ array set line_coupling {
     RBL,WBLB   0.5117
     RBL,WWL    0.0798
     RBL,WWLB   0.3290
-    RWL,WBL    1.0131
-    RWL,WBLB   1.6463
-    RWL,WWL    0.7121
-    RWL,WWLB   0.7635
+    RWL,WBL    1.0128
+    RWL,WBLB   1.6462
+    RWL,WWL    0.7123
+    RWL,WWLB   0.7639
     WBL,WBLB   2.0450
-    WBL,WWL    0.2482
+    WBL,WWL    0.2486
     WBL,WWLB   1.2501
-    WBLB,WWL   0.5212
-    WBLB,WWLB  2.0066
-    WWL,WWLB   3.6048
+    WBLB,WWL   0.5236
+    WBLB,WWLB  2.0071
+    WWL,WWLB   3.6720
 }

@@ -18,7 +18,7 @@ C {ipin.sym} -600 -620 0 0 {name=p5 lab=RWL}
 C {iopin.sym} -450 -580 0 0 {name=p6 lab=RBL}
 C {iopin.sym} -450 -540 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -450 -500 0 0 {name=p8 lab=VSS}
-C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=1.2u wn=0.45u wpc=3.6u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=3 ngnc=1}
+C {cgce.sym} -100 -700 0 0 {name=XCE1 wp=1.2u wn=0.75u wpc=3.6u wnc=2.25u lenp=0.13u lenn=0.13u ngd=1 ngpc=3 ngnc=2}
 C {lab_pin.sym} -200 -730 0 0 {name=l9 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -200 -710 0 0 {name=l10 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 0 -730 2 0 {name=l11 sig_type=std_logic lab=n1}
@@ -26,7 +26,7 @@ C {lab_pin.sym} -200 -690 0 0 {name=l12 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} -200 -670 0 0 {name=l13 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 0 -710 2 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -690 2 0 {name=l15 sig_type=std_logic lab=VSS}
-C {cgce.sym} 420 -700 0 0 {name=XCE2 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
+C {cgce.sym} 420 -700 0 0 {name=XCE2 wp=1.0u wn=0.45u wpc=3.0u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
 C {lab_pin.sym} 320 -730 0 0 {name=l16 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 320 -710 0 0 {name=l17 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 520 -730 2 0 {name=l18 sig_type=std_logic lab=n2}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 840 -690 0 0 {name=l26 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 840 -670 0 0 {name=l27 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 1040 -710 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1040 -690 2 0 {name=l29 sig_type=std_logic lab=VSS}
-C {cgce.sym} 1460 -700 0 0 {name=XCE4 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
+C {cgce.sym} 1460 -700 0 0 {name=XCE4 wp=1.0u wn=0.45u wpc=3.0u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
 C {lab_pin.sym} 1360 -730 0 0 {name=l30 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1360 -710 0 0 {name=l31 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 1560 -730 2 0 {name=l32 sig_type=std_logic lab=n4}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 320 -370 0 0 {name=l47 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 320 -350 0 0 {name=l48 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 520 -390 2 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -370 2 0 {name=l50 sig_type=std_logic lab=VSS}
-C {cgce.sym} 940 -380 0 0 {name=XCE7 wp=0.75u wn=0.45u wpc=2.25u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
+C {cgce.sym} 940 -380 0 0 {name=XCE7 wp=0.9u wn=0.45u wpc=2.7u wnc=1.35u lenp=0.13u lenn=0.13u ngd=1 ngpc=2 ngnc=1}
 C {lab_pin.sym} 840 -410 0 0 {name=l51 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 840 -390 0 0 {name=l52 sig_type=std_logic lab=x5}
 C {lab_pin.sym} 1040 -410 2 0 {name=l53 sig_type=std_logic lab=n7}
@@ -173,23 +173,23 @@ C {lab_pin.sym} 1510 160 0 0 {name=l131 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1690 140 2 0 {name=l132 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1690 160 2 0 {name=l133 sig_type=std_logic lab=VSS}
 T {read port on n1 (complement of the stored value)} 1490 230 0 0 0.2 0.2 {}
-T {CE1 1.2/0.45, clock 3.6/1.35: n1 gates the read port;} -210 -610 0 0 0.2 0.2 {}
-T {the NMOS pulls n1 back after n1 with n4 (stored 1)} -210 -588 0 0 0.2 0.2 {}
-T {and returns it within a struck read} -210 -566 0 0 0.2 0.2 {}
-T {CE2 0.75/0.45, clock 2.25/1.35: restores n2 last after} 310 -610 0 0 0.2 0.2 {}
-T {n2 with n7; wider data would load n7 and n5} 310 -588 0 0 0.2 0.2 {}
+T {CE1 1.2/0.75, clock 3.6/2.25: n1 gates the read port;} -210 -610 0 0 0.2 0.2 {}
+T {the NMOS pulls n1 back after n1 with n2 or n4 (stored 1)} -210 -588 0 0 0.2 0.2 {}
+T {before a struck read of a 1 passes the filter} -210 -566 0 0 0.2 0.2 {}
+T {CE2 1.0/0.45, clock 3.0/1.35: restores n2 last after} 310 -610 0 0 0.2 0.2 {}
+T {n2 with n7, and n2 before n1 in a struck read of a 1} 310 -588 0 0 0.2 0.2 {}
 T {CE3 1.5/0.75, clock 4.5/3.9: restores n3 before the} 830 -610 0 0 0.2 0.2 {}
 T {x3/x5, CE7 chain flips n7 (race); the widest data pair,} 830 -588 0 0 0.2 0.2 {}
 T {so it sets the plain pair of qstrike} 830 -566 0 0 0.2 0.2 {}
-T {CE4 0.75/0.45, clock 2.25/1.35: as CE2, for n4} 1350 -610 0 0 0.2 0.2 {}
+T {CE4 1.0/0.45, clock 3.0/1.35: as CE2, for n4} 1350 -610 0 0 0.2 0.2 {}
 T {CE5 1.5/0.75, clock 4.5/3.9: as CE3, for n5} -210 -290 0 0 0.2 0.2 {}
 T {CE6 0.9/0.45, clock 2.7/1.35: n6 carries the CE3 and} 310 -290 0 0 0.2 0.2 {}
 T {CE5 gates, so its PMOS is the wider pair} 310 -268 0 0 0.2 0.2 {}
-T {CE7 0.75/0.45, clock 2.25/1.35: restores n7 after every} 830 -290 0 0 0.2 0.2 {}
-T {strike on it; wider would win the x3/x5 chain of the} 830 -268 0 0 0.2 0.2 {}
-T {race against CE3 and CE5 (stored 1 at sf_cold)} 830 -246 0 0 0.2 0.2 {}
+T {CE7 0.9/0.45, clock 2.7/1.35: restores n7 after every} 830 -290 0 0 0.2 0.2 {}
+T {strike on it (n6 with n7 sets ss_hot); wider would win} 830 -268 0 0 0.2 0.2 {}
+T {the x3/x5 chain of the race (stored 1 at sf_cold)} 830 -246 0 0 0.2 0.2 {}
 T {MPX3 MPX5 0.15/0.15, MNX3 MNX5 0.15/0.25: minimum W; L 0.25 slows} 1350 -120 0 0 0.2 0.2 {}
 T {the x3/x5 fall of the stored-1 race, the short PMOS lets x3/x5 rise} 1350 -98 0 0 0.2 0.2 {}
 T {after n3/n5 recover, which n7 waits for (stored 1)} 1350 -76 0 0 0.2 0.2 {}
-T {Clock pairs 3x the data width; sizes from make sizing-sweep (runs/sizing_sweep.txt, wide_fast)} -400 -820 0 0 0.25 0.25 {}
+T {Clock pairs 3x the data width; sizes from make sizing-sweep (runs/sizing_sweep.txt, compact)} -400 -820 0 0 0.25 0.25 {}
 T {Fingers: clock devices folded to at most 1.5 um (PMOS) and 1.35 um (NMOS), the widest data PMOS and clock NMOS, so that each row has one height} -400 -795 0 0 0.25 0.25 {}
