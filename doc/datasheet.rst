@@ -366,9 +366,11 @@ cell is 28.50 um wide and 5.65 um tall (161.0 um2 of pitch, against
 310.8 um2 with one finger a device); a bit holds 62 transistors. Its
 2 by 2 tile and the cell pass DRC with no error and match their
 schematics in LVS (``signoff run signoff/dsrl_bit.toml``). Its nine logic
-nodes carry 1.5 to 5.7 fF of extracted wire, WWL and WWLB 15.1 and
-16.4 fF and WBLB 11.5 fF (design notes, section 3); the recovery on the
-extracted cell is 0.931 ns at ss_hot in that run.
+nodes carry 1.5 to 5.8 fF of extracted wire, WWL and WWLB 15.2 and
+16.6 fF and WBLB 11.6 fF (design notes, section 3), against the
+architecture's targets of 1.5 to 2.0 fF a node, 7 fF a wordline and
+2.5 fF a write bitline, which the one-row drawing misses; the recovery
+on the extracted cell is 0.878 ns at ss_hot in that run.
 
 .. figure:: dsrl_bit_layout.png
 

@@ -816,6 +816,146 @@ signoff/dsrl_bit.toml dsrl_bit`` or ``signoff run signoff/dsrl_bit.toml
   0.09 um from the gap; an output strap stood 0.175 um from the B pad
   (M1.b), so it steps 0.16 um off its contact column.
 
+1.32 Sizes on the folded cell's wire
+------------------------------------
+
+``make sizing-sweep`` now writes each candidate's wire into its variant
+netlist: 1 fF a node, the compact drawing's targets (1.5 fF on n1, n2,
+n4 and n7, 2.0 fF on the others) or, with ``WIRE=extracted``, every
+capacitor of the cell's extraction on a node or a line, coupling kept.
+It runs the strike bench at ss_hot, ff_cold, sf_cold, fs_hot and the
+fs, 1.08 V, -40 C crossing, the struck-read bench at ss_hot with the
+swept instants, and the energy bench at tt (runs/sizing_sweep.txt).
+
+On the target wire, the first cut's shape at 1.25 and 1.0 times its
+widths recovered in 0.831 and 0.894 ns at ss_hot, but every candidate
+read wrong after some struck reads (5 to 13 of 450), and the 1.0 times
+candidate left 37.6 ps of race margin at the crossing. Wider CE1 NMOS
+and CE2 and CE4 devices (n1_fast_150, n1_fast_125c) gave no wrong read
+at ss_hot, tt, fs_hot or sf_cold on that wire. On the folded drawing's
+extracted wire the schematic variants recover about 0.2 ns later than
+the extracted cell (wide_fast 1.153 ns against 0.931 ns); the cause was
+not run down (the schematic's junction areas are one suspect). The
+sweep ranks the candidates, and the sizes were then set on the
+extracted cell.
+
+The following runs were made with ``signoff sim signoff/vescar.toml
+BENCH --corner ss_hot --samples 0`` on scratch copies of the project,
+each with its sizes in xschem/dsrl_bit.sch and the cell redrawn and
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - Recovery (ns)
+     - Wrong struck reads
+     - Write settle (ns)
+   * - wide_fast, as drawn first
+     - 0.931
+     - 11 of 450
+     - 1.619
+   * - wide_fast, write gates 0.3 um
+     - 0.939
+     - 11
+     - 1.535
+   * - n1_fast_150, write gates 0.3 um
+     - 0.968
+     - 4, stored 0 only
+     - 1.567
+   * - wide_fast, write drivers doubled
+     - not run
+     - not run
+     - 1.087
+   * - CE1 NMOS 0.75, CE2 and CE4 PMOS 1.0, write drivers doubled
+     - 0.952
+     - 7, stored 0 only
+     - 1.113
+   * - as above with CE7 PMOS 0.9 (compact, adopted)
+     - 0.878
+     - 7, stored 0 only
+     - not run
+
+The adopted sizes (candidate compact) are those of wide_fast with CE1
+NMOS 0.75 um (clock 2.25 um, two fingers), CE2 and CE4 PMOS 1.0 um
+(clock 3.0 um) and CE7 PMOS 0.9 um (clock 2.7 um); they took 49.8 ps of
+race margin at sf_cold and 99.2 ps at fs_hot. The widest data devices
+are still those of CE3 and CE5, so the plain pair and the strike charge
+stand. The wider CE2 and CE4 NMOS of n1_fast_150 load n7 through their
+B inputs and set the n6 with n7 recovery; they were left out.
+
+1.33 Write settle on the folded cell's bitlines
+-----------------------------------------------
+
+With the folded cell's extracted wire on every lumped line, the write
+bench settled 1.619 ns after the wordline at ss_hot, against 1.5 ns.
+The written nodes on WBLB rose together at one slope, 0.8 ns from 20%
+to 80%, and doubling the write gates moved the settle only to 1.535 ns:
+the column's write bitline, at 11.58 fF of wire a cell against 8.62 fF
+before, was the limit, not the gates. The write drivers were doubled to
+3.0/1.5 um, and the settle fell to 1.087 ns with the gates kept at
+0.15 um.
+
+1.34 Struck reads of a 0 on the folded cell
+-------------------------------------------
+
+Three sizings of the folded cell were run against upset_read_errors at
+ss_hot (section 1.32): 11 wrong reads of 450 with the first sizes, 4
+with n1_fast_150 and 7 with the adopted sizes. The wider CE1 NMOS and
+CE2 and CE4 PMOS removed every wrong read of a stored 1; the reads of a
+stored 0 struck on N1 with N2 or N4 at the swept instants stay late.
+For a stored 0 struck 1.94 ns after RCLK rise (the ss, 1.08 V, -40 C
+worst instant) at ss_hot, N1 is wrong for 0.48 ns while the keeper
+lifts RBL back to 0.89 V, RBL then takes 0.46 ns to reach the sense
+threshold again, the filter 0.60 ns and the output 0.27 ns: RDATA
+settles at 3.78 ns against 3.5 ns. The struck read of a stored 1 needs
+the opposite: its false discharge holds SI high for about 0.65 ns, and
+the filter must outlast it. A shorter filter, a weaker keeper or a
+stronger port each moves time from one stored value to the other, so
+only a shorter wrong time on N1 closes both, about 0.3 ns, which asks
+for N1 and N2 near their wire targets (1.5 fF against 3.79 and
+5.02 fF). upset_read_errors stays on the pending list with its figures.
+
+1.35 Word energy on the folded cell, an attempt
+-----------------------------------------------
+
+With the folded cell, its extracted line wire on every lumped line and
+the write drivers of section 1.33, ``signoff sim signoff/vescar.toml
+energy --corner tt --samples 0`` gave 6.264 pJ a word, against 5.117 pJ
+with the one-finger drawing and 2.0 pJ allowed. The split is given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Folded cell (pJ)
+     - One-finger cell (pJ)
+   * - write drivers
+     - 3.534
+     - 2.533
+   * - read sense
+     - 1.221
+     - 1.205
+   * - write decoder
+     - 0.982
+     - 0.908
+   * - control
+     - 0.405
+     - 0.405
+   * - read decoder
+     - 0.135
+     - 0.111
+   * - array
+     - -0.013
+     - -0.045
+
+The write drivers carry most of the rise: a column's bitlines gained
+2.96 fF (WBLB) and 2.52 fF (WBL) of wire a cell, about 1.0 pJ a word at
+full swing over eight columns, and the drivers are twice as wide. The
+folded drawing halved the cell's area but not its wire (section 3), so
+it is no lever on this row; word_energy stays on the pending list.
+
 2. Bench run times
 ==================
 
@@ -884,14 +1024,15 @@ minutes rather than clear of it.
 3. Extracted cell
 =================
 
-The cell is drawn by layout/dsrl_bit.tcl with the sizes of section 1.24
+The cell is drawn by layout/dsrl_bit.tcl with the sizes of section 1.32
 and is 28.50 um wide and 5.65 um tall between rail centres (161.0 um2
 of pitch), against 26.84 by 11.58 um (310.8 um2) drawn with one finger
 a device. Each row is as tall as its widest finger: 1.35 um for the
-NMOS (the unfolded clock NMOS of CE1, CE2, CE4, CE6 and CE7) and 1.5 um
-for the PMOS (the data PMOS of CE3 and CE5). The clock PMOS are folded
-into three fingers in CE1, CE3 and CE5 and two in the others, and the
-clock NMOS of CE3 and CE5 into three; every other device is one finger.
+NMOS (the unfolded clock NMOS of CE2, CE4, CE6 and CE7) and 1.5 um for
+the PMOS (the data PMOS of CE3 and CE5). The clock PMOS are folded into
+three fingers in CE1, CE3 and CE5 and two in the others, and the clock
+NMOS into three in CE3 and CE5 and two in CE1; every other device is
+one finger.
 The script folds clock devices and inverters to any count that the
 schematic gives, and stops with a message if it folds a data device, a
 write gate or the read port.
@@ -918,13 +1059,13 @@ to every other net; the junctions are in the devices and not here.
    * - n1
      - 1.5
      - 3.50
-     - 3.73
+     - 3.79
      - 0.77
    * - n2
      - 1.5
      - 3.88
-     - 4.96
-     - 1.16
+     - 5.02
+     - 1.17
    * - n3
      - 2.0
      - 4.52
@@ -933,13 +1074,13 @@ to every other net; the junctions are in the devices and not here.
    * - n4
      - 1.5
      - 4.42
-     - 4.01
+     - 4.07
      - 1.06
    * - n5
      - 2.0
      - 3.97
-     - 5.06
-     - 1.39
+     - 5.07
+     - 1.38
    * - n6
      - 2.0
      - 4.11
@@ -948,8 +1089,8 @@ to every other net; the junctions are in the devices and not here.
    * - n7
      - 1.5
      - 4.86
-     - 5.72
-     - 1.02
+     - 5.76
+     - 1.03
    * - x3
      - 2.0
      - 1.92
@@ -963,28 +1104,28 @@ to every other net; the junctions are in the devices and not here.
    * - WWL
      - 7
      - 9.06
-     - 15.10
-     - 4.07
+     - 15.22
+     - 4.11
    * - WWLB
      - 7
      - 9.34
-     - 16.40
+     - 16.56
      - 3.06
    * - RWL
      - none
      - 3.03
      - 5.37
-     - 0.47
+     - 0.46
    * - WBL
      - 2.5
      - 3.77
-     - 6.24
-     - 0.76
+     - 6.29
+     - 0.73
    * - WBLB
      - 2.5
      - 8.62
-     - 11.54
-     - 3.50
+     - 11.58
+     - 3.47
    * - RBL
      - 1
      - 1.30
@@ -1009,13 +1150,15 @@ Only x3 and x5 meet their targets, and the area (161.0 against
   along the row, so each reaches its metal-5 column by a metal-4 jog
   beside WWLB or RWL.
 
-``signoff run signoff/dsrl_bit.toml`` on this cell gives zero DRC
-errors, an LVS match of the cell and its 2 by 2 tile, the planted
-contact fault caught, and an upset recovery on the extracted cell of
-0.590 ns at tt, 0.931 ns at ss_hot, 0.386 ns at ff_cold, 0.753 ns at
-sf_cold and 0.751 ns at fs_hot (no mismatch), against 0.851 ns at
-ss_hot for the one-finger drawing; the worst case is N6 with N7 struck
-(stored 0) at ss_hot, the least race margin is 63.2 ps at sf_cold
-(71.3 ps before), and the run ends SIGNOFF PASS. The
-macro's lumped lines (macro/line_loads.tcl) still carry the one-finger
-drawing's wire.
+``signoff run signoff/dsrl_bit.toml`` on this cell, with the sizes of
+section 1.32, gives zero DRC errors, an LVS match of the cell and its
+2 by 2 tile, the planted contact fault caught, and an upset recovery on
+the extracted cell of 0.557 ns at tt, 0.878 ns at ss_hot, 0.368 ns at
+ff_cold, 0.714 ns at sf_cold and 0.709 ns at fs_hot (no mismatch),
+against 0.851 ns at ss_hot for the one-finger drawing; the least race
+margin is 49.8 ps at sf_cold (71.3 ps before), and the run ends SIGNOFF
+PASS. At the crossing fs, 1.08 V, -40 C (``signoff sim
+benches/crossings.toml strike --corner fs_cold --samples 0``) the race
+margin is 54.4 ps. The first sizes on this drawing gave 0.931 ns at
+ss_hot and 63.2 ps at sf_cold. macro/line_loads.tcl is generated from
+this extraction, so every lumped cell of the macro carries its wire.

@@ -9,16 +9,16 @@ module vescar_rf16x8 #(
     // written by benches/model_times_gen.tcl: edit the generator, not here
 
     // read path stages (architecture section 5)
-    parameter real t_rclk_rwl     = 1.3784,  // RCLK input, register, predecode, read enable, NAND2, RWL driver
-    parameter real t_rwl_so       = 1.0849,  // RBL discharge through 16 ports and the keeper, struck-read filter, SO
-    parameter real t_so_rdata     = 0.2590,  // output latch to RDATA with its load
+    parameter real t_rclk_rwl     = 1.4059,  // RCLK input, register, predecode, read enable, NAND2, RWL driver
+    parameter real t_rwl_so       = 1.1837,  // RBL discharge through 16 ports and the keeper, struck-read filter, SO
+    parameter real t_so_rdata     = 0.2591,  // output latch to RDATA with its load
 
     // write path
-    parameter real t_wclk_wwl     = 1.6294,  // WCLK input, register, predecode, write enable, WWL driver
-    parameter real t_write_settle = 1.2465,  // WWL rise to all nine nodes in band
+    parameter real t_wclk_wwl     = 1.6915,  // WCLK input, register, predecode, write enable, WWL driver
+    parameter real t_write_settle = 1.1101,  // WWL rise to all nine nodes in band
 
     // upset
-    parameter real t_recovery     = 0.8506,  // strike onset to every node back in band, worst strike
+    parameter real t_recovery     = 0.8779,  // strike onset to every node back in band, worst strike
 
     // end of the generated stage times
 
