@@ -956,6 +956,43 @@ full swing over eight columns, and the drivers are twice as wide. The
 folded drawing halved the cell's area but not its wire (section 3), so
 it is no lever on this row; word_energy stays on the pending list.
 
+1.36 Records on the folded cell
+-------------------------------
+
+The recorded runs of the cell were made again on the folded cell with
+the sizes of section 1.32, extracted, with no mismatch unless a sample
+count is given.
+
+- ``make stack-strikes`` (runs/stack_strikes.txt) now strikes the
+  extracted cell rather than the schematic with 1 fF a node: every
+  inner stack node of CE2, CE3, CE5 and CE7 paired with N7 or N2
+  recovers, the slowest in 0.776 ns at ss_hot and 0.676 ns at sf_cold,
+  none missed.
+- ``make race-mismatch`` (runs/race_mismatch.txt), 30 fixed-seed
+  samples a corner: the least race margin is 43.3 ps at sf_cold with a
+  stored 1 (sigma 4.7 ps) and 87.9 ps at fs_hot; the slowest recovery
+  over the samples is 0.753 ns at sf_cold.
+- ``make struck-read-sweep`` (runs/struck_read_sweep.txt): 22 of 348
+  swept reads wrong at ss_hot, all stored 0s struck on N1 with N2 or N4
+  1.70 to 2.20 ns after RCLK rise (latest 3.836 ns), against 63 on the
+  one-finger cell; 83 at ss, 1.08 V, -40 C, where a stored 1 struck on
+  N1 with N2 or N4 from 1.60 to 3.15 ns still reads wrong at the next
+  RCLK rise. There the keeper's hold-off, 0.2 ns from SO rise to the
+  keeper's release, ends while N1 is still wrong, and RBL stays low
+  until the precharge. The instants of the sign-off bench (2.1 and
+  1.9 ns) are still among those with the most wrong reads in both
+  sweeps, so they were kept.
+- The model bench was run again at ss_hot and at tt (``signoff sim
+  signoff/vescar.toml model --corner ss_hot --samples 0``), its records
+  runs/model_ss_hot.txt and runs/model_tt.txt replaced, and ``make
+  generate`` wrote the new ss_hot stage times into the model's
+  defaults. tests/collision_model.test still passes on them: 207 reads
+  the same, 94 X, none differing.
+
+``make crossings`` and ``make collision-sweep`` were not run again;
+runs/crossings.txt and runs/collision_sweep.txt are records of the
+one-finger cell.
+
 2. Bench run times
 ==================
 

@@ -322,8 +322,11 @@ given in the following table.
        weighs energy with recovery, race and struck reads.
      - ``dsrl_bit`` configuration; extracted per-net table; sizing sweep;
        ``energy`` bench.
-     - Open: the cell is still 310.8 um2 (signoff run of
-       signoff/dsrl_bit.toml); not redrawn yet.
+     - Open: redrawn with folded clock devices, 28.50 by 5.65 um
+       (161.0 um2 of pitch), SIGNOFF PASS of signoff/dsrl_bit.toml; its
+       wire is no lighter (nodes 1.5 to 5.8 fF, WWL 15.2 fF, WBLB
+       11.6 fF, design notes section 3) and the word took 6.264 pJ at tt
+       (design notes section 1.35).
    * - RV-11
      - A column read of 0 costs about 148 fJ, most of it the keeper
        fighting the port through the filter and hold-off; a smaller
@@ -404,8 +407,10 @@ given in the following table.
      - The keeper is sized by how long N1 stays wrong, not by the RBL
        capacitance.
      - ``strike_read`` bench at tt and ff_cold.
-     - Open: the keeper is unchanged at 0.35 um; the sweep shows the
-       hold-off too short for N1 with N2 or N4 on a stored 1.
+     - Open: the keeper is unchanged at 0.35 um; on the folded cell the
+       sweep at ss, 1.08 V, -40 C still finds a stored 1 struck on N1
+       with N2 or N4 from 1.60 to 3.15 ns wrong until the precharge, the
+       hold-off ending while N1 is wrong (design notes section 1.36).
    * - RV-18
      - A NAND2 of two segments' inverter outputs reads 1 for a 0 in one
        segment and for a 1 alike.
@@ -420,8 +425,9 @@ given in the following table.
      - serious
      - Targets set per net and an area of at most 130 um2.
      - Extracted per-net table; ``dsrl_bit`` configuration.
-     - Open: not redrawn yet (design notes section 3 gives the present
-       cell's nets).
+     - Open: the one-row folded drawing misses the area (161.0 against
+       130 um2), the height (5.65 um) and every wire target but those of
+       x3 and x5; the reasons are in design notes section 3.
    * - RV-20
      - The energy levers were counted twice and did not add up; the
        compact cell with every lever comes to about 2.7 pJ, 0.7 pJ over

@@ -146,16 +146,19 @@ reads only in bands of 50 to 100 ps of write offset, and two consecutive
 equal reads always returned a written word.
 
 The drawn cell, with its clock devices folded, is 28.50 um wide and
-5.65 um tall (161.0 um2 of pitch). The first drawing's nine nodes
-carried 1.7 to 4.9 fF of extracted wire against the 0.6 fF that the plan
-allowed, so its C-elements were made 1.5 times wider, with
-a faster CE7 and wider CE3 and CE5, until the recovery met 1.0 ns on the
-extracted cell at every corner; two more compact drawings cut the wire
-by 15% at most and were not adopted. The recorded attempts at the cell's
-recovery and at the word energy, the per-node capacitance and the
-sizing sweep are in doc/design_notes.rst, and the datasheet, with the
-plots, is doc/datasheet.rst. The rows still open, word_energy and
-upset_read_errors, are in signoff/pending with their reasons.
+5.65 um tall (161.0 um2 of pitch, against 310.8 um2 with one finger a
+device). Its nine nodes carry 1.5 to 5.8 fF of extracted wire and its
+wordlines 15.2 and 16.6 fF, so the drawing misses the plan's wire
+targets (1.5 to 2.0 fF a node, 7 fF a wordline) and its area target of
+130 um2; the reasons are in doc/design_notes.rst section 3. Its sizes
+were set on that wire: CE1's NMOS, CE2's and CE4's PMOS and CE7's PMOS
+are wider than in the one-finger cell, and the write drivers are twice
+as wide for the heavier write bitlines. The recorded attempts at the
+cell's recovery, its struck reads and the word energy, the per-node
+capacitance and the sizing sweep are in doc/design_notes.rst, and the
+datasheet, with the plots, is doc/datasheet.rst. The rows still open,
+word_energy and upset_read_errors, are in signoff/pending with their
+reasons.
 
 ![Bit cell layout](doc/dsrl_bit_layout.png)
 
