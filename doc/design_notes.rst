@@ -993,6 +993,19 @@ count is given.
 runs/crossings.txt and runs/collision_sweep.txt are records of the
 one-finger cell.
 
+1.37 The CE7 fault on the folded layout script
+---------------------------------------------
+
+The CI run of commit 6173c52 ended SIGNOFF FAIL on signoff/vescar.toml:
+the patch of the ce7_clock_phase fault no longer applied to the layout
+script, whose drawing code the folded cell had replaced, so the fault
+could not be planted. Its layout hunk now takes CE7's two clock pads to
+the other wordline phase where draw_group draws each row's clock bar.
+The patched copy's cell and 2 by 2 tile pass DRC and match the patched
+schematic in LVS (``signoff run signoff/dsrl_bit.toml --only lvs,drc``
+on a patched worktree), and its strike bench at ss_hot gives 2.4 ns,
+the end of the strike window, against 1.0 ns.
+
 2. Bench run times
 ==================
 
