@@ -174,10 +174,10 @@ opposite to the stored value.
 
 Every single and double strike recovers within the specification's
 1.0 ns at every corner. The worst cases mostly hold N7, which CE7
-restores, and one of N2, N3, N4 or N6, which waits for it. The four
-slowest cases at each corner are given in the following table, from
-``make plots`` (runs/plots.txt, extracted cell); a0 and a1 name the
-stored value.
+restores, and N2 or N6, which waits for it. The four slowest cases at
+each corner are given in the following table, from the strike run of
+``make plots`` on the extracted folded cell (runs/plots.txt keeps the
+worst of each corner); a0 and a1 name the stored value.
 
 .. list-table::
    :header-rows: 1
@@ -189,34 +189,35 @@ stored value.
      - Third
      - Fourth
    * - tt
-     - 0.544 ns, N3 with N7, a1
-     - 0.539 ns, N6 with N7, a0
-     - 0.528 ns, N2 with N7, a1
-     - 0.527 ns, N4 with N7, a0
+     - 0.557 ns, N2 with N7, a0
+     - 0.552 ns, N6 with N7, a0
+     - 0.548 ns, N6 with N7, a1
+     - 0.531 ns, N2 with N7, a1
    * - ss_hot
-     - 0.851 ns, N6 with N7, a0
-     - 0.844 ns, N3 with N7, a1
-     - 0.830 ns, N2 with N7, a1
-     - 0.829 ns, N4 with N7, a0
+     - 0.878 ns, N2 with N7, a0
+     - 0.871 ns, N6 with N7, a0
+     - 0.865 ns, N6 with N7, a1
+     - 0.836 ns, N2 with N7, a1
    * - ff_cold
-     - 0.364 ns, N3 with N7, a1
-     - 0.353 ns, N6 with N7, a0
-     - 0.347 ns, N2 with N7, a1
-     - 0.346 ns, N4 with N7, a0
+     - 0.368 ns, N2 with N7, a0
+     - 0.363 ns, N6 with N7, a0
+     - 0.360 ns, N6 with N7, a1
+     - 0.350 ns, N2 with N7, a1
    * - sf_cold
-     - 0.698 ns, N3 with N7, a1
-     - 0.689 ns, N6 with N7, a0
-     - 0.672 ns, N4 with N7, a0
-     - 0.667 ns, N2 with N7, a1
+     - 0.714 ns, N2 with N7, a0
+     - 0.709 ns, N6 with N7, a0
+     - 0.703 ns, N6 with N7, a1
+     - 0.681 ns, N2 with N7, a1
    * - fs_hot
-     - 0.706 ns, N3 with N7, a1
-     - 0.686 ns, N6 with N7, a0
-     - 0.677 ns, N2 with N6, a1
-     - 0.675 ns, N2 with N3, a1
+     - 0.709 ns, N2 with N7, a0
+     - 0.702 ns, N6 with N7, a0
+     - 0.699 ns, N6 with N7, a1
+     - 0.689 ns, N3 with N6, a1
 
-The slowest case is 0.851 ns at ss_hot. At the crossing ss, 1.08 V,
--40 C (``make crossings``, runs/crossings.txt) it is 0.932 ns. The
-stretch row of 0.5 ns is met at ff_cold only.
+The slowest case is 0.878 ns at ss_hot. At the crossing ss, 1.08 V,
+-40 C (``make crossings``, runs/crossings.txt) the one-finger cell gave
+0.932 ns; that run was not made again on the folded cell. The stretch
+row of 0.5 ns is met at ff_cold only.
 
 .. figure:: worst_upset_ss_hot.png
 
@@ -247,39 +248,39 @@ against the project's own row of at least 40 ps.
      - sf_cold
      - fs_hot
    * - Race margin (ps)
-     - 90.0
-     - 126.5
-     - 95.1
-     - 71.3
-     - 98.9
+     - 92.9
+     - 117.6
+     - 88.5
+     - 49.8
+     - 99.2
 
 Over 30 fixed-seed mismatch samples at fs_hot and at sf_cold (``make
 race-mismatch``, runs/race_mismatch.txt, extracted cell) the least
-margin was 58.7 ps, at sf_cold for a stored 1, with a sigma of at most
-6.4 ps. At the crossing fs, 1.08 V, -40 C (``make crossings``,
-runs/crossings.txt) it is 58.4 ps. The 30-sample strike run at ss_hot
-of the CI run gives a worst recovery of 0.895 ns (sample 14), against
-1.0 ns.
+margin was 43.3 ps, at sf_cold for a stored 1, with a sigma of 4.7 ps
+in that case and at most 7.3 ps over the four; the least at fs_hot was
+87.9 ps. At the crossing fs, 1.08 V, -40 C the strike bench alone
+(``signoff sim benches/crossings.toml strike --corner fs_cold``, design
+notes section 3) gives 54.4 ps with no mismatch. The 30-sample strike run at ss_hot of the CI
+run gives a worst recovery of 0.919 ns (sample 7), against 1.0 ns.
 
 4.4 Struck reads
 ----------------
 
 The struck-read bench reads one extracted cell continuously on a
 precharged RBL with its sense, filter, output latch and the column load
-of fifteen lumped cells at their extracted wire, RWL rising 1.4 ns
-after RCLK as the macro's does at ss_hot. It strikes every case before
-the read and before RCLK fall, just after RWL rise, in the evaluation,
-and at the two instants with the most wrong reads in the swept run
-below: 450 reads. A read counts as wrong if RDATA is wrong at any time
-from 3.5 ns after RCLK rise to the next rise. The sign-off run gave
-9 of 450 struck reads wrong at ss_hot, 3 at tt, 3 at fs_hot, 1 at
-sf_cold and 0 at ff_cold (``signoff run``, strike_read bench); the row
-is open.
+of fifteen lumped cells at their extracted wire, RWL rising 1.4 ns after
+RCLK as the macro's does at ss_hot. It strikes every case before the
+read and before RCLK fall, just after RWL rise, in the evaluation, and
+at the two instants with the most wrong reads in the swept run below:
+450 reads. A read counts as wrong if RDATA is wrong at any time from 3.5
+ns after RCLK rise to the next rise. The sign-off run gave 7 of 450
+struck reads wrong at ss_hot and 0 at tt, ff_cold, sf_cold and fs_hot
+(``signoff run``, strike_read bench); the row is open.
 
 The strike instant was swept every 50 ps through the read for N1, N1
 with N2 and N1 with N4 in both stored values (``make
-struck-read-sweep``, runs/struck_read_sweep.txt, extracted cell). The
-results are given in the following table.
+struck-read-sweep``, runs/struck_read_sweep.txt, extracted folded cell).
+The results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -289,35 +290,37 @@ results are given in the following table.
      - ss_hot
      - ss, 1.08 V, -40 C
    * - N1, stored 0 or 1
-     - read of 0 settles by 3.104 ns; a 1 is not disturbed
-     - read of 0 settles by 3.052 ns; a 1 is not disturbed
+     - read of 0 settles by 3.182 ns; a 1 is not disturbed
+     - read of 0 settles by 3.139 ns; a 1 is not disturbed
    * - N1 with N2 or N4, stored 0
-     - wrong at 3.5 ns when struck 1.75 to 2.15 ns after RCLK rise;
-       settles by 3.743 ns
-     - wrong at 3.5 ns when struck 1.85 to 2.10 ns; settles by
-       3.668 ns
+     - wrong at 3.5 ns when struck 1.70 to 2.20 ns after RCLK rise;
+       settles by 3.836 ns
+     - wrong at 3.5 ns when struck 1.70 to 2.15 ns; settles by
+       3.799 ns
    * - N1 with N2 or N4, stored 1
-     - wrong at 3.5 ns when struck 1.75 to 3.0 ns; from 2.25 ns still
-       wrong at the next RCLK rise
-     - wrong when struck 1.40 to 3.15 ns, mostly until the next RCLK
+     - not disturbed
+     - wrong when struck 1.60 to 3.15 ns, mostly until the next RCLK
        rise
    * - Wrong reads of the 348 swept
-     - 63
-     - 80
+     - 22
+     - 83
 
 A pair that holds N1 wrong turns the port on while RWL is high. For a
 stored 0 the keeper then recharges RBL and the filter starts again, so
 the read ends late. For a stored 1 the port pulls RBL down against the
-keeper; when the keeper's hold-off runs out first, RBL stays low and
-the output latch takes the wrong value. The keeper, its hold-off and
-the filter are to be sized again with a compact cell.
+keeper; at ss, 1.08 V, -40 C the keeper's hold-off, 0.2 ns from SO rise
+to its release, runs out while N1 is still wrong, RBL stays low and the
+output latch takes the wrong value. Three sizings of the cell and sense
+are recorded in the design notes (sections 1.34 and 1.36); N1's wrong
+time must fall by about 0.3 ns, which needs N1 and N2 near their wire
+targets.
 
 5. Energy and leakage
 =====================
 
 One write plus one read of a word with every bit toggling takes
-5.117 pJ at tt on the macro with the extracted cell and every lumped
-line at the drawn cell's extracted wire (``signoff run``, energy bench),
+6.264 pJ at tt on the macro with the extracted folded cell and every
+lumped line at its extracted wire (``signoff run``, energy bench),
 against the specification's 2.0 pJ; the row is open. The bench feeds
 each block from its own supply and splits the energy as in the
 following table.
@@ -330,24 +333,26 @@ following table.
    * - control (registers, enables, output latches)
      - 0.405
    * - write decoder and wordline drivers
-     - 0.908
+     - 0.982
    * - read decoder
-     - 0.111
+     - 0.135
    * - write drivers and bitlines
-     - 2.533
+     - 3.534
    * - read sense, precharge and filter
-     - 1.205
+     - 1.221
    * - array
-     - -0.045
+     - -0.013
    * - total
-     - 5.117
+     - 6.264
 
 The array returns charge that the drivers put on its lines, so its share
-is negative. The write drivers charge WBLB's 8.62 fF of wire a cell in
-every column, and the read sense spends about 60 fJ a column while the
-keeper fights the read port through the filter and hold-off time. The
-hold leakage of the macro is 2.15 nA a bit at tt (leakage bench,
-clocks stopped), against 5 nA.
+is negative. The write drivers, twice as wide as on the one-finger cell
+for the write settle (design notes section 1.33), charge WBLB's 11.58 fF
+and WBL's 6.29 fF of wire a cell in every column, and the read sense
+spends about 150 fJ a column, much of it while the keeper fights the
+read port through the filter and hold-off time. The one-finger cell took
+5.117 pJ. The hold leakage of the macro is 2.72 nA a bit at tt
+(leakage bench, clocks stopped), against 5 nA.
 
 6. Bit cell layout
 ==================
@@ -551,66 +556,68 @@ write bench's settle time).
      - Macro access
      - Difference
    * - tt
-     - 0.839
-     - 0.628
+     - 0.855
+     - 0.683
      - 0.147
-     - 1.008
-     - 0.730
-     - 0.764
-     - 0.544
-     - 1.614
-     - 1.681
-     - 4.00%
+     - 1.045
+     - 0.640
+     - 0.696
+     - 0.557
+     - 1.685
+     - 1.714
+     - 1.69%
    * - ss_hot
-     - 1.378
-     - 1.085
+     - 1.406
+     - 1.184
      - 0.259
-     - 1.629
-     - 1.247
-     - 1.238
-     - 0.851
-     - 2.722
-     - 2.866
-     - 5.03%
+     - 1.692
+     - 1.110
+     - 1.130
+     - 0.878
+     - 2.849
+     - 2.966
+     - 3.95%
    * - ff_cold
-     - 0.564
-     - 0.414
+     - 0.575
+     - 0.448
      - 0.091
-     - 0.681
-     - 0.449
-     - 0.488
-     - 0.364
-     - 1.069
-     - 1.078
-     - 0.82%
-   * - sf_cold
-     - 1.008
-     - 0.843
-     - 0.194
-     - 1.209
-     - 0.773
-     - 0.796
-     - 0.698
-     - 2.045
-     - 2.138
-     - 4.34%
-   * - fs_hot
+     - 0.704
+     - 0.411
+     - 0.457
+     - 0.368
+     - 1.113
      - 1.115
-     - 0.834
+     - 0.22%
+   * - sf_cold
+     - 1.026
+     - 0.932
+     - 0.194
+     - 1.248
+     - 0.686
+     - 0.723
+     - 0.714
+     - 2.152
+     - 2.204
+     - 2.37%
+   * - fs_hot
+     - 1.136
+     - 0.901
      - 0.179
-     - 1.328
-     - 0.994
-     - 1.087
-     - 0.706
-     - 2.128
-     - 2.206
-     - 3.55%
+     - 1.377
+     - 0.887
+     - 0.939
+     - 0.709
+     - 2.215
+     - 2.270
+     - 2.42%
 
-The model's read is within 5.03% of the macro's at every corner,
+The model's read is within 3.95% of the macro's at every corner,
 against the 10% of row model_access. Both runs see every lumped line at
-the drawn cell's extracted wire; before that, the lumped columns carried
-too much RBL wire and the difference reached 10.47% at sf_cold (design
-notes sections 1.26 and 1.27). The planted precharge fault (section 10)
+the folded cell's extracted wire; before that, the lumped columns
+carried too much RBL wire and the difference reached 10.47% at sf_cold
+(design notes sections 1.26 and 1.27). The model's write settle is
+shorter than the write bench's by 1.7% at ss_hot and by up to 10.1% at
+ff_cold; no row bounds it. The planted precharge fault (section 10)
 leaves the model alone and slows the macro read.
 
 9. Read and write collision
@@ -640,9 +647,9 @@ given in the following table; the offset is WCLK rise less RCLK rise.
      - new word up to +0.30 ns (late from 0 ns), 7F at +0.40 to
        +0.50 ns, old word from +0.60 ns
 
-The sweep was run on the cell before the sizes of design notes section
-1.24, with the lumped lines at the earlier per-micron wire estimate, and
-has not been run again on the present design. A late read settled
+The sweep was run on the one-finger cell before the sizes of design
+notes section 1.24, with the lumped lines at the earlier per-micron wire
+estimate, and has not been run again on the folded cell or its sizes. A late read settled
 after RCLK rise plus 3.5 ns, but before the next rise. No bit was left
 between the rails, and two consecutive equal reads always returned a
 word that had been written, at every one of the 43 offsets. The mixed
@@ -651,7 +658,7 @@ lumped columns of the other bits. The timed model
 returns X for every mixed or late read of the sweep and never returns a
 clean word that differs from the transistors' (tests/collision_model.test,
 which runs the model at every recorded offset with the model bench's
-stage times of the present design at tt and ss_hot, runs/model_tt.txt
+stage times of the folded cell at tt and ss_hot, runs/model_tt.txt
 and runs/model_ss_hot.txt); it is conservative, with 94 of 301 reads X
 where the transistors returned a clean word.
 
@@ -717,15 +724,22 @@ design notes.
      - Figure
      - Attempts
    * - word_energy
-     - 5.117 pJ at tt with the drawn cell and every lumped line at its
-       extracted wire; 2.642 pJ at best on the schematic of the
-       first-cut cell
+     - 6.264 pJ at tt with the folded cell and every lumped line at
+       its extracted wire; 5.117 pJ on the one-finger cell and 2.642 pJ
+       at best on the schematic of the first-cut cell
      - three recorded attempts on the control and drivers (design notes
-       1.11); the drawn cell's WBLB and wordline wire and the read sense
-       take most of it (sections 1.24 and 1.27)
+       1.11) and the folded drawing (section 1.35); the cell's write
+       bitline and wordline wire and the doubled write drivers take
+       most of it
    * - upset_read_errors
-     - 9 of 450 struck reads wrong at ss_hot, 3 at tt, 3 at fs_hot, 1
-       at sf_cold and 0 at ff_cold
-     - none yet; the swept strike instants of design notes section 1.28
-       found N1 with N2 or N4 read wrong after 3.5 ns, in both stored
-       values
+     - 7 of 450 struck reads wrong at ss_hot and 0 at tt, ff_cold,
+       sf_cold and fs_hot; 22 of 348 swept reads wrong at ss_hot and 83
+       at ss, 1.08 V, -40 C
+     - three sizings recorded (11, 4 and 7 wrong at ss_hot, design notes
+       sections 1.34 and 1.36); N1 with N2 or N4 holds N1 wrong about
+       0.3 ns too long for both stored values to read right
+
+The drawn cell also misses the plan's own targets, which are not rows of
+the specification: 161.0 um2 of pitch against 130 um2, and 1.5 to
+5.8 fF of wire a node, 15.2 and 16.6 fF a wordline and 11.6 fF on WBLB,
+against 1.5 to 2.0 fF, 7 fF and 2.5 fF (design notes section 3).

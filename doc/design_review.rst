@@ -42,10 +42,10 @@ The findings and their coverage are given in the following table.
      - Read port gated by N1, which only a direct strike or N2 with N4
        flips, and whose restoring path does not wait on CE7, X3 or X5.
      - ``strike_read`` bench, row upset_read_errors.
-     - Open: the swept struck reads leave 9 of 450 struck reads wrong
-       at ss_hot, 3 at tt, 3 at fs_hot, 1 at sf_cold and 0 at ff_cold
-       (signoff run, strike_read bench), all N1 with N2 or N1 with N4;
-       single strikes are met.
+     - Open: 7 of 450 struck reads wrong at ss_hot and 0 at tt,
+       ff_cold, sf_cold and fs_hot on the folded cell (signoff run,
+       strike_read bench), all a stored 0 struck on N1 with N2 or N1
+       with N4; single strikes are met.
    * - DR-2
      - Transparent-low input latches stay open after the wordline rises,
        so inputs launched on the same edge write a second row.
@@ -65,9 +65,9 @@ The findings and their coverage are given in the following table.
      - fs_hot at 1.08 V and sf_cold in the corner set; the strike bench
        prints the race margin.
      - ``strike`` bench at fs_hot and sf_cold, race_margin_ps.
-     - Met: race margin at least 71.3 ps at the five corners
-       (signoff run) and 58.4 ps at fs, 1.08 V, -40 C (make
-       crossings, extracted cell).
+     - Met: race margin at least 49.8 ps at the five corners
+       (signoff run, folded cell) and 54.4 ps at fs, 1.08 V, -40 C
+       (strike bench at that crossing, folded cell).
    * - DR-4
      - Bitlines left at the data just written help a struck node back
        through its own off transmission gate.
@@ -83,8 +83,8 @@ The findings and their coverage are given in the following table.
      - Cell about 4 um by 20 um, so columns are 64 um; EN enters one
        predecoder only.
      - ``energy`` bench, row word_energy.
-     - Open: 5.117 pJ a word at tt (signoff run, energy bench,
-       extracted cell and extracted lumped lines).
+     - Open: 6.264 pJ a word at tt (signoff run, energy bench,
+       extracted folded cell and extracted lumped lines).
    * - DR-6
      - The device count and time points of the checkerboard bench were
        under-counted, which puts the CI run near its limit.
@@ -102,8 +102,8 @@ The findings and their coverage are given in the following table.
      - Recovery budgeted at 0.7 ns for that chain; the strike report
        gives each case's recovery.
      - ``strike`` bench per-case figures.
-     - Met: worst recovery 0.851 ns at ss_hot (signoff run, strike
-       bench, extracted cell).
+     - Met: worst recovery 0.878 ns at ss_hot (signoff run, strike
+       bench, extracted folded cell).
    * - DR-8
      - Full-swing WBL and WBLB edges couple into the dynamic RBL of the
        same column and can trip the skewed inverter.
@@ -132,8 +132,9 @@ The findings and their coverage are given in the following table.
        most 6.4 ps set a minimum nominal margin of 40 ps at every corner.
      - ``make race-mismatch`` (runs/race_mismatch.txt); own row
        race_margin on the ``strike`` bench.
-     - Met: least margin 58.7 ps over 30 samples at sf_cold, sigma at
-       most 6.4 ps (make race-mismatch, extracted cell).
+     - Met: least margin 43.3 ps over 30 samples at sf_cold, sigma
+       4.7 ps in that case and at most 7.3 ps (make race-mismatch,
+       extracted folded cell).
    * - R-2
      - RCLK had no minimum high or low time, so a short high phase
        latches the precharged state.
@@ -203,12 +204,13 @@ following table.
        sweep.
      - ``make sizing-sweep`` (runs/sizing_sweep.txt); ``strike`` bench
        on the extracted cell (upset_recovery, upset_recovery_mismatch,
-       race_margin). The drawn cell's nodes carry 1.7 to 4.9 fF, so the
-       whole cell was widened instead (design notes section 1.24);
+       race_margin). The one-finger drawing's nodes carried 1.7 to 4.9 fF
+       and the folded one's carry 1.5 to 5.8 fF, so the whole cell was
+       sized on its wire instead (design notes sections 1.24 and 1.32);
        ``make race-mismatch`` on the extracted cell
-       (runs/race_mismatch.txt): least margin 58.7 ps.
-     - Met: 0.851 ns at ss_hot and 0.895 ns (sample 14) over 30 samples
-       (signoff run, extracted cell).
+       (runs/race_mismatch.txt): least margin 43.3 ps.
+     - Met: 0.878 ns at ss_hot and 0.919 ns, sample 7 over 30 samples
+       (signoff run, extracted folded cell).
    * - RV-2
      - N6 feeds both CE3 and CE5; with the N3 and N5 drains at opposite
        ends of the cell it would span about 18 um (2.7 fF) and recover in
@@ -218,8 +220,8 @@ following table.
        lie.
      - Extracted per-node capacitance in the design notes; ``strike``
        bench on the extracted cell.
-     - Met: every pair recovers within 0.851 ns (signoff run, strike
-       bench, extracted cell).
+     - Met: every pair recovers within 0.878 ns (signoff run, strike
+       bench, extracted folded cell).
    * - RV-3
      - With 2 fF a node and wide clock devices, N1 with N2 and N1 with N4
        struck at mid-evaluation read wrong at ss_hot.
@@ -240,8 +242,8 @@ following table.
        margins; the energy bench prints the split by block.
      - ``energy`` bench (word_energy and its split); ``write`` bench
        hold case with the new registers (write_hold_neighbour).
-     - Open: 5.117 pJ a word at tt (signoff run, energy bench); 1.8
-       pJ was the plan, not a figure reached.
+     - Open: 6.264 pJ a word at tt (signoff run, energy bench, folded
+       cell); 1.8 pJ was the plan, not a figure reached.
    * - RV-5
      - The access budget left out the struck-read filter, 0.65 ns at
        ss_hot.
@@ -249,8 +251,8 @@ following table.
      - Filter and keeper hold-off in the block table and the budget; the
        decoders are not shrunk at the access margin's expense.
      - ``read`` bench on the extracted cell (read_access).
-     - Met: read access 2.866 ns at ss_hot (signoff run, read bench,
-       extracted cell).
+     - Met: read access 2.966 ns at ss_hot (signoff run, read bench,
+       extracted folded cell).
    * - RV-6
      - The inner nodes of a C-element stack were never struck.
      - moderate
@@ -311,8 +313,8 @@ given in the following table.
        ports are 0.8 um each.
      - tests/array.test (2% on every line and line pair); ``read``,
        ``energy``, ``model`` and ``strike_read`` benches.
-     - Met: model_access at most 5.03% (signoff run, model bench);
-       read access 2.138 ns at sf_cold (signoff run).
+     - Met: model_access at most 3.95% (signoff run, model bench,
+       folded cell); read access 2.204 ns at sf_cold (signoff run).
    * - RV-10
      - The drawn cell is 26.84 by 11.58 um (311 um2), every device one
        finger, its nodes at 1.7 to 4.9 fF, and the word takes 5.08 pJ on
@@ -395,11 +397,10 @@ given in the following table.
        found.
      - ``make struck-read-sweep`` (runs/struck_read_sweep.txt);
        ``strike_read`` bench (upset_read_errors).
-     - Open: 9 of 450 struck reads wrong at ss_hot, 3 at tt, 3 at
-       fs_hot, 1 at sf_cold and 0 at ff_cold (signoff run, strike_read
-       bench); the sweep
-       found stored 1s struck on N1 with N2 or N4 latched wrong
-       (design notes section 1.28).
+     - Open: 7 of 450 struck reads wrong at ss_hot and 0 at tt, ff_cold,
+       sf_cold and fs_hot (signoff run, strike_read bench, folded cell);
+       the sweep at ss, 1.08 V, -40 C finds stored 1s struck on N1 with
+       N2 or N4 latched wrong (design notes section 1.36).
    * - RV-17
      - A keeper sized to a lighter RBL broke struck reads of a 1 at tt
        and ff_cold.
@@ -436,5 +437,6 @@ given in the following table.
      - Budget per block from the plan's wire targets, each lever with
        its own figure, and the gap stated.
      - ``energy`` bench with its split; recorded attempts.
-     - Open: 5.117 pJ a word at tt on true line loads (signoff run,
-       energy bench).
+     - Open: 6.264 pJ a word at tt on true line loads (signoff run,
+       energy bench, folded cell); the folded drawing added wire to the
+       write bitlines (design notes section 1.35).

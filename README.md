@@ -92,58 +92,57 @@ configuration: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff,
 
 | Row | Limit | tt | Worst corner | Cell | Run |
 |---|---|---|---|---|---|
-| upset_recovery, strike onset to every node within 10% | at most 1.0 ns | 0.544 ns | 0.851 ns, ss_hot | extracted | signoff run, both configurations |
-| upset_recovery_mismatch, 30 samples at ss_hot | at most 1.0 ns | | 0.895 ns, sample 14 | extracted | signoff run |
-| race_margin, N3/N5 race (own row) | at least 40 ps | 90.0 ps | 71.3 ps, sf_cold | extracted | signoff run |
-| upset_read_errors, struck reads wrong after 3.5 ns | 0 | 3 of 450 (missed) | 9 of 450, ss_hot (missed) | extracted | signoff run |
+| upset_recovery, strike onset to every node within 10% | at most 1.0 ns | 0.557 ns | 0.878 ns, ss_hot | extracted | signoff run, both configurations |
+| upset_recovery_mismatch, 30 samples at ss_hot | at most 1.0 ns | | 0.919 ns, sample 7 | extracted | signoff run |
+| race_margin, N3/N5 race (own row) | at least 40 ps | 92.9 ps | 49.8 ps, sf_cold | extracted | signoff run |
+| upset_read_errors, struck reads wrong after 3.5 ns | 0 | 0 of 450 | 7 of 450, ss_hot (missed) | extracted | signoff run |
 | plain_pair_flips at the strike charge | 1 | 1 | 1 | plain pair | signoff run |
 | strike_charge, charge over critical charge | 2.97 to 3.03 | 3.003 (33.2 fC over 11.06 fC) | tt only | plain pair | signoff run |
-| read_access, RCLK to RDATA | at most 3.5 ns | 1.681 ns | 2.866 ns, ss_hot | extracted | signoff run |
-| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.764 ns | 1.238 ns, ss_hot | extracted | signoff run |
+| read_access, RCLK to RDATA | at most 3.5 ns | 1.714 ns | 2.966 ns, ss_hot | extracted | signoff run |
+| write_settle, WWL rise to nodes in band | at most 1.5 ns | 0.696 ns | 1.130 ns, ss_hot | extracted | signoff run |
 | write_hold_neighbour, inputs moved at hold time (own row) | 0 | 0 | 0 | extracted | signoff run |
 | function_typical and function, bits read wrong | 0 of 46 | 0 | 0 | extracted | signoff run |
-| word_energy, one write and one read | at most 2.0 pJ | 5.117 pJ (missed) | tt only | extracted | signoff run |
-| hold_leakage, per bit | at most 5 nA | 2.15 nA | tt only | extracted | signoff run |
-| model_access, model against macro read access | at most 10% | 4.00% | 5.03%, ss_hot | model and extracted macro | signoff run (model bench) |
+| word_energy, one write and one read | at most 2.0 pJ | 6.264 pJ (missed) | tt only | extracted | signoff run |
+| hold_leakage, per bit | at most 5 nA | 2.72 nA | tt only | extracted | signoff run |
+| model_access, model against macro read access | at most 10% | 1.69% | 3.95%, ss_hot | model and extracted macro | signoff run (model bench) |
 | bist_failures and bist_reset, controller against the model | 0 | 0 failures, 0 unknown outputs | one run | model (Icarus) | signoff run (bist bench) |
 | bist_setup_slack and bist_hold_slack, slow and fast, 5% derate | at least 0 ns | +0.292 ns setup, +0.125 ns hold | one run | routed controller | signoff run (bist_flow bench) |
 | bist_route, detailed-route violations | 0 | 0 | one run | routed controller | signoff run (bist_flow bench) |
 | retention_0v9 (stretch), bits wrong after 0.9 V hold | 0 | 0 | tt only | extracted | signoff run |
-| upset_recovery_fast (stretch) | at most 0.5 ns | 0.544 ns | 0.851 ns, ss_hot | extracted | signoff run |
+| upset_recovery_fast (stretch) | at most 0.5 ns | 0.557 ns | 0.878 ns, ss_hot | extracted | signoff run |
 
-The race margin at each corner, from the same run, is 90.0 ps at tt,
-126.5 ps at ss_hot, 95.1 ps at ff_cold, 71.3 ps at sf_cold and 98.9 ps
+The race margin at each corner, from the same run, is 92.9 ps at tt,
+117.6 ps at ss_hot, 88.5 ps at ff_cold, 49.8 ps at sf_cold and 99.2 ps
 at fs_hot. Over 30 fixed-seed samples at fs_hot and at sf_cold (`make
-race-mismatch`, runs/race_mismatch.txt, extracted cell) the least race
-margin is 58.7 ps (sf_cold, stored 1) with a sigma of at most 6.4 ps.
-The energy bench splits the word energy at tt by block supply as
-follows: control 0.405 pJ, write decoder 0.908 pJ, read decoder
-0.111 pJ, write drivers 2.533 pJ, read sense 1.205 pJ and array
--0.045 pJ (the array returns charge that the drivers put on its lines).
-The model's difference from the macro read is 4.00% at tt, 5.03% at
-ss_hot, 0.82% at ff_cold, 4.34% at sf_cold and 3.55% at fs_hot.
+race-mismatch`, runs/race_mismatch.txt, extracted folded cell) the
+least race margin is 43.3 ps (sf_cold, stored 1) with a sigma of 4.7 ps
+in that case. The energy bench splits the word energy at tt by block
+supply as follows: control 0.405 pJ, write decoder 0.982 pJ,
+read decoder 0.135 pJ, write drivers 3.534 pJ, read sense
+1.221 pJ and array -0.013 pJ (the array returns charge that the
+drivers put on its lines). The model's difference from the macro read
+is 1.69% at tt, 3.95% at ss_hot, 0.22% at ff_cold, 2.37% at sf_cold and 2.42% at fs_hot.
 
 Every lumped cell of the critical macro carries, on each line, the wire
 and line-to-line coupling that the drawn cell's extraction gives it
 (macro/line_loads.tcl, written from the extraction and compared with it
 by tests/array.test). The struck-read bench strikes at the worst
 instants of `make struck-read-sweep` (runs/struck_read_sweep.txt,
-extracted cell), which found struck reads of N1 with N2 or N1 with N4
-wrong after 3.5 ns at ss_hot (63 of 348 swept reads) and at ss, 1.08 V,
--40 C (80 of 348), in both stored values; the sign-off bench then gives
-9 of 450 struck reads wrong at ss_hot, 3 at tt, 3 at fs_hot, 1 at
-sf_cold and 0 at ff_cold, and the row is open.
+extracted folded cell), which found struck reads of N1 with N2 or N1
+with N4 wrong after 3.5 ns at ss_hot (22 of 348 swept reads, all a
+stored 0) and at ss, 1.08 V, -40 C (83 of 348, in both stored values);
+the sign-off bench then gives 7 of 450 struck reads wrong at ss_hot and
+0 at tt, ff_cold, sf_cold and fs_hot, and the row is open.
 
-At the corner crossings run by `make crossings` (runs/crossings.txt,
-extracted cell, run before the lumped lines carried their extracted
-wire) every row was met: the worst recovery is 0.932 ns and the slowest
-read 2.793 ns, both at ss, 1.08 V, -40 C, and the least race margin
-58.4 ps at fs, 1.08 V, -40 C; the strike figures do not depend on the
-lumped lines, and the read and write crossings have not been run again.
-The collision sweep (`make collision-sweep`, runs/collision_sweep.txt,
-run on the cell before its last resizing and not run again) found mixed
-reads only in bands of 50 to 100 ps of write offset, and two consecutive
-equal reads always returned a written word.
+The corner crossings run by `make crossings` (runs/crossings.txt) and
+the collision sweep (`make collision-sweep`, runs/collision_sweep.txt)
+are records of the one-finger cell and were not run again on the folded
+one. The crossings then met every row: the worst recovery was 0.932 ns
+and the slowest read 2.793 ns, both at ss, 1.08 V, -40 C. On the folded
+cell the strike bench alone at fs, 1.08 V, -40 C gives a race margin of
+54.4 ps (doc/design_notes.rst section 3). The collision sweep found
+mixed reads only in bands of 50 to 100 ps of write offset, and two
+consecutive equal reads always returned a written word.
 
 The drawn cell, with its clock devices folded, is 28.50 um wide and
 5.65 um tall (161.0 um2 of pitch, against 310.8 um2 with one finger a
