@@ -669,7 +669,7 @@ Each planted fault is a patch that ``signoff run`` applies to a copy of
 the project, whose first lines say that it is a deliberate test bug.
 The copy is rebuilt and the row named is run again at every corner;
 the fault counts as caught only if that row then fails. The four faults
-are given in the following table, with what the CI run of commit 796ef2a
+are given in the following table, with what the CI run of commit 18a37b1
 showed.
 
 .. list-table::
@@ -693,7 +693,7 @@ showed.
      - PRE_N's pull-up drawn as a slow delay device (0.15/0.45 um), so
        PRE_N rises slowly and the precharge stays on after RWL rises
      - model_access
-     - caught: 16.68 to 22.57% at the five corners (22.57% at ss_hot),
+     - caught: 16.01 to 20.87% at the five corners (20.87% at ss_hot),
        against 10%
    * - drop_contact
      - bit cell layout script

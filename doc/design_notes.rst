@@ -1071,6 +1071,15 @@ gave the same figures and faults in 31.0 minutes (162 processor
 minutes; rows 1140 s, faults 710 s), so the run sits at the aim of 30
 minutes rather than clear of it.
 
+The table above is a record of the one-finger cell; the benches were
+not timed one by one on the folded cell. The CI run on a clean clone of
+commit 18a37b1, with the folded cell, took 31.5 minutes of wall time
+(from the clock around .ci/run; processor time was not taken): the rows
+of signoff/vescar.toml took 1157 s and its three planted faults 710 s,
+and signoff/dsrl_bit.toml ran beside them, its rows in 76 s. The run
+before it, of commit 6173c52, took 35.5 minutes and ended at the CE7
+fault's patch (section 1.37).
+
 3. Extracted cell
 =================
 

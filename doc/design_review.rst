@@ -92,9 +92,10 @@ The findings and their coverage are given in the following table.
      - Lumped loads merged to one device for each line and device type;
        bench drivers and loads are small kit cells.
      - Measured bench times in the design notes.
-     - Open: .ci/run took 27.8 minutes on 8 cores (commit 796ef2a) and
-       31.0 minutes (commit 7ce137b, the same benches and figures),
-       against an aim of 30 (clean-clone runs; design notes section 2).
+     - Open: .ci/run took 27.8 minutes on 8 cores (commit 796ef2a),
+       31.0 minutes (commit 7ce137b) and, with the folded cell,
+       31.5 minutes (commit 18a37b1), against an aim of 30 (clean-clone
+       runs; design notes section 2).
    * - DR-7
      - The recovery budget left out the four-stage chain CE5, X5, CE7,
        CE2 of the pair N5 with N7.
