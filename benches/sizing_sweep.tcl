@@ -90,24 +90,18 @@ proc extracted_cards {path} {
     global nodes
     set named [concat $nodes {WWL WWLB WBL WBLB RWL RBL}]
     if {![file isfile $path]} {fail "no $path: run make extract"}
-    set file [open $path]
-    set text [read $file]
-    close $file
+    if {[catch {meas::capacitors $path dsrl_bit} capacitors]} {fail $capacitors}
     set sums [dict create]
-    foreach card [split $text \n] {
-        if {![string match {[Cc]*} $card]} continue
-        set words [regexp -all -inline {\S+} $card]
-        if {[llength $words] != 4 || [catch {expr {double([lindex $words 3])}} farads]} {
-            fail "$path: unparsed capacitor: $card"
-        }
-        set ends [lmap net [lrange $words 1 2] {
+    foreach capacitor $capacitors {
+        lassign $capacitor first second femtofarads
+        set ends [lmap net [list $first $second] {
             expr {$net in $named || $net in {VDD VSS} ? $net : "VSS"}
         }]
         if {[lindex $ends 0] ni $named && [lindex $ends 1] ni $named} continue
         if {[lindex $ends 0] eq [lindex $ends 1]} continue
         set pair [lsort $ends]
         set sum [expr {[dict exists $sums $pair] ? [dict get $sums $pair] : 0.0}]
-        dict set sums $pair [expr {$sum + $farads * 1e15}]
+        dict set sums $pair [expr {$sum + $femtofarads}]
     }
     foreach node $nodes {
         if {![llength [dict filter $sums script {pair value} {expr {$node in $pair}}]]} {

@@ -8,6 +8,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out  [expr {$argc ? [lindex $argv 0] : $root}]
+lappend auto_path [file join $root meas]
+package require meas
 
 set lines   {WBL WBLB RBL WWL WWLB RWL}
 set source  [file join $root build extracted dsrl_bit.spice]
@@ -18,9 +20,7 @@ proc fail {message} {
 }
 
 if {![file isfile $source]} {fail "no $source: run make extract"}
-set file [open $source]
-set text [read $file]
-close $file
+if {[catch {meas::capacitors $source dsrl_bit} cards]} {fail $cards}
 
 # ---------------------------------------------------------------- sums
 
@@ -29,30 +29,18 @@ close $file
 # lumped cell.
 foreach line $lines {set ground($line) 0.0}
 set found 0
-set inside 0
-foreach card [split $text \n] {
-    set words [regexp -all -inline {\S+} $card]
-    switch -glob -- [string tolower [lindex $words 0]] {
-        .subckt {set inside [expr {[lindex $words 1] eq "dsrl_bit"}]; continue}
-        .ends   {set inside 0; continue}
-        c*      {}
-        default {continue}
-    }
-    if {!$inside} continue
-    if {[llength $words] != 4 || [catch {expr {double([lindex $words 3])}} farads]} {
-        fail "unparsed capacitor: $card"
-    }
-    lassign $words - first second
+foreach card $cards {
+    lassign $card first second femtofarads
     set first_line  [expr {$first in $lines}]
     set second_line [expr {$second in $lines}]
     if {$first_line && $second_line} {
         set pair [join [lsort [list $first $second]] ,]
         if {![info exists coupling($pair)]} {set coupling($pair) 0.0}
-        set coupling($pair) [expr {$coupling($pair) + $farads * 1e15}]
+        set coupling($pair) [expr {$coupling($pair) + $femtofarads}]
     } elseif {$first_line} {
-        set ground($first) [expr {$ground($first) + $farads * 1e15}]
+        set ground($first) [expr {$ground($first) + $femtofarads}]
     } elseif {$second_line} {
-        set ground($second) [expr {$ground($second) + $farads * 1e15}]
+        set ground($second) [expr {$ground($second) + $femtofarads}]
     }
     incr found
 }

@@ -9,7 +9,7 @@ namespace eval meas {
     namespace export load column value_at crossings recovery access \
         read_errors race read_table read_words read_labels cell_levels shortname figure \
         levels_at word_text word_class equal_pairs collision_window logic_wave delay \
-        settle worst
+        settle worst capacitors
     # a plain decimal real: no nan, inf, hex, octal or binary forms
     variable realRE {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
@@ -447,6 +447,33 @@ proc meas::figure {path name} {
     }
     if {$found eq ""} {Fail LOAD "$path: no line '$name = number'"}
     return $found
+}
+
+# Capacitor cards of one subcircuit of a SPICE netlist, such as the
+# cell's extraction: {{first second femtofarads} ...} in file order.
+proc meas::capacitors {path cell} {
+    if {![file isfile $path]} {Fail LOAD "no such file: $path"}
+    if {[catch {open $path r} f]} {Fail LOAD "cannot open $path: $f"}
+    set text [read $f]
+    close $f
+    set out {}
+    set inside 0
+    foreach card [split $text \n] {
+        set words [regexp -all -inline {\S+} $card]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {set inside [expr {[lindex $words 1] eq $cell}]; continue}
+            .ends   {set inside 0; continue}
+            c*      {}
+            default {continue}
+        }
+        if {!$inside} continue
+        if {[llength $words] != 4 || [catch {expr {double([lindex $words 3])}} farads]} {
+            Fail LOAD "$path: unparsed capacitor: $card"
+        }
+        lappend out [list [lindex $words 1] [lindex $words 2] [expr {$farads * 1e15}]]
+    }
+    if {![llength $out]} {Fail LOAD "$path: no capacitor in subcircuit $cell"}
+    return $out
 }
 
 # Lines of a small text table: {{lineno {fields}} ...}, skipping blank

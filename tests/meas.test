@@ -465,6 +465,24 @@ test figure-2 {a figure that is not a number or not there fails} -body {
         [catch {meas::figure $path hold_na} second] $second
 } -match glob -result {1 {*read_errors = 'nan0' is not a number} 1 {*no line 'hold_na = number'}}
 
+# ---- capacitors ------------------------------------------------------------
+
+test capacitors-1 {the cards of the named subcircuit only, in fF} -body {
+    set path [makeFile ".subckt other A B\nC9 A B 9e-15\n.ends other\n.subckt dsrl_bit WWL n1 VSS\nC1 WWL VSS 2.5e-15\nc2 n1 WWL 0.25e-15\nM1 n1 WWL VSS VSS nmos\n.ends dsrl_bit\n" capacitors.spice]
+    lmap card [meas::capacitors $path dsrl_bit] {
+        lassign $card first second value
+        list $first $second [format %.3f $value]
+    }
+} -result {{WWL VSS 2.500} {n1 WWL 0.250}}
+
+test capacitors-2 {a garbled card, no capacitor or no file fails} -body {
+    set garbled [makeFile ".subckt dsrl_bit A B\nC1 A B 2.5f\n.ends\n" capacitors_bad.spice]
+    set empty   [makeFile ".subckt dsrl_bit A B\n.ends\nC1 A B 1e-15\n" capacitors_empty.spice]
+    list [catch {meas::capacitors $garbled dsrl_bit} first] $first \
+        [catch {meas::capacitors $empty dsrl_bit} second] $second \
+        [catch {meas::capacitors [file join [temporaryDirectory] none.spice] dsrl_bit} third] $third
+} -match glob -result {1 {*unparsed capacitor: C1 A B 2.5f} 1 {*no capacitor in subcircuit dsrl_bit} 1 {no such file:*}}
+
 # ---- logic_wave ------------------------------------------------------------
 
 # Two reads of bits d0 and d1: RCLK rises at 1 and 11 ns; in the first read
