@@ -200,13 +200,13 @@ committed in runs/, failures too.
 
 | Target | Record | Contents |
 |---|---|---|
-| make sizing-sweep | runs/sizing_sweep.txt | cell sizing candidates on the schematic with 1 fF a node |
-| make stack-strikes | runs/stack_strikes.txt | strikes on the inner stack nodes of CE2, CE3, CE5 and CE7, on the schematic with 1 fF a node (not the extracted cell) |
-| make race-mismatch | runs/race_mismatch.txt | 30 samples of the race at fs_hot and sf_cold |
-| make crossings | runs/crossings.txt | strike, write and read at the corner crossings (benches/crossings.toml), run before the lumped lines carried their extracted wire |
-| make collision-sweep | runs/collision_sweep.txt | a write of word 15 swept across its read at tt and ss_hot, run on the cell before its last resizing |
-| make struck-read-sweep | runs/struck_read_sweep.txt | the strike instant of N1, N1 with N2 and N1 with N4 swept every 50 ps through the read at ss_hot and ss, 1.08 V, -40 C |
-| make plots | runs/plots.txt, doc/*.png | strike at the five corners and read at ss_hot, with the datasheet plots; the read was run before the lumped lines carried their extracted wire |
+| make sizing-sweep | runs/sizing_sweep.txt | cell sizing candidates on the schematic, with 1 or 3 fF a node, the wire targets or the folded cell's extracted wire, as each block of the record states |
+| make stack-strikes | runs/stack_strikes.txt | strikes on the inner stack nodes of CE2, CE3, CE5 and CE7 paired with N7 or N2, on the extracted folded cell |
+| make race-mismatch | runs/race_mismatch.txt | 30 samples of the race at fs_hot and sf_cold, extracted folded cell |
+| make crossings | runs/crossings.txt | strike, write and read at the corner crossings (benches/crossings.toml); a record of the one-finger cell, run before the lumped lines carried their extracted wire |
+| make collision-sweep | runs/collision_sweep.txt | a write of word 15 swept across its read at tt and ss_hot; a record of the one-finger cell before its last resizing |
+| make struck-read-sweep | runs/struck_read_sweep.txt | the strike instant of N1, N1 with N2 and N1 with N4 swept every 50 ps through the read at ss_hot and ss, 1.08 V, -40 C, extracted folded cell |
+| make plots | runs/plots.txt, doc/*.png | strike at the five corners and read at ss_hot, with the datasheet plots, extracted folded cell and its line wire |
 
 `make bist` runs the controller's self-checking bench and reset test in
 Icarus, and `make bist-flow` runs flow/bist_flow.tcl, which takes the
