@@ -1078,7 +1078,10 @@ commit 18a37b1, with the folded cell, took 31.5 minutes of wall time
 of signoff/vescar.toml took 1157 s and its three planted faults 710 s,
 and signoff/dsrl_bit.toml ran beside them, its rows in 76 s. The run
 before it, of commit 6173c52, took 35.5 minutes and ended at the CE7
-fault's patch (section 1.37).
+fault's patch (section 1.37). The CI run of commit 39b0d7b, whose only
+change to what CI runs is the shared capacitor reader of the line-load
+generator, gave the same table, generated files and faults in
+32.6 minutes (rows 1174 s, faults 759 s).
 
 3. Extracted cell
 =================
