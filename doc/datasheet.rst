@@ -280,7 +280,8 @@ struck reads wrong at ss_hot and 0 at tt, ff_cold, sf_cold and fs_hot
 The strike instant was swept every 50 ps through the read for N1, N1
 with N2 and N1 with N4 in both stored values (``make
 struck-read-sweep``, runs/struck_read_sweep.txt, extracted folded cell).
-The results are given in the following table.
+The results are given in the following table. The sweep does not strike
+N2 with N4, so that pair's row is given in words.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +302,10 @@ The results are given in the following table.
      - not disturbed
      - wrong when struck 1.60 to 3.15 ns, mostly until the next RCLK
        rise
+   * - N2 with N4, stored 0
+     - wrong after 3.5 ns at some strike instants in the evaluation,
+       as N2 with N4 drives N1 wrong through CE1
+     - not run
    * - Wrong reads of the 348 swept
      - 22
      - 83
@@ -312,7 +317,8 @@ keeper; at ss, 1.08 V, -40 C the keeper's hold-off, 0.2 ns from SO rise
 to its release, runs out while N1 is still wrong, RBL stays low and the
 output latch takes the wrong value. Three sizings of the cell and sense
 are recorded in the design notes (sections 1.34 and 1.36); N1's wrong
-time must fall by about 0.3 ns, which needs N1 and N2 near their wire
+time, whether N1 is struck or N2 with N4 drives it wrong through CE1,
+must fall by about 0.3 ns, which needs N1 and N2 near their wire
 targets.
 
 5. Energy and leakage
@@ -487,7 +493,8 @@ until written. A write of the word being read whose wordline is high
 within t_collision_before (1.0 ns) before RCLK rise, or rises before
 RCLK falls and the output latch closes, makes the bits that change X in
 that read. A strike task makes one or two of a bit's nine nodes wrong for
-t_recovery and leaves RDATA alone.
+t_recovery and leaves RDATA alone, so the model does not show the wrong
+struck reads that section 4.4 lists.
 
 The model checks the port table's timing itself. The checks and what a
 violation does are given in the following table; each violation is
@@ -737,7 +744,9 @@ design notes.
        at ss, 1.08 V, -40 C
      - three sizings recorded (11, 4 and 7 wrong at ss_hot, design notes
        sections 1.34 and 1.36); N1 with N2 or N4 holds N1 wrong about
-       0.3 ns too long for both stored values to read right
+       0.3 ns too long for both stored values to read right, and N2 with
+       N4, which drives N1 wrong through CE1, also leaves a stored 0 read
+       wrong at ss_hot
 
 The drawn cell also misses the plan's own targets, which are not rows of
 the specification: 161.0 um2 of pitch against 130 um2, and 1.5 to

@@ -45,7 +45,8 @@ The findings and their coverage are given in the following table.
      - Open: 7 of 450 struck reads wrong at ss_hot and 0 at tt,
        ff_cold, sf_cold and fs_hot on the folded cell (signoff run,
        strike_read bench), all a stored 0 struck on N1 with N2 or N1
-       with N4; single strikes are met.
+       with N4; N2 with N4 also leaves a stored 0 read wrong at ss_hot
+       (RV-21); single strikes are met.
    * - DR-2
      - Transparent-low input latches stay open after the wordline rises,
        so inputs launched on the same edge write a second row.
@@ -441,3 +442,10 @@ given in the following table.
      - Open: 6.264 pJ a word at tt on true line loads (signoff run,
        energy bench, folded cell); the folded drawing added wire to the
        write bitlines (design notes section 1.35).
+   * - RV-21
+     - N2 with N4 drives N1 wrong through CE1; a struck stored 0 reads
+       wrong at ss_hot.
+     - serious
+     - A shorter wrong time on N1.
+     - ``strike_read`` bench at fixed instants only.
+     - Open (upset_read_errors).

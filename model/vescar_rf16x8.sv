@@ -120,8 +120,9 @@ module vescar_rf16x8 #(
     // Strike one or two nodes of a bit, such as strike(15, 7, "N5 N7"). The
     // nodes are wrong for t_recovery and then restored. RDATA keeps the
     // stored value, as the read port must; the transistors still miss
-    // that for N1 with N2 or N4 struck late in a read (upset_read_errors
-    // on the pending list). The task returns after the recovery.
+    // that for N1 with N2 or N4, and for N2 with N4, struck late in a
+    // read (upset_read_errors on the pending list). The task returns
+    // after the recovery.
     task automatic strike(input int address, input int column, input string nodes);
         logic [NODES-1:0] mask;
         string            name;

@@ -132,7 +132,9 @@ extracted folded cell), which found struck reads of N1 with N2 or N1
 with N4 wrong after 3.5 ns at ss_hot (22 of 348 swept reads, all a
 stored 0) and at ss, 1.08 V, -40 C (83 of 348, in both stored values);
 the sign-off bench then gives 7 of 450 struck reads wrong at ss_hot and
-0 at tt, ff_cold, sf_cold and fs_hot, and the row is open.
+0 at tt, ff_cold, sf_cold and fs_hot, and the row is open. N2 with N4,
+which drives N1 wrong through CE1, also leaves a stored 0 read wrong at
+ss_hot; the sweep does not strike that pair.
 
 The corner crossings run by `make crossings` (runs/crossings.txt) and
 the collision sweep (`make collision-sweep`, runs/collision_sweep.txt)
