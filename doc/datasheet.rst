@@ -303,8 +303,7 @@ N2 with N4, so that pair's row is given in words.
      - wrong when struck 1.60 to 3.15 ns, mostly until the next RCLK
        rise
    * - N2 with N4, stored 0
-     - wrong after 3.5 ns at some strike instants in the evaluation,
-       as N2 with N4 drives N1 wrong through CE1
+     - wrong after 3.5 ns at some strike instants in the evaluation
      - not run
    * - Wrong reads of the 348 swept
      - 22
